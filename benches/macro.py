@@ -1,0 +1,48 @@
+"""Deck pieces shared by the command benches of the lowpass macro."""
+CODE_BITS = 5
+
+
+def bits(code):
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    return [(code >> k) & 1 for k in range(CODE_BITS)]
+
+
+def macro(env, trim_on, fuse_code=None, source=None):
+    """The macro with its supply, references, source and load.
+
+    With fuse_code the filter's code pins are driven from the bench; otherwise the logic drives them.
+    source replaces the default AC source (1 V differential) behind the 50 Ohm resistors.
+    """
+    if source is None:
+        source = ["vinp inp_drive 0 dc 0.75 ac 0.5", "vinn inn_drive 0 dc 0.75 ac -0.5"]
+    lines = [
+        env.includes("filter", "replica", "lowpass"),
+        "xdut inp inn outp outn vcm iref en trim_en rep_reset comp_az comp_strobe comp_out",
+        "+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd 0 lowpass",
+        "* supply, references and 50 Ohm signal source",
+        "vsupply vdd 0 {vdd}",
+        "vcm_source vcm_drive 0 0.75",
+        "rcm vcm_drive vcm 50",
+        "vref_supply iref_supply 0 {vdd}",
+        "iref iref_supply iref 10u",
+        "ven en_drive 0 {vdd}",
+        "ren en_drive en 1k",
+        *source,
+        "rinp inp_drive inp 50",
+        "rinn inn_drive inn 50",
+        "cloadp outp 0 1p",
+        "cloadn outn 0 1p",
+    ]
+    if not trim_on:
+        lines += ["* trim circuits powered down",
+                  "vtrim trim_drive 0 0", "rtrim trim_drive trim_en 1k",
+                  "vreset reset_drive 0 {vdd}", "rreset reset_drive rep_reset 1k",
+                  "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
+                  "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k"]
+        lines += [f"vcode{k} code_drive{k} 0 0\nrcode{k} code_drive{k} code{k} 1k" for k in range(CODE_BITS)]
+    if fuse_code is not None:
+        lines.append(f"* filter code {fuse_code}")
+        lines += [f".param fbit{k}={bit}\nvfcode{k} fcode_drive{k} 0 {{fbit{k}*vdd}}\nrfcode{k} fcode_drive{k} fcode{k} 1k"
+                  for k, bit in enumerate(bits(fuse_code))]
+    return "\n".join(lines)

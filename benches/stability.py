@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Stability bench: Tian probes in copies of the filter and replica parents."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.macro import bits, macro  # noqa: E402
+from measure import ngspice  # noqa: E402
+from measure.loop import phase_margin, tian_loop_gain  # noqa: E402
+from measure.response import MeasurementError  # noqa: E402
+
+CODES = (0, 31)
+# opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
+OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 3, 4, 7, 8, 9, 10
+LOOPS = ("loop", "cm1", "cm2")
+
+
+def probed_parent(text, parent):
+    """The parent with a Tian probe at the outputs and both loop breaks of every opamp."""
+    lines = text.splitlines()
+    probes, out = [], []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "opamp":
+            name = fields[0][1:].lower()
+            if len(fields) != 14:
+                raise MeasurementError(f"{parent}: opamp instance {fields[0]} has {len(fields) - 2} pins, not 12")
+            outp, outn = fields[OUTP], fields[OUTN]
+            cm1, cm2 = fields[CM1_OUT], fields[CM2_OUT]
+            if fields[CM1_GATE] != cm1 or fields[CM2_GATE] != cm2:
+                raise MeasurementError(f"{parent}: {fields[0]} does not join its loop pins")
+            fields[OUTP], fields[OUTN] = f"{name}_drivep", f"{name}_driven"
+            fields[CM1_GATE], fields[CM2_GATE] = f"{name}_cm1gate", f"{name}_cm2gate"
+            line = " ".join(fields)
+            tag = f"{parent}_{name}"
+            probes.append((tag, name))
+            out_probe = [
+                f"vprobe_{name}_p {name}_drivep {outp} dc 0 ac {{0.5*u_{tag}_loop}}",
+                f"vprobe_{name}_n {name}_driven {outn} dc 0 ac {{0.5*u_{tag}_loop}} 180",
+                f"iprobe_{name}_p 0 {name}_drivep dc 0 ac {{0.5*w_{tag}_loop}}",
+                f"iprobe_{name}_n 0 {name}_driven dc 0 ac {{0.5*w_{tag}_loop}} 180",
+                f"vprobe_{name}_cm1 {cm1} {name}_cm1gate dc 0 ac {{u_{tag}_cm1}}",
+                f"iprobe_{name}_cm1 0 {cm1} dc 0 ac {{w_{tag}_cm1}}",
+                f"vprobe_{name}_cm2 {cm2} {name}_cm2gate dc 0 ac {{u_{tag}_cm2}}",
+                f"iprobe_{name}_cm2 0 {cm2} dc 0 ac {{w_{tag}_cm2}}",
+            ]
+            out.append(line)
+            out.extend(out_probe)
+            continue
+        out.append(line)
+    if not probes:
+        raise MeasurementError(f"{parent}: no opamp instance found")
+    return "\n".join(out), probes
+
+
+def deck(env, parent, code, parent_text, probes, prefix, bench_lines):
+    params = []
+    for tag, _ in probes:
+        for loop in LOOPS:
+            params.append(f".param u_{tag}_{loop}=0 w_{tag}_{loop}=0")
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs = []
+    for tag, name in probes:
+        for loop in LOOPS:
+            for run, (u, w) in enumerate(((1, 0), (0, 1)), start=1):
+                control += [f"alterparam u_{tag}_{loop}={u}", f"alterparam w_{tag}_{loop}={w}", "reset",
+                            "ac dec 20 10k 10G"]
+                if loop == "loop":
+                    control += [f"let vt = v({prefix}.{name}_drivep) - v({prefix}.{name}_driven)",
+                                f"let it = i(v.{prefix}.vprobe_{name}_p) - i(v.{prefix}.vprobe_{name}_n)"]
+                else:
+                    node = f"{prefix}.{probe_node(parent_text, name, loop)}"
+                    control += [f"let vt = v({node})", f"let it = i(v.{prefix}.vprobe_{name}_{loop})"]
+                output = f"{prefix.replace('.', '_')}_{tag}_{loop}_c{code}_r{run}.dat"
+                control.append(f"wrdata {output} vt it")
+                outputs.append(output)
+            control += [f"alterparam u_{tag}_{loop}=0", f"alterparam w_{tag}_{loop}=0"]
+    control += [".endc", ".end"]
+    text = "\n".join([f"stability {parent} code {code}", parent_text, *params, *bench_lines, *control])
+    return text, outputs
+
+
+def probe_node(parent_text, name, loop):
+    for line in parent_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == f"x{name}" and fields[-1] == "opamp":
+            return fields[{"cm1": CM1_OUT, "cm2": CM2_OUT}[loop]]
+    raise MeasurementError(f"opamp {name} not found")
+
+
+def filter_bench(env, code):
+    # the macro with trim off and the filter's code from the bench
+    return [macro(env, trim_on=False, fuse_code=code).replace(
+        f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
+
+
+def replica_bench(env, code):
+    # the macro with trim on, the search register at the code, the replica held in reset
+    text = macro(env, trim_on=True, fuse_code=12).replace(
+        f".include {env.root / 'circuits' / 'replica.spice'}\n", "")
+    drive = ["vreset reset_drive 0 {vdd}", "rreset reset_drive rep_reset 1k",
+             "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
+             "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k",
+             "vtrim trim_drive 0 {vdd}", "rtrim trim_drive trim_en 1k"]
+    drive += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
+              for k, bit in enumerate(bits(code))]
+    return [text, *drive]
+
+
+def integrating_bench(env, code):
+    # replica alone with its reset open; equal inputs keep the open integrator at its common mode
+    lines = [env.includes(),
+             "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
+             "xdut vin vin rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
+             "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
+             "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50", "rvin vcm_drive vin 3k",
+             "ven en_drive 0 {vdd}", "ren en_drive en 1k", "vtrim trim_drive 0 {vdd}", "rtrim trim_drive trim_en 1k",
+             "vreset reset_drive 0 0", "rreset reset_drive rep_reset 1k",
+             "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
+    lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
+              for k, bit in enumerate(bits(code))]
+    return lines
+
+
+def margins(env, name, outputs):
+    result = {}
+    for output in outputs[::2]:
+        key = output.rsplit("_r1.dat", 1)[0]
+        first = ngspice.read_table(env.folder / f"{key}_r1.dat", complex_columns=True)
+        second = ngspice.read_table(env.folder / f"{key}_r2.dat", complex_columns=True)
+        gain = tian_loop_gain(first["vt"], first["it"], second["vt"], second["it"])
+        result[key] = phase_margin(first["frequency"], gain)
+    return result
+
+
+def main():
+    env = ngspice.Environment()
+    worst = {loop: [] for loop in LOOPS}
+    cases = [("filter", "xdut.xfilter", code, filter_bench(env, code)) for code in CODES]
+    cases += [("replica", "xdut.xreplica", code, replica_bench(env, code)) for code in CODES]
+    cases += [("replica", "xdut", code, integrating_bench(env, code)) for code in CODES]
+    for parent, prefix, code, bench_lines in cases:
+        source = (env.root / "circuits" / f"{parent}.spice").read_text()
+        text, probes = probed_parent(source, parent)
+        body, outputs = deck(env, parent, code, text, probes, prefix, bench_lines)
+        name = f"{parent}_{prefix.replace('.', '_')}_c{code}"
+        ngspice.progress(f"stability: {parent} at code {code}, {len(outputs) // 2} loops")
+        ngspice.run(env.folder, name, body, expect=outputs)
+        for key, (margin, crossover) in margins(env, name, outputs).items():
+            ngspice.progress(f"stability: {key} margin {margin:.1f} deg at {crossover / 1e6:.0f} MHz")
+            loop = next(loop for loop in LOOPS if f"_{loop}_c" in key)
+            worst[loop].append(margin)
+    for loop, figure in (("loop", "pm_loop_deg"), ("cm1", "pm_cm1_deg"), ("cm2", "pm_cm2_deg")):
+        for margin in worst[loop]:
+            ngspice.figure(figure, margin)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"stability: {error}")

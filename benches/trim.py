@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Trim bench: transient search with the RTL in the loop, then AC at the searched code."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.macro import CODE_BITS, bits, macro  # noqa: E402
+from measure import ngspice  # noqa: E402
+from measure.response import MeasurementError, attenuation_db, bandwidth_3db  # noqa: E402
+
+UNTRIMMED_CODE = 12
+NOMINAL_BANDWIDTH = 10e6
+CLOCK_PERIOD = 50e-9
+SEARCH_END = 3.4e-6
+
+
+def search_deck(env):
+    vvp = env.root / "build" / "rtl" / "trim_sar.vvp"
+    if not vvp.is_file():
+        raise MeasurementError(f"{vvp} is missing; run make first")
+    fuse = " ".join(f"fuse{k}" for k in range(CODE_BITS))
+    code = " ".join(f"code{k}" for k in range(CODE_BITS))
+    fcode = " ".join(f"fcode{k}" for k in range(CODE_BITS))
+    return "\n".join([
+        "trim search",
+        macro(env, trim_on=True),
+        f".include {env.root / 'benches' / 'trim_logic.spi'}",
+        "* tester: 20 MHz clock, reset, start; no valid fuse",
+        f"vclk clk 0 pulse(0 {{vdd}} 25n 1n 1n 24n {CLOCK_PERIOD:g})",
+        "vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})",
+        "vstart trim_start 0 pwl(0 0 300n 0 301n {vdd})",
+        "vfuse_valid fuse_valid 0 0",
+        "\n".join(f"vfuse{k} fuse{k} 0 0" for k in range(CODE_BITS)),
+        f"xlogic clk rst_n trim_start comp_out fuse_valid {fuse} trim_en rep_reset comp_az comp_strobe "
+        f"trim_done {code} {fcode} vdd 0 trim_logic vvp=\"{vvp}\"",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(rep_reset) v(comp_strobe) v(trim_done) v(xdut.vrefp) v(xdut.vrefn) "
+        "v(xdut.rep_outp) v(xdut.rep_outn) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
+        f"tran 0.5n {SEARCH_END:g}",
+        "wrdata search.dat v(rep_reset) v(comp_strobe) v(trim_done) v(xdut.vrefp) v(xdut.vrefn) "
+        "v(xdut.rep_outp) v(xdut.rep_outn) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
+        ".endc",
+        ".end",
+    ])
+
+
+def edges(time, value, level, rising):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = [k for k in index if above[k + 1] == rising]
+    return [time[k] + (level - value[k]) / (value[k + 1] - value[k]) * (time[k + 1] - time[k]) for k in index]
+
+
+def search(env):
+    """Run the search; returns the code and the window figures."""
+    ngspice.run(env.folder, "search", search_deck(env), expect=["search.dat"])
+    wave = ngspice.read_table(env.folder / "search.dat")
+    time = wave["time"]
+    half = env.vdd / 2
+    if wave["v(trim_done)"][-1] < half:
+        raise MeasurementError("trim_done never rose; the search did not finish")
+    code = sum(int(wave[f"v(code{k})"][-1] > half) << k for k in range(CODE_BITS))
+    releases = edges(time, wave["v(rep_reset)"], half, rising=False)
+    strobes = edges(time, wave["v(comp_strobe)"], half, rising=True)
+    if len(releases) != CODE_BITS or len(strobes) != CODE_BITS:
+        raise MeasurementError(f"{len(releases)} reset releases and {len(strobes)} strobes for {CODE_BITS} bits")
+    vref = wave["v(xdut.vrefp)"] - wave["v(xdut.vrefn)"]
+    output = wave["v(xdut.rep_outp)"] - wave["v(xdut.rep_outn)"]
+    release, strobe = releases[-1], strobes[-1]
+    result = {
+        "code": code,
+        "window_ns": (strobe - release) * 1e9,
+        "vref_window_mv": np.interp((release + strobe) / 2, time, vref) * 1e3,
+        "vref_strobe_mv": np.interp(strobe, time, vref) * 1e3,
+    }
+    # time constant the replica showed in its last window
+    ramp = np.interp(strobe, time, output) - np.interp(release, time, output)
+    if ramp <= 0:
+        raise MeasurementError("the replica's output did not ramp up in its window")
+    result["replica_tau_ns"] = result["vref_window_mv"] * 1e-3 * (strobe - release) / ramp * 1e9
+    return result
+
+
+def ac_deck(env, codes):
+    lines = ["filter response", macro(env, trim_on=False, fuse_code=codes[0]), ".control",
+             "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
+    for code in codes:
+        for k, bit in enumerate(bits(code)):
+            lines.append(f"alterparam fbit{k}={bit}")
+        lines += ["reset", "ac dec 40 100k 100Meg", "let gain = vdb(outp, outn)",
+                  f"wrdata ac{code}.dat gain"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def response(env, codes):
+    """Bandwidth and attenuation at 20 MHz for each code."""
+    names = [f"ac{code}.dat" for code in codes]
+    ngspice.run(env.folder, "ac", ac_deck(env, codes), expect=names)
+    figures = {}
+    for code, name in zip(codes, names):
+        table = ngspice.read_table(env.folder / name)
+        freq, gain = table["frequency"], table["gain"]
+        figures[code] = (bandwidth_3db(freq, gain), attenuation_db(freq, gain, 20e6))
+    return figures
+
+
+def main():
+    env = ngspice.Environment()
+    ngspice.progress(f"trim: search at {env.corner}")
+    found = search(env)
+    code = found["code"]
+    ngspice.progress(f"trim: code {code}; AC at codes {code} and {UNTRIMMED_CODE}")
+    figures = response(env, sorted({code, UNTRIMMED_CODE}))
+    bandwidth, attenuation = figures[code]
+    untrimmed, _ = figures[UNTRIMMED_CODE]
+    ngspice.figure("code", code)
+    ngspice.figure("bw_mhz", bandwidth / 1e6)
+    ngspice.figure("atten_db", attenuation)
+    ngspice.figure("untrimmed_bw_mhz", untrimmed / 1e6)
+    ngspice.figure("untrimmed_error_pct", (untrimmed / NOMINAL_BANDWIDTH - 1) * 100)
+    for name in ("window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"):
+        ngspice.figure(name, found[name])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"trim: {error}")

@@ -1,0 +1,64 @@
+* Bias mirror and trim reference
+
+.subckt bias iref en trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vrefp vrefn vdd vss
+
+* Mirror devices: gm/ID 8 at L 2 (gmid table, tt: 3.5 uA/um), 3 x 1 um for 10 uA
+* Cascodes: gm/ID 15 at L 0.5 (gmid table, tt: 3.3 uA/um), 3 x 1 um for 10 uA
+* The 30 kOhm drop from iref to gate sets the cascode gates 0.3 V above the mirror
+* gates, which leaves each mirror device about 0.3 V of Vds, just over 2/(gm/ID).
+XR1 iref r12 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XR2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XR3 r23 gate vss sky130_fd_pr__res_high_po w=1 l=29.6
+XMC gate iref tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* enable logic
+XEN en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN trim_n trim_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP trim_n trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Gate each group at its cascode gates: pass iref while enabled, ground them otherwise.
+XENPN iref en cascode_on vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENPP iref en_n cascode_on vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENOFF cascode_on en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTRPN iref trim_en cascode_trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTRPP iref trim_n cascode_trim vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTROFF cascode_trim trim_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* filter outputs, on with en
+XC1 ib_int1 cascode_on tail1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM1 tail1 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XC2 ib_int2 cascode_on tail2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM2 tail2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XC3 ib_int3 cascode_on tail3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM3 tail3 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XC4 ib_sum cascode_on tail4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM4 tail4 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* trim outputs, on with trim_en
+XC5 ib_rep cascode_trim tail5 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM5 tail5 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XC6 ib_cmp cascode_trim tail6 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM6 tail6 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* Reference string. 13/3 x 10 uA through 5 kOhm per half gives 0.200 V per half with the
+* replica's 59 kOhm on each end, and 4.6 kOhm seen from vrefp or vrefn.
+XRP1 vrefp vcm vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRP2 vrefp vcm vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRN1 vcm vrefn vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRN2 vcm vrefn vss sky130_fd_pr__res_high_po w=1 l=29.6
+
+* string sink, 13 fingers of the unit
+XC7 vrefn cascode_trim tail7 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06
+XM7 tail7 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06
+
+* string source, a 10 uA leg into a pfet mirror of 3 to 13 fingers
+* gm/ID 10 at L 1 (gmid table, tt: 0.85 uA/um), 12 um for 10 uA
+XC8 source_gate cascode_trim tail8 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM8 tail8 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XPD source_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XPS vrefp source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+XPOFF source_gate trim_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends bias

@@ -1,0 +1,90 @@
+* feedforward opamp
+.subckt opamp inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
+
+* bias input
+* gm/ID 14 at L 0.5 (gmid table, tt): 0.63 uA/um, vdsat 0.11 V, so 16 um per 10 uA unit
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* NMOS bias line
+* 1 unit
+XMPN nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 15 at L 1 (gmid table, tt): 1.6 uA/um, vdsat 0.11 V so the sinks fit under 0.2 V
+XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* tail-voltage reference, 10 uA into 20 kOhm
+* 1 unit
+XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRREF1 vref rref vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRREF2 rref vss vss sky130_fd_pr__res_high_po w=1 l=29.6
+
+* first stage
+* 12 units, 120 uA
+XMT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=12 ad=27.84 as=32.48 pd=195.5 ps=228.1
+* gm/ID 14 at L 0.5 (gmid table, tt): 0.45 uA/um at 60 uA, gm 0.84 mS for the noise target
+XM1A mid_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=136 l=0.5 nf=8 ad=19.72 as=24.65 pd=138.3 ps=172.9
+XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=136 l=0.5 nf=8 ad=19.72 as=24.65 pd=138.3 ps=172.9
+* fixed load, 3 units of the bias line (30 uA), L 1 for output resistance
+XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* controlled load, gm/ID 12 at L 1 (gmid table, tt): 3 uA/um, 30 uA
+XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* first-stage common-mode sense
+* followers at the second-stage pair density (gm/ID 18 at L 0.35, 2.4 uA/um), so their
+* outputs sit where the second-stage tail node sits
+XMFA sense_n mid_n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB sense_p mid_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 unit of the bias line each
+XMSA sense_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSB sense_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRS1A sense_n sense1 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS1B sense_p sense1 vss sky130_fd_pr__res_high_po w=1 l=29.6
+
+* first-stage error amplifier, mirror load
+* 1 unit
+XMT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 15 at L 0.5 (gmid table, tt): 0.28 uA/um at 5 uA, low gm keeps the slow-path zero below crossover
+XME1A mirror1 sense1 tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XME1B cm1_out vref tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMD1A mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1B cm1_out mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fast path, 150 fF per side
+XCC1A mid_n cm1_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XCC1B mid_p cm1_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+
+* second stage
+* 60 units, 600 uA, vdsat 0.11 V under the 0.16 V left at ss and 0.8 V input
+XMT2 tail_ff ibias vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.9 ps=1014
+* feedforward pair in its own well, gm/ID 12 at L 0.35 (gmid table, tt): 0.95 uA/um, gm 3.6 mS
+XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
+XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
+* gm/ID 18 at L 0.35 (gmid table, tt): 2.4 uA/um, gm 5.4 mS and a low gate voltage for ff
+XM2A outp mid_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
+XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
+* controlled tail, gm/ID 16 at L 0.5 (gmid table, tt): 2.5 uA/um, vdsat 0.1 V
+XMT4 tail_n cm2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
+
+* output common-mode sense, 40 kOhm per side
+XRS2A outp sa1 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2B sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2C sa2 sa3 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2D sa3 sense2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2E outn sb1 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2F sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2G sb2 sb3 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2H sb3 sense2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+
+* output error amplifier, mirror load
+* 2 units
+XMT5 tail5 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* own well, gm/ID 15 at L 0.5 (gmid table, tt): 0.28 uA/um at 10 uA
+XME2A mirror2 sense2 tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XME2B cm2_out vcm tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+* tail density, 1/60 of the controlled tail
+XMD2A mirror2 mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2B cm2_out mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast path, 150 fF per side
+XCC2A outp cm2_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XCC2B outn cm2_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+.ends

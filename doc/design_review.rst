@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work started, by reading and arithmetic only, and
+fixed where a case failed. A second set of cases was raised later against the same plan. The table
+keeps each case that held, what was changed, and what covers it now. A cover marked "not built yet"
+names a part that stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A differential-difference comparator sees the whole 0.4 V reference across each input pair at
+       its trip, so both pairs are steered hard and tail mismatch decides the bit. The search then
+       ends at code 0 or 31, and at ss_cold neither pair type has headroom at that input level.
+     - serious
+     - The comparator is capacitively coupled and auto-zeroed. Its input capacitors hold the
+       reference during reset and integration and move to the replica outputs before the strobe, so
+       the preamplifier only sees the residue at its own common mode.
+     - ``benches/comparator.sp`` (flip point with the residue swept at 0.4 V reference, every
+       corner) and the trim bench's code against the corner's R·C.
+   * - 2
+     - The replica loaded the reference string only while it integrated, so the integrated
+       reference was low by the string's resistance over 59 kOhm, and an input switch added its own
+       corner-dependent resistance.
+     - serious
+     - No switch in the replica's input path. The input resistors stay on vref in every phase, and
+       integration runs from the release of the reset switch to the strobe.
+     - Trim bench, figures ``vref_window_mv`` and ``vref_strobe_mv`` (equal within 0.4 mV).
+   * - 3
+     - The replica opamp's offset enters twice, once as the output left by the reset and once in the
+       integrated current, so the trip moves by 2·Vos/vref (1.8 % at 3 sigma for 1.2 mV).
+     - serious
+     - Budget line added, and the trimmed bandwidth is judged on 8 fixed-seed mismatch samples.
+     - Row ``bandwidth_mismatch``.
+   * - 4
+     - The bias cell sank current while the opamp's pin expected current in, so nothing sourced the
+       bias and every tail was off.
+     - serious
+     - One direction everywhere: the bias cell sinks 10 uA out of each ``ibias`` pin, and the opamp
+       takes it in a diode-connected pfet.
+     - Rows ``supply_current`` and ``startup``.
+   * - 5
+     - With resistive feedback only, SUM's feedback factor is 0.475 and the summing node's parasitic
+       (0.3 to 0.5 pF) adds a pole at 67 to 112 MHz, leaving 26 to 38 degrees of margin.
+     - serious
+     - A MIM capacitor across every SUM resistor in the coefficient ratio, so the feedback factor is
+       flat.
+     - Row ``loop_phase_margin``, probe on SUM at codes 0 and 31.
+   * - 6
+     - The fuse multiplexer also fed the replica, so a fused part searched again kept the replica at
+       the fuse code and returned 0 or 31. A doubled replica in a later 5 MHz mode would trip below
+       the array's floor.
+     - serious
+     - The replica's arrays take the search register only and stay single size in every mode. The
+       fuse multiplexer drives the filter's arrays only.
+     - Logic bench case with ``fuse_valid`` high during a search. The 5 MHz mode is not built yet.
+   * - 7
+     - A code fused at 27 C drifts with res_high_po's temperature coefficient by +3.5 % at -40 C and
+       -2.8 % at 85 C. The bandwidth row trims at each corner and so does not see it.
+     - serious for the product
+     - Drift stated in the tester procedure and the datasheet, from a make target that searches at
+       27 C and holds the code at both ends. The search can also run in the system at power-up.
+     - Not built yet (make target, tester procedure, datasheet).
+   * - 8
+     - INT1's summing node sits between the input and output common modes, so an input common mode
+       of 0.80 V leaves the feedforward tail 0.155 V at ss_cold, and body effect would take 40 mV
+       more.
+     - minor
+     - The feedforward pair sits in its own n-well tied to its source, and every tail runs at a
+       V_dsat of 0.10 to 0.12 V.
+     - Not built yet: crossing run at ss_cold with input common mode 0.70 and 0.80 V.
+   * - 9
+     - The second common-mode loop's probe left its fast path closed: with Cc on the controlled
+       gates, breaking between ``cm2_out`` and ``cm2_gate`` cut only the slow path, so a ringing
+       loop read nearly 90 degrees.
+     - serious
+     - Cc ends on the ``cm2_out`` side inside the opamp and only the controlled tail gates sit on
+       ``cm2_gate``, so the break cuts both paths.
+     - Row ``cm2_phase_margin`` (stability bench) and ``benches/opamp_loops.sp``.
+   * - 10
+     - The delay of the replica and comparator at the trip was not budgeted. Each nanosecond of lag
+       in the 100 ns window costs 1 %, and the reset switch leaves vref·Ron/59 kOhm at the output,
+       1 % per 590 Ohm.
+     - serious
+     - The reset switch is a transmission gate of about 100 Ohm (0.17 %). The trim bench prints the
+       time constant the replica showed in its last window (``replica_tau_ns``).
+     - Trim bench. Absorbing the typical trip error in the replica resistor and bounding its corner
+       spread is still open (``signoff/pending``).

@@ -1,0 +1,100 @@
+"""Running ngspice decks for the command benches."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .response import MeasurementError
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+ERROR_PATTERN = re.compile(r"^(error|.*\berror:|.*singular matrix|.*timestep too small|.*simulation\(s\) aborted)",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+class Environment:
+    """What signoff hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.root = Path.cwd()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing")
+
+    def includes(self, *parents):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {self.root / 'circuits' / (name + '.spice')}" for name in parents]
+        return "\n".join(lines)
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def run(folder, name, text, expect=()):
+    """Run one deck in batch mode; fail on any ngspice error or a missing output file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for output in expect:
+        (folder / output).unlink(missing_ok=True)
+    progress(f"ngspice: {deck}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR_PATTERN.search(log):
+        tail = "\n".join(log.splitlines()[-20:])
+        raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    for output in expect:
+        if not (folder / output).is_file():
+            raise MeasurementError(f"ngspice left no {output} in {folder}")
+    return log
+
+
+def read_table(path, complex_columns=False):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed line ({error})") from None
+    columns = {}
+    if complex_columns:
+        if data.shape[1] != 1 + 2 * (len(names) - 1):
+            raise MeasurementError(f"{path}: {data.shape[1]} columns for {len(names)} complex vectors")
+        columns[names[0]] = data[:, 0]
+        for k, name in enumerate(names[1:]):
+            columns[name] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    else:
+        if data.shape[1] != len(names):
+            raise MeasurementError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+        for k, name in enumerate(names):
+            columns[name] = data[:, k]
+    return columns
+
+
+def figure(name, value):
+    """Print one judged figure."""
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)

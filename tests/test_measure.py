@@ -1,0 +1,151 @@
+"""Known-answer tests of the measurements."""
+import numpy as np
+import pytest
+
+from measure.loop import phase_margin, tian_loop_gain
+from measure.response import MeasurementError, attenuation_db, bandwidth_3db
+from measure.spectrum import im3_dbc, tone_amplitudes
+
+FREQ = np.logspace(5, 8, 601)
+
+
+def first_order(corner):
+    return -10 * np.log10(1 + (FREQ / corner) ** 2)
+
+
+def test_bandwidth_of_a_single_pole():
+    assert bandwidth_3db(FREQ, first_order(10e6)) == pytest.approx(10e6 * 0.99763, rel=2e-3)
+
+
+def test_bandwidth_is_relative_to_the_low_frequency_gain():
+    assert bandwidth_3db(FREQ, first_order(5e6) + 6.0) == pytest.approx(5e6 * 0.99763, rel=2e-3)
+
+
+def test_bandwidth_rejects_a_flat_response():
+    with pytest.raises(MeasurementError):
+        bandwidth_3db(FREQ, np.zeros_like(FREQ))
+
+
+def test_attenuation_of_a_single_pole():
+    assert attenuation_db(FREQ, first_order(10e6), 20e6) == pytest.approx(6.99, abs=0.02)
+
+
+def test_attenuation_sign_follows_a_gain():
+    rising = 10 * np.log10(1 + (FREQ / 10e6) ** 2)
+    assert attenuation_db(FREQ, rising, 20e6) == pytest.approx(-6.99, abs=0.02)
+
+
+def test_response_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        bandwidth_3db(FREQ[:10], first_order(10e6))
+    with pytest.raises(MeasurementError):
+        bandwidth_3db(FREQ[::-1], first_order(10e6))
+    garbled = first_order(10e6)
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        attenuation_db(FREQ, garbled, 20e6)
+    with pytest.raises(MeasurementError):
+        attenuation_db(FREQ, first_order(10e6), 200e6)
+
+
+def two_tone(a1, a2, low_product, high_product, points=20000):
+    time = np.linspace(0, 3e-6, points)
+    value = (a1 * np.sin(2 * np.pi * 4e6 * time) + a2 * np.sin(2 * np.pi * 5e6 * time + 0.3)
+             + low_product * np.sin(2 * np.pi * 3e6 * time + 1.0)
+             + high_product * np.sin(2 * np.pi * 6e6 * time + 2.0) + 0.75)
+    return time, value
+
+
+def test_tone_amplitudes_are_peak_values():
+    time, value = two_tone(0.15, 0.1, 0.0, 0.0)
+    low, high = tone_amplitudes(time, value, 1e-6, 1e-6, [4e6, 5e6])
+    assert low == pytest.approx(0.15, rel=1e-3)
+    assert high == pytest.approx(0.1, rel=1e-3)
+
+
+def test_im3_known_answer():
+    time, value = two_tone(0.15, 0.15, 0.15e-3, 0.0)
+    assert im3_dbc(time, value, 1e-6, 1e-6, 4e6, 5e6) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_im3_picks_the_worse_product_in_both_orders():
+    time, value = two_tone(0.15, 0.15, 0.15e-3, 0.15e-2)
+    assert im3_dbc(time, value, 1e-6, 1e-6, 4e6, 5e6) == pytest.approx(-40.0, abs=0.1)
+    time, value = two_tone(0.15, 0.15, 0.15e-2, 0.15e-3)
+    assert im3_dbc(time, value, 1e-6, 1e-6, 5e6, 4e6) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_im3_rejects_missing_or_garbled_records():
+    time, value = two_tone(0.15, 0.15, 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        im3_dbc(time, value, 2.5e-6, 1e-6, 4e6, 5e6)
+    with pytest.raises(MeasurementError):
+        im3_dbc(time, value, 1e-6, 1e-6, 4.1e6, 5e6)
+    with pytest.raises(MeasurementError):
+        im3_dbc(time[:1], value[:1], 0, 1e-6, 4e6, 5e6)
+    with pytest.raises(MeasurementError):
+        im3_dbc(time, np.zeros_like(value), 1e-6, 1e-6, 4e6, 5e6)
+
+
+def two_pole_loop(dc_gain, first_pole, second_pole):
+    s = 2j * np.pi * FREQ
+    return dc_gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # |T| = 1 at 42.5 MHz, where the poles take 89.9 and 64.8 degrees
+    margin, crossover = phase_margin(FREQ, two_pole_loop(1000, 1e5, 20e6))
+    assert crossover == pytest.approx(42.5e6, rel=0.01)
+    assert margin == pytest.approx(25.3, abs=0.3)
+
+
+def test_phase_margin_follows_the_second_pole():
+    low, _ = phase_margin(FREQ, two_pole_loop(1000, 1e5, 20e6))
+    high, _ = phase_margin(FREQ, two_pole_loop(1000, 1e5, 200e6))
+    assert high > low + 30
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossover():
+    with pytest.raises(MeasurementError):
+        phase_margin(FREQ, -two_pole_loop(1000, 1e5, 20e6))
+    with pytest.raises(MeasurementError):
+        phase_margin(FREQ, two_pole_loop(0.5, 1e5, 20e6))
+    with pytest.raises(MeasurementError):
+        phase_margin(FREQ, two_pole_loop(1e9, 1e9, 2e9))
+
+
+def test_tian_recovers_a_known_loop():
+    # probe between an amplifier output (Thevenin: -T0*v_load through Rout) and a load Zload
+    s = 2j * np.pi * FREQ
+    loop = two_pole_loop(200, 1e6, 50e6)
+    r_out = 100.0
+    z_load = 1 / (s * 1e-12 + 1 / 2e3)
+    # solve both runs: v_drive = -loop*v_load - r_out*i_out, v_drive - v_load = vs, current i into load
+    def solve(vs, inject):
+        # unknowns v_drive, v_load, i (through the series source, drive to load)
+        a = np.zeros((len(s), 3, 3), dtype=complex)
+        b = np.zeros((len(s), 3, 1), dtype=complex)
+        a[:, 0, 0] = 1
+        a[:, 0, 1] = -1
+        b[:, 0, 0] = vs
+        a[:, 1, 1] = 1
+        a[:, 1, 2] = -z_load
+        # amplifier output node: current out of source into drive node = i - inject
+        a[:, 2, 0] = 1
+        a[:, 2, 1] = loop
+        a[:, 2, 2] = r_out
+        b[:, 2, 0] = r_out * inject
+        x = np.linalg.solve(a, b)
+        return x[:, 0, 0], x[:, 2, 0]
+    v1, i1 = solve(1.0, 0.0)
+    v2, i2 = solve(0.0, 1.0)
+    expected = loop * z_load / (z_load + r_out)
+    measured = tian_loop_gain(v1, i1, v2, i2)
+    assert np.max(np.abs(measured - expected) / np.abs(expected)) < 1e-9
+
+
+def test_tian_rejects_unequal_runs():
+    with pytest.raises(MeasurementError):
+        tian_loop_gain([1, 2], [1, 2], [1, 2, 3], [1, 2, 3])
+    with pytest.raises(MeasurementError):
+        tian_loop_gain([1, np.nan], [1, 2], [1, 2], [1, 2])
