@@ -20,6 +20,8 @@ build/gmid/%.csv: tools/gmid.py
 	signoff sim $(CONFIG) gmid --corner $*
 	mkdir -p build/gmid
 	cp build/signoff/lowpass.sim.gmid/spec/gmid/$*/gmid.csv $@
+	mkdir -p build/headers
+	cp build/signoff/lowpass.sim.gmid/spec/gmid/$*/header.spice build/headers/$*.spice
 
 # the trimmed filter at the typical corner
 typical: all

@@ -50,46 +50,49 @@ let half = v(vdd)[0]/2
 set half = "$&half"
 
 * read each decision 40 ns after its strobe
-let residue = vector(11)
-compose residue values -5 -2 -1 -0.5 -0.25 0.25 0.5 1 2 5 -0.25
-let decision = vector(11)
+let flip = 10
+let steps = 0
+let first_high = -1
+let previous = 0
+let previous_residue = 0
 let k = 0
-while k < 11
+foreach residue -5 -2 -1 -0.5 -0.25 0.25 0.5 1 2 5
   let sample_time = 340n + k*400n
   set sample_time = "$&sample_time"
   meas tran level find v(out) at=$sample_time
-  let decision[k] = level > half
+  let high = level gt half
+  let residue_mv = $residue
+  if k gt 0
+    if high ne previous
+      let steps = steps + 1
+      let first_high = k
+      let flip = (residue_mv + previous_residue)/2
+    end
+  end
+  if k = 0
+    if high = 1
+      let flip = -10
+    end
+  end
+  let previous = high
+  let previous_residue = residue_mv
   let k = k + 1
 end
-print decision
 
-* flip point between the last low and the first high decision of the sweep
-let steps = 0
-let first_high = -1
-let k = 1
-while k < 10
-  if decision[k] ne decision[k-1]
-    let steps = steps + 1
-    let first_high = k
-  end
-  let k = k + 1
+* the sweep must flip once, from low to high
+if steps gt 1
+  let flip = 10
 end
-let flip = 10
 if steps = 1
-  if decision[first_high] = 1
-    let flip = (residue[first_high] + residue[first_high - 1])/2
-  end
-end
-if steps = 0
-  if decision[0] = 1
-    let flip = -10
+  if previous = 0
+    let flip = 10
   end
 end
 echo "flip_mv = $&flip"
 
 * delay of the first high decision and of the last, falling one
 let strobe_rise = 300n + first_high*400n
-if first_high < 0
+if first_high lt 0
   let strobe_rise = 300n
 end
 set strobe_rise = "$&strobe_rise"

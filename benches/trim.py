@@ -17,25 +17,36 @@ CLOCK_PERIOD = 50e-9
 SEARCH_END = 3.4e-6
 
 
+def digital(names):
+    return " ".join(f"d_{name}" for name in names.split())
+
+
 def search_deck(env):
     vvp = env.root / "build" / "rtl" / "trim_sar.vvp"
     if not vvp.is_file():
         raise MeasurementError(f"{vvp} is missing; run make first")
-    fuse = " ".join(f"fuse{k}" for k in range(CODE_BITS))
-    code = " ".join(f"code{k}" for k in range(CODE_BITS))
-    fcode = " ".join(f"fcode{k}" for k in range(CODE_BITS))
+    half = env.vdd / 2
+    msb_first = range(CODE_BITS - 1, -1, -1)
+    fuse = " ".join(f"fuse{k}" for k in msb_first)
+    inputs = f"clk rst_n trim_start comp_out {fuse} fuse_valid"
+    outputs = "trim_en rep_reset comp_az comp_strobe trim_done " + " ".join(
+        f"code{k}" for k in msb_first) + " " + " ".join(f"fcode{k}" for k in msb_first)
     return "\n".join([
         "trim search",
         macro(env, trim_on=True),
-        f".include {env.root / 'benches' / 'trim_logic.spi'}",
         "* tester: 20 MHz clock, reset, start; no valid fuse",
         f"vclk clk 0 pulse(0 {{vdd}} 25n 1n 1n 24n {CLOCK_PERIOD:g})",
         "vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})",
         "vstart trim_start 0 pwl(0 0 300n 0 301n {vdd})",
         "vfuse_valid fuse_valid 0 0",
         "\n".join(f"vfuse{k} fuse{k} 0 0" for k in range(CODE_BITS)),
-        f"xlogic clk rst_n trim_start comp_out fuse_valid {fuse} trim_en rep_reset comp_az comp_strobe "
-        f"trim_done {code} {fcode} vdd 0 trim_logic vvp=\"{vvp}\"",
+        "* trim_sar in Icarus; ports in declaration order, vector bits most significant first",
+        f"alogic_in [{inputs}] [{digital(inputs)}] logic_in",
+        f".model logic_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=10p fall_delay=10p",
+        f"alogic [{digital(inputs)}] [{digital(outputs)}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        f"alogic_out [{digital(outputs)}] [{outputs}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={env.vdd:g} t_rise=150p t_fall=150p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
