@@ -18,11 +18,12 @@ RECORD = 1e-6
 
 
 def two_tone_deck(env, code):
-    # each tone 150 mV peak differential, split between the two sides
+    # Each tone is 150 mV peak differential, split between the two sides. The sine's own offset
+    # sets the common mode in the transient, because its dc value holds only at the operating point.
     source = [
-        f"vinp inp_tone 0 dc 0.75 sin(0 {AMPLITUDE} {TONES[0]:g})",
+        f"vinp inp_tone 0 dc 0.75 sin(0.75 {AMPLITUDE} {TONES[0]:g})",
         f"vinp2 inp_drive inp_tone sin(0 {AMPLITUDE} {TONES[1]:g})",
-        f"vinn inn_tone 0 dc 0.75 sin(0 {-AMPLITUDE} {TONES[0]:g})",
+        f"vinn inn_tone 0 dc 0.75 sin(0.75 {-AMPLITUDE} {TONES[0]:g})",
         f"vinn2 inn_drive inn_tone sin(0 {-AMPLITUDE} {TONES[1]:g})",
     ]
     return "\n".join([

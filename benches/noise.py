@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Noise bench: trim search, then .noise of the filter from 0.1 to 20 MHz."""
+import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +13,9 @@ from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
-TOTAL = re.compile(r"^\s*(onoise_total|resistor_share)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+BOLTZMANN = 1.380649e-23
+SEGMENT = "sky130_fd_pr__res_high_po w=1 l=6.53"
 
 
 def noise_deck(env, code):
@@ -26,6 +30,32 @@ def noise_deck(env, code):
     ])
 
 
+def resistor_deck(env):
+    # R0 as four unit segments, open at the far end through 1 fF, so the output is its own noise
+    return "\n".join([
+        "resistor noise",
+        env.includes(),
+        "vin in 0 dc 0 ac 1",
+        f"xr1 in r1 0 {SEGMENT}", f"xr2 r1 r2 0 {SEGMENT}", f"xr3 r2 r3 0 {SEGMENT}", f"xr4 r3 out 0 {SEGMENT}",
+        "cout out 0 1f",
+        ".control",
+        "op",
+        "noise v(out) vin lin 1 1Meg 1Meg",
+        "print onoise_spectrum",
+        ".endc", ".end",
+    ])
+
+
+def resistor_noise_ratio(env):
+    """Noise of R0 in .noise against 4kTR, to show that the poly resistors make noise."""
+    log = ngspice.run(env.folder, "resistor", resistor_deck(env))
+    found = dict((name, float(value)) for name, value in TOTAL.findall(log))
+    if "onoise_spectrum" not in found:
+        raise MeasurementError("ngspice printed no onoise_spectrum for R0")
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    return found["onoise_spectrum"] / math.sqrt(4 * BOLTZMANN * kelvin * 10e3)
+
+
 def main():
     env = ngspice.Environment()
     ngspice.progress(f"noise: search at {env.corner}")
@@ -37,6 +67,7 @@ def main():
         raise MeasurementError("ngspice printed no onoise_total")
     ngspice.figure("code", code)
     ngspice.figure("noise_uv", found["onoise_total"] * 1e6)
+    ngspice.figure("resistor_noise_ratio", resistor_noise_ratio(env))
 
 
 if __name__ == "__main__":

@@ -37,7 +37,8 @@ rfcode4 fcode4 0 1k
 .control
 save v(outp) v(outn)
 tran 2n 2u
-meas tran offset find v(outp,outn) at=2u
+let difference = v(outp) - v(outn)
+meas tran offset find difference at=2u
 let offset_mv = offset * 1000
 echo "offset_mv = $&offset_mv"
 .endc

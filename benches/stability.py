@@ -17,6 +17,11 @@ CODES = (0, 31)
 # opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
 OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 3, 4, 7, 8, 9, 10
 LOOPS = ("loop", "cm1", "cm2")
+TRIM_ON = "vtrim trim_drive 0 {vdd}"
+TRIM_AFTER_SUPPLY = "vtrim trim_drive 0 pwl(0 0 1u 0 1.01u {vdd})"
+POINTS_PER_DECADE = 20
+START = "100k"
+STOP = "5G"
 
 
 def probed_parent(text, parent):
@@ -39,14 +44,14 @@ def probed_parent(text, parent):
             tag = f"{parent}_{name}"
             probes.append((tag, name))
             out_probe = [
-                f"vprobe_{name}_p {name}_drivep {outp} dc 0 ac {{0.5*u_{tag}_loop}}",
-                f"vprobe_{name}_n {name}_driven {outn} dc 0 ac {{0.5*u_{tag}_loop}} 180",
-                f"iprobe_{name}_p 0 {name}_drivep dc 0 ac {{0.5*w_{tag}_loop}}",
-                f"iprobe_{name}_n 0 {name}_driven dc 0 ac {{0.5*w_{tag}_loop}} 180",
-                f"vprobe_{name}_cm1 {cm1} {name}_cm1gate dc 0 ac {{u_{tag}_cm1}}",
-                f"iprobe_{name}_cm1 0 {cm1} dc 0 ac {{w_{tag}_cm1}}",
-                f"vprobe_{name}_cm2 {cm2} {name}_cm2gate dc 0 ac {{u_{tag}_cm2}}",
-                f"iprobe_{name}_cm2 0 {cm2} dc 0 ac {{w_{tag}_cm2}}",
+                f"vprobe_{name}_p {name}_drivep {outp} dc 0 ac 0",
+                f"vprobe_{name}_n {name}_driven {outn} dc 0 ac 0 180",
+                f"iprobe_{name}_p 0 {name}_drivep dc 0 ac 0",
+                f"iprobe_{name}_n 0 {name}_driven dc 0 ac 0 180",
+                f"vprobe_{name}_cm1 {cm1} {name}_cm1gate dc 0 ac 0",
+                f"iprobe_{name}_cm1 0 {cm1} dc 0 ac 0",
+                f"vprobe_{name}_cm2 {cm2} {name}_cm2gate dc 0 ac 0",
+                f"iprobe_{name}_cm2 0 {cm2} dc 0 ac 0",
             ]
             out.append(line)
             out.extend(out_probe)
@@ -57,18 +62,25 @@ def probed_parent(text, parent):
     return "\n".join(out), probes
 
 
-def deck(env, parent, code, parent_text, probes, prefix, bench_lines):
-    params = []
-    for tag, _ in probes:
-        for loop in LOOPS:
-            params.append(f".param u_{tag}_{loop}=0 w_{tag}_{loop}=0")
+def injections(prefix, name, loop, kind):
+    """The probe sources of one loop and the magnitude that each one injects."""
+    if loop == "loop":
+        return [(f"{kind}.{prefix}.{kind}probe_{name}_{side}", 0.5) for side in ("p", "n")]
+    return [(f"{kind}.{prefix}.{kind}probe_{name}_{loop}", 1)]
+
+
+def deck(env, parent, code, parent_text, probes, prefix, bench_lines, power_up, loops):
+    # Each run switches one probe's AC magnitude on and off again with alter, so the
+    # circuit is set up once and the operating point is the same for every run.
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     outputs = []
     for tag, name in probes:
-        for loop in LOOPS:
-            for run, (u, w) in enumerate(((1, 0), (0, 1)), start=1):
-                control += [f"alterparam u_{tag}_{loop}={u}", f"alterparam w_{tag}_{loop}={w}", "reset",
-                            "ac dec 20 10k 10G"]
+        for loop in loops:
+            for run, kind in enumerate(("v", "i"), start=1):
+                sources = injections(prefix, name, loop, kind)
+                control += [f"alter @{source}[acmag]={magnitude}" for source, magnitude in sources]
+                control.append(f"ac dec {POINTS_PER_DECADE} {START} {STOP}")
+                control += [f"alter @{source}[acmag]=0" for source, _ in sources]
                 if loop == "loop":
                     control += [f"let vt = v({prefix}.{name}_drivep) - v({prefix}.{name}_driven)",
                                 f"let it = i(v.{prefix}.vprobe_{name}_p) - i(v.{prefix}.vprobe_{name}_n)"]
@@ -78,9 +90,16 @@ def deck(env, parent, code, parent_text, probes, prefix, bench_lines):
                 output = f"{prefix.replace('.', '_')}_{tag}_{loop}_c{code}_r{run}.dat"
                 control.append(f"wrdata {output} vt it")
                 outputs.append(output)
-            control += [f"alterparam u_{tag}_{loop}=0", f"alterparam w_{tag}_{loop}=0"]
     control += [".endc", ".end"]
-    text = "\n".join([f"stability {parent} code {code}", parent_text, *params, *bench_lines, *control])
+    circuit = "\n".join([parent_text, *bench_lines])
+    op_name = f"{prefix.replace('.', '_')}_{parent}_c{code}_op"
+    if power_up:
+        # Start from the state that the trim branch reaches when trim_en rises after the supply,
+        # because the held replica also has a stable state with its opamp's input pair cut off.
+        start = ngspice.nodesets(env.folder, op_name, circuit.replace(TRIM_ON, TRIM_AFTER_SUPPLY), settle=3e-6)
+    else:
+        start = ngspice.nodesets(env.folder, op_name, circuit)
+    text = "\n".join([f"stability {parent} code {code}", circuit, start, *control])
     return text, outputs
 
 
@@ -105,7 +124,7 @@ def replica_bench(env, code):
     drive = ["vreset reset_drive 0 {vdd}", "rreset reset_drive rep_reset 1k",
              "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
              "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k",
-             "vtrim trim_drive 0 {vdd}", "rtrim trim_drive trim_en 1k"]
+             TRIM_ON, "rtrim trim_drive trim_en 1k"]
     drive += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
               for k, bit in enumerate(bits(code))]
     return [text, *drive]
@@ -118,7 +137,7 @@ def integrating_bench(env, code):
              "xdut vin vin rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
              "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
              "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50", "rvin vcm_drive vin 3k",
-             "ven en_drive 0 {vdd}", "ren en_drive en 1k", "vtrim trim_drive 0 {vdd}", "rtrim trim_drive trim_en 1k",
+             "ven en_drive 0 {vdd}", "ren en_drive en 1k", TRIM_ON, "rtrim trim_drive trim_en 1k",
              "vreset reset_drive 0 0", "rreset reset_drive rep_reset 1k",
              "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
     lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
@@ -140,13 +159,13 @@ def margins(env, name, outputs):
 def main():
     env = ngspice.Environment()
     worst = {loop: [] for loop in LOOPS}
-    cases = [("filter", "xdut.xfilter", code, filter_bench(env, code)) for code in CODES]
-    cases += [("replica", "xdut.xreplica", code, replica_bench(env, code)) for code in CODES]
-    cases += [("replica", "xdut", code, integrating_bench(env, code)) for code in CODES]
-    for parent, prefix, code, bench_lines in cases:
+    cases = [("filter", "xdut.xfilter", code, filter_bench(env, code), False, LOOPS) for code in CODES]
+    cases += [("replica", "xdut.xreplica", code, replica_bench(env, code), True, LOOPS) for code in CODES]
+    cases += [("replica", "xdut", code, integrating_bench(env, code), True, LOOPS) for code in CODES]
+    for parent, prefix, code, bench_lines, power_up, loops in cases:
         source = (env.root / "circuits" / f"{parent}.spice").read_text()
         text, probes = probed_parent(source, parent)
-        body, outputs = deck(env, parent, code, text, probes, prefix, bench_lines)
+        body, outputs = deck(env, parent, code, text, probes, prefix, bench_lines, power_up, loops)
         name = f"{parent}_{prefix.replace('.', '_')}_c{code}"
         ngspice.progress(f"stability: {parent} at code {code}, {len(outputs) // 2} loops")
         ngspice.run(env.folder, name, body, expect=outputs)

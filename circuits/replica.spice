@@ -64,11 +64,20 @@ xdrv3 reset_on reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xdrv4 reset_on reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switches across the arrays
-* Each transmission gate is about 100 Ohm at tt; the 34 uA from the input resistor leaves 0.17 % of vref.
+* Each transmission gate is about 100 Ohm at tt; the 3.4 uA from the input resistor leaves 0.34 mV,
+* 0.1 % of vref.
 xswpn sn reset_on outp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswpp sn reset_b outp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xswnn sp reset_on outn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswnp sp reset_b outn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Hold both outputs at vcm during reset as well. A follower whose inputs follow its outputs can
+* otherwise power up locked, with the outputs high and the input pair cut off. The closed loop
+* sets the differential output, so these switches carry only the offset current.
+xsvpn vcm reset_on outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsvpp vcm reset_b outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsvnn vcm reset_on outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsvnp vcm reset_b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads
 cw_sp sp vss 15f

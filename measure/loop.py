@@ -20,24 +20,31 @@ def tian_loop_gain(v1, i1, v2, i2):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees at the first fall of |T| through 1, and that frequency."""
+    """Worst phase margin in degrees over the falls of |T| through 1, and the frequency of that fall.
+
+    Each margin is 180 degrees plus the phase of T there, folded into -180 to 180 degrees, so a loop
+    of the wrong sign shows a negative margin. Loops through other integrators make the phase at low
+    frequency anything, so only the crossovers count.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.shape != gain.shape or len(freq) < 3 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("loop gain needs rising frequencies and one value each")
-    if not np.all(np.isfinite(gain)):
-        raise MeasurementError("loop gain holds a value that is not finite")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasurementError("loop gain holds a value that is zero or not finite")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain is below one at the lowest frequency; no crossover")
-    if np.real(gain[0]) <= 0:
-        raise MeasurementError("loop gain is not positive at the lowest frequency; the loop is not negative feedback")
-    crossing = np.nonzero(magnitude < 1)[0]
-    if len(crossing) == 0:
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    if len(falls) == 0:
         raise MeasurementError("loop gain never falls below one")
-    k = crossing[0]
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    log_f = np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + phase_at, float(np.exp(log_f))
+    worst = None
+    for k in falls:
+        share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+        crossover = float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
+        margin = 180.0 + phase[k - 1] + share * (phase[k] - phase[k - 1])
+        margin = (margin + 180.0) % 360.0 - 180.0
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), crossover)
+    return worst

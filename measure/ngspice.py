@@ -65,6 +65,32 @@ def run(folder, name, text, expect=()):
     return log
 
 
+def nodesets(folder, name, circuit, settle=None):
+    """The operating point of a circuit as .nodeset lines.
+
+    The filter's operating point converges only through ngspice's transient fallback, which takes
+    seconds. A deck that runs many analyses starts each one beside this point instead. With settle
+    (seconds), the point is the end of a transient from power-up, for a circuit whose sources
+    sequence its start as the macro's pins do.
+    """
+    if settle is None:
+        analysis = "op"
+    else:
+        analysis = f"tran 1n {settle:g} {settle - 2e-9:g}"
+    control = [".control", "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {name}.dat all",
+               ".endc", ".end"]
+    run(folder, name, "\n".join([f"operating point {name}", circuit, *control]), expect=[f"{name}.dat"])
+    lines = [line for line in (Path(folder) / f"{name}.dat").read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{name}.dat holds no point")
+    names, values = lines[0].split(), lines[-1].split()
+    if len(names) != len(values):
+        raise MeasurementError(f"{name}.dat: {len(names)} names for {len(values)} values")
+    # node voltages only: the scale, branch currents and device-internal nodes are left out
+    return "\n".join(f".nodeset v({node})={float(value):.6g}" for node, value in zip(names, values)
+                     if "#" not in node and node != "time")
+
+
 def read_table(path, complex_columns=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -80,6 +106,9 @@ def read_table(path, complex_columns=False):
         raise MeasurementError(f"{path}: unparsed line ({error})") from None
     columns = {}
     if complex_columns:
+        # ngspice names a complex vector once for each of its two columns
+        if len(names) == data.shape[1] and names[1::2] == names[2::2]:
+            names = names[:1] + names[1::2]
         if data.shape[1] != 1 + 2 * (len(names) - 1):
             raise MeasurementError(f"{path}: {data.shape[1]} columns for {len(names)} complex vectors")
         columns[names[0]] = data[:, 0]

@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from measure import ngspice
 from measure.loop import phase_margin, tian_loop_gain
 from measure.response import MeasurementError, attenuation_db, bandwidth_3db
 from measure.spectrum import im3_dbc, tone_amplitudes
@@ -105,13 +106,38 @@ def test_phase_margin_follows_the_second_pole():
     assert high > low + 30
 
 
-def test_phase_margin_rejects_positive_feedback_and_no_crossover():
-    with pytest.raises(MeasurementError):
-        phase_margin(FREQ, -two_pole_loop(1000, 1e5, 20e6))
+def test_phase_margin_of_positive_feedback_is_negative():
+    margin, _ = phase_margin(FREQ, -two_pole_loop(1000, 1e5, 20e6))
+    assert margin == pytest.approx(25.3 - 180, abs=0.3)
+
+
+def test_phase_margin_ignores_the_phase_below_crossover():
+    # a loop through a second integrator starts at -90 degrees
+    s = 2j * np.pi * FREQ
+    loop = two_pole_loop(1000, 1e5, 20e6) * (1 + 2 * np.pi * 1e6 / s)
+    margin, _ = phase_margin(FREQ, loop)
+    assert margin == pytest.approx(24.0, abs=0.3)
+
+
+def test_phase_margin_picks_the_worse_crossover_in_both_orders():
+    freq = np.array([1e6, 2e6, 3e6, 4e6, 5e6, 6e6])
+    magnitude = np.array([4.0, 0.5, 4.0, 4.0, 0.5, 0.5])
+    for first, second in ((-100.0, -150.0), (-150.0, -100.0)):
+        phase = np.array([first, first, first, second, second, second])
+        margin, crossover = phase_margin(freq, magnitude * np.exp(1j * np.radians(phase)))
+        assert margin == pytest.approx(30.0)
+        assert crossover == pytest.approx(1.587e6 if first == -150.0 else 4.642e6, rel=0.01)
+
+
+def test_phase_margin_rejects_no_crossover_and_garbled_input():
     with pytest.raises(MeasurementError):
         phase_margin(FREQ, two_pole_loop(0.5, 1e5, 20e6))
     with pytest.raises(MeasurementError):
         phase_margin(FREQ, two_pole_loop(1e9, 1e9, 2e9))
+    with pytest.raises(MeasurementError):
+        phase_margin(FREQ[::-1], two_pole_loop(1000, 1e5, 20e6))
+    with pytest.raises(MeasurementError):
+        phase_margin(FREQ[:-1], two_pole_loop(1000, 1e5, 20e6))
 
 
 def test_tian_recovers_a_known_loop():
@@ -149,3 +175,18 @@ def test_tian_rejects_unequal_runs():
         tian_loop_gain([1, 2], [1, 2], [1, 2, 3], [1, 2, 3])
     with pytest.raises(MeasurementError):
         tian_loop_gain([1, np.nan], [1, 2], [1, 2], [1, 2])
+
+
+def test_read_table_pairs_complex_columns(tmp_path):
+    table = tmp_path / "loop.dat"
+    table.write_text(" frequency vt vt it it\n 1e4 2.0 -0.5 1e-4 3e-4\n 2e4 1.5 -1.0 2e-4 4e-4\n")
+    columns = ngspice.read_table(table, complex_columns=True)
+    assert columns["vt"][0] == complex(2.0, -0.5)
+    assert columns["it"][1] == complex(2e-4, 4e-4)
+
+
+def test_read_table_rejects_a_short_row(tmp_path):
+    table = tmp_path / "loop.dat"
+    table.write_text(" frequency vt vt\n 1e4 2.0 -0.5\n 2e4 1.5\n")
+    with pytest.raises(MeasurementError):
+        ngspice.read_table(table, complex_columns=True)

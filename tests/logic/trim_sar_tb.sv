@@ -13,7 +13,7 @@ module trim_sar_tb;
   localparam int SEARCH_WAIT = 60;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   logic       trim_start = 1'b0;
   logic       comp_out = 1'b0;
   logic [4:0] fuse_code = '0;
@@ -27,6 +27,7 @@ module trim_sar_tb;
   logic [4:0] filter_code;
 
   int         failures = 0;
+  int         reset_unknowns = 0;
   int         trip_code = 0;
   int         strobes = 0;
   logic [4:0] released_code;
@@ -146,6 +147,17 @@ module trim_sar_tb;
     check(trim_code == code, $sformatf("%s: trip at %0d gave code %0d", name, code, trim_code));
   endtask
 
+  // Count output bits that are X or Z while in reset
+  task automatic count_unknowns(input string name);
+    logic [16:0] outputs;
+    outputs = {trim_en, replica_reset, comp_az, comp_strobe, trim_done, trim_code, filter_code};
+    for (int k = 0; k < $bits(outputs); k++)
+      if ($isunknown(outputs[k])) begin
+        reset_unknowns++;
+        $display("UNKNOWN at %0.1f ns: %s, output bit %0d", $realtime, name, k);
+      end
+  endtask
+
   task automatic check_reset_values(input string name);
     check(trim_code == 5'd12, {name, ": trim_code not 12"});
     check(!trim_en && !trim_done && !comp_strobe, {name, ": trim_en, trim_done or comp_strobe high"});
@@ -155,8 +167,12 @@ module trim_sar_tb;
   initial begin
     // Check the power-up state
     $display("trim_sar_tb: power-up");
+    #1 rst_n = 1'b0;
+    #1;
+    count_unknowns("power-up");
     repeat (3) @(posedge clk);
     #1;
+    count_unknowns("power-up");
     check_reset_values("power-up");
     check(filter_code == 5'd12, "power-up: filter_code not 12");
     @(negedge clk) rst_n = 1'b1;
@@ -200,6 +216,7 @@ module trim_sar_tb;
     repeat (30) @(posedge clk);
     #7 rst_n = 1'b0;
     #1;
+    count_unknowns("asynchronous reset");
     check_reset_values("asynchronous reset");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -209,7 +226,7 @@ module trim_sar_tb;
     start_search(17);
     finish_search(17, "after reset");
 
-    $display("trim_sar_tb: done, failures %0d", failures);
+    $display("trim_sar_tb: done, failures %0d, reset unknowns %0d", failures, reset_unknowns);
     $finish;
   end
 
