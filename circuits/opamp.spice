@@ -26,9 +26,14 @@ XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=136 l=0.5 nf=8 ad=19.72
 * fixed load, 3 units of the bias line (30 uA), L 1 for output resistance
 XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* controlled load, gm/ID 12 at L 1 (gmid table, tt): 3 uA/um, 30 uA
-XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* controlled load, gm/ID 12 at L 1 (gmid table, tt): 3 uA/um, 70 uA
+XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* Source 4 units into each first-stage output, more than the fixed load sinks. With the input
+* pair cut off by a high input common mode, the outputs then rise and turn the second-stage pair
+* on, where the fixed load alone would hold them at ground and lock the opamp with its outputs high.
+XMBL1A mid_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
+XMBL1B mid_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
 
 * first-stage common-mode sense
 * followers at the second-stage pair density (gm/ID 18 at L 0.35, 2.4 uA/um), so their

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while the first circuit was brought up is kept here with its cause and its fix.
+Figures are from ``signoff sim signoff/lowpass.toml BENCH --corner tt`` on the schematic.
+
+Replica locked up in reset
+--------------------------
+
+The stability bench found the replica's opamp with both outputs near 1.57 V, its first-stage
+outputs at ground and its common-mode loops at -140 dB, while the replica was held in reset. The
+same state came back when ``trim_en`` was raised 1 us after the supply.
+
+Cause: the reset switches make the opamp a follower, so its input common mode follows its output
+common mode. Once the outputs run high, the PMOS input pair is cut off, the fixed first-stage
+loads pull both first-stage outputs to ground, the NMOS second-stage pair turns off, and nothing is
+left to pull the outputs down. Shorting the outputs to each other and the inputs to each other
+instead removed the lock-up, but the output short (100 Ohm against the opamp's own drive) left
+-44 to +31 mV across the outputs at release over 8 mismatch samples, which spread the searched code
+from 6 to 15.
+
+Fix: the follower reset stays, and two more transmission gates hold both outputs at ``vcm`` during
+reset. The held replica now sits at 0.75 V, and the 8 mismatch samples of the trim bench give codes
+10 to 12 and 9.88 to 10.41 MHz.
+
+Filter operating point only through the transient fallback
+----------------------------------------------------------
+
+Every operating point of the filter fails Newton, gmin stepping and source stepping, and ngspice
+falls back to a transient operating point, which takes about 5 s each time. The stability bench took
+130 s for one case of 24 AC runs.
+
+Cause: not found yet. One opamp alone converges with gmin stepping, and the filter fails with or
+without its arrays.
+
+Fix (bench only): the stability bench finds the operating point once and starts every AC run from
+it with ``.nodeset``, which brings a case down to 25 s with the same margins.
+
+Loss resistor in the opamp loop bench
+-------------------------------------
+
+The loop bench of the opamp read a differential crossover of 6.4 MHz.
+
+Cause: a res_high_po of 1e6 um length was placed across each integrating capacitor as a "no loss"
+element. Its substrate capacitance, about 100 pF, loaded the summing nodes.
+
+Fix: the resistor was removed. The crossover reads 345 MHz with 53 degrees of margin.
+
+Comparison read as output redirection
+-------------------------------------
+
+The comparator bench printed a flip point of 10 mV (no flip found) although the decisions flipped
+between +0.5 and +1 mV.
+
+Cause: ``>`` in an ngspice control line redirects output, so ``let high = level > half`` wrote to a
+file named ``half``.
+
+Fix: the comparisons use ``gt`` and ``lt``. The flip point reads 0.75 mV at all three corners.
+
+Input common mode lost in the two-tone bench
+--------------------------------------------
+
+The first IM3 run gave -41 dBc with the tones compressed by 3.5 dB.
+
+Cause: the two-tone sources were written as ``dc 0.75 sin(0 ...)``. The sine's own offset sets the
+value in a transient, so the inputs sat at 0 V and INT1's summing nodes at 0.375 V.
+
+Fix: the first sine of each side carries the 0.75 V offset. IM3 reads -74.2 dBc.
+
+Phase margin rejected loops through other integrators
+-----------------------------------------------------
+
+The phase-margin reader refused INT3's loop because the loop gain was not positive at 100 kHz.
+
+Cause: a break at INT3's output also opens the loop through INT2, so the phase at low frequency is
+set by the other integrator and not by the sign of the loop.
+
+Fix: the reader judges only the falls of the loop gain through one and keeps the worst margin, folded
+into -180 to 180 degrees, so a loop of the wrong sign reads a negative margin. Tests cover both
+orders of two crossovers and a loop that starts at -90 degrees.
+
+Reset unknowns in the logic testbench
+-------------------------------------
+
+The reset check counted 15 unknown outputs at 1 ns.
+
+Cause: the testbench declared the reset pin low from time zero, which gives no falling edge, so the
+asynchronous reset acted only at the first clock.
+
+Fix: the testbench starts the reset pin unknown and drives it low at 1 ns, as a pad does at power-up.
+No output is unknown after that edge.
