@@ -243,16 +243,17 @@ Xr43n_4 r43n_3 r43n_4 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xr43n_5 r43n_4 s4n vss sky130_fd_pr__res_high_po w=1 l=6.53
 
 * phase lead across every SUM resistor
-* Each capacitor is 0.5 pF times the resistor's conductance over that of the feedback resistor, so the
-* feedback factor stays flat and the summing node's parasitic adds no pole.
-xcf4p outp s4n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcf4n outn s4p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc41p x1p s4p sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-xc41n x1n s4n sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-xc42p x2p s4n sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-xc42n x2n s4p sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-xc43p x3p s4p sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc43n x3n s4n sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* Each capacitor is 1.5 pF times the resistor's conductance over that of the feedback resistor, so the
+* feedback factor stays flat. The summing node carries about 1.5 pF of the opamp's input pairs, and
+* 0.5 pF left SUM with 44 degrees and 1.0 pF with 46.
+xcf4p outp s4n sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcf4n outn s4p sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xc41p x1p s4p sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+xc41n x1n s4n sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+xc42p x2p s4n sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85
+xc42n x2n s4p sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85
+xc43p x3p s4p sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc43n x3n s4n sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * estimated wire loads
 * Summing nodes are short; outputs run to the next stage and the SUM inputs.

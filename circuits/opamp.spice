@@ -61,9 +61,12 @@ XCC1B mid_p cm1_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 * second stage
 * 60 units, 600 uA, vdsat 0.11 V under the 0.16 V left at ss and 0.8 V input
 XMT2 tail_ff ibias vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.9 ps=1014
-* feedforward pair in its own well, gm/ID 12 at L 0.35 (gmid table, tt): 0.95 uA/um, gm 3.6 mS
-XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
-XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
+* feedforward pair in its own well, gm/ID 12 at L 0.5 (gmid table, tt): 0.81 uA/um, gm 3.6 mS
+* L 0.5 rather than 0.35 raises |Vth| at ff_hot from 0.12 to 0.21 V. The pair's drains swing above
+* its gates' common mode by up to |Vth| before it leaves saturation, and 0.12 V was less than the
+* two-tone peak.
+XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
+XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
 * gm/ID 18 at L 0.35 (gmid table, tt): 2.4 uA/um, gm 5.4 mS and a low gate voltage for ff
 XM2A outp mid_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
 XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
@@ -89,7 +92,7 @@ XME2B cm2_out vcm tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.2
 * tail density, 1/60 of the controlled tail
 XMD2A mirror2 mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2B cm2_out mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* fast path, 150 fF per side
-XCC2A outp cm2_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCC2B outn cm2_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* fast path, 250 fF per side for margin with SUM's heavier load
+XCC2A outp cm2_out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCC2B outn cm2_out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .ends

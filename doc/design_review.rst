@@ -83,13 +83,15 @@ names a part that stands in ``signoff/pending``.
      - serious
      - Cc ends on the ``cm2_out`` side inside the opamp and only the controlled tail gates sit on
        ``cm2_gate``, so the break cuts both paths.
-     - Row ``cm2_phase_margin`` (stability bench) and ``benches/opamp_loops.sp``.
+     - Row ``cm2_phase_margin`` (stability bench), ``benches/opamp_loops.sp``, and the planted
+       fault ``no_cm2_compensation``, which removes Cc and must fail that row.
    * - 10
      - The delay of the replica and comparator at the trip was not budgeted. Each nanosecond of lag
        in the 100 ns window costs 1 %, and the reset switch leaves vref·Ron/59 kOhm at the output,
        1 % per 590 Ohm.
      - serious
-     - The reset switch is a transmission gate of about 100 Ohm (0.17 %). The trim bench prints the
-       time constant the replica showed in its last window (``replica_tau_ns``).
+     - The reset switch is a transmission gate of about 100 Ohm, which leaves 0.34 mV (0.1 % of
+       vref). The trim bench prints the time constant that the replica showed in its last window
+       (``replica_tau_ns``).
      - Trim bench. Absorbing the typical trip error in the replica resistor and bounding its corner
-       spread is still open (``signoff/pending``).
+       spread to 0.3 % is not built yet (``signoff/pending``).
