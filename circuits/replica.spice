@@ -1,8 +1,10 @@
 * Replica integrator
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
-* input resistor 5.875 R0 (23 segments plus 2 in parallel), on vref in every phase
-* Its time constant with the search register's array equals the 100 ns window when the filter's biquad is at f0.
+* input resistor 5.75 R0 (23 segments), on vref in every phase
+* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. With that value the trimmed
+* filter came out 2 % above 10 MHz at tt (trim bench, schematic), so the resistor is half a segment
+* shorter, which absorbs that typical error in the searched code.
 xrep sp sn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
 Xrrepp_1 vrefp rrepp_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepp_2 rrepp_1 rrepp_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
@@ -26,9 +28,7 @@ Xrrepp_19 rrepp_18 rrepp_19 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepp_20 rrepp_19 rrepp_20 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepp_21 rrepp_20 rrepp_21 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepp_22 rrepp_21 rrepp_22 vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepp_23 rrepp_22 rrepp_23 vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepp_p1 rrepp_23 sp vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepp_p2 rrepp_23 sp vss sky130_fd_pr__res_high_po w=1 l=6.53
+Xrrepp_23 rrepp_22 sp vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_1 vrefn rrepn_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_2 rrepn_1 rrepn_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_3 rrepn_2 rrepn_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
@@ -51,9 +51,7 @@ Xrrepn_19 rrepn_18 rrepn_19 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_20 rrepn_19 rrepn_20 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_21 rrepn_20 rrepn_21 vss sky130_fd_pr__res_high_po w=1 l=6.53
 Xrrepn_22 rrepn_21 rrepn_22 vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepn_23 rrepn_22 rrepn_23 vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepn_p1 rrepn_23 sn vss sky130_fd_pr__res_high_po w=1 l=6.53
-Xrrepn_p2 rrepn_23 sn vss sky130_fd_pr__res_high_po w=1 l=6.53
+Xrrepn_23 rrepn_22 sn vss sky130_fd_pr__res_high_po w=1 l=6.53
 xcap_p sn outp c0 c1 c2 c3 c4 vdd vss cap_array
 xcap_n sp outn c0 c1 c2 c3 c4 vdd vss cap_array
 
