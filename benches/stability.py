@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Stability bench: Tian probes in copies of the filter and replica parents."""
-import re
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -111,15 +108,19 @@ def probe_node(parent_text, name, loop):
     raise MeasurementError(f"opamp {name} not found")
 
 
+# inputs held at the common mode: the probe must be the only AC source
+QUIET_INPUTS = ["vinp inp_drive 0 dc 0.75", "vinn inn_drive 0 dc 0.75"]
+
+
 def filter_bench(env, code):
     # the macro with trim off and the filter's code from the bench
-    return [macro(env, trim_on=False, fuse_code=code).replace(
+    return [macro(env, trim_on=False, fuse_code=code, source=QUIET_INPUTS).replace(
         f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
 
 
 def replica_bench(env, code):
     # the macro with trim on, the search register at the code, the replica held in reset
-    text = macro(env, trim_on=True, fuse_code=12).replace(
+    text = macro(env, trim_on=True, fuse_code=12, source=QUIET_INPUTS).replace(
         f".include {env.root / 'circuits' / 'replica.spice'}\n", "")
     drive = ["vreset reset_drive 0 {vdd}", "rreset reset_drive rep_reset 1k",
              "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",

@@ -70,14 +70,29 @@ Fix: the first sine of each side carries the 0.75 V offset. IM3 reads -74.2 dBc.
 Phase margin rejected loops through other integrators
 -----------------------------------------------------
 
-The phase-margin reader refused INT3's loop because the loop gain was not positive at 100 kHz.
+The phase-margin reader refused the filter's loops because the loop gain was not positive at
+100 kHz.
 
-Cause: a break at INT3's output also opens the loop through INT2, so the phase at low frequency is
-set by the other integrator and not by the sign of the loop.
+Cause: a break at INT2's output also opens the loop through INT3, so that loop gain starts at -172
+degrees, set by the other integrator and not by the sign of the loop. The next failure made every
+other loop of the filter start near -180 degrees as well.
 
 Fix: the reader judges only the falls of the loop gain through one and keeps the worst margin, folded
 into -180 to 180 degrees, so a loop of the wrong sign reads a negative margin. Tests cover both
 orders of two crossovers and a loop that starts at -90 degrees.
+
+Signal source left on in the stability bench
+--------------------------------------------
+
+INT1, INT3 and SUM showed a loop gain of -2 (6 dB at -180 degrees) up to a few MHz, and INT3 at
+ff_hot and code 0 read 44.2 degrees at a crossover of 15 MHz.
+
+Cause: the stability bench took the macro with its default 1 V differential AC source at the
+inputs, so each Tian run had a second excitation beside the probe.
+
+Fix: the stability bench holds the inputs at 0.75 V with no AC source. The same loops read 34 to
+46 dB at 100 kHz and cross over only near 200 MHz (INT3 at ff_hot and code 0: 59.7 degrees at
+184 MHz).
 
 Reset unknowns in the logic testbench
 -------------------------------------
