@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl gmid typical test unit signoff clean
+.PHONY: all rtl gmid typical comparator test unit signoff clean
 
 # build everything from source
 all: rtl
@@ -26,6 +26,12 @@ build/gmid/%.csv: tools/gmid.py
 # the trimmed filter at the typical corner
 typical: all
 	signoff sim $(CONFIG) trim --corner tt
+
+# comparator flip point with the residue swept around a 0.4 V reference, every corner
+comparator:
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) comparator --corner $$corner --out build/signoff/comparator.$$corner || exit 1; \
+	done
 
 # what CI runs
 test: all unit signoff

@@ -14,8 +14,14 @@ XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=
 * tail-voltage reference, 10 uA into 20 kOhm
 * 1 unit
 XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRREF1 vref rref vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRREF2 rref vss vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRREF1_1 vref xrref1_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF1_2 xrref1_1 xrref1_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF1_3 xrref1_2 xrref1_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF1_4 xrref1_3 rref vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF2_1 rref xrref2_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF2_2 xrref2_1 xrref2_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF2_3 xrref2_2 xrref2_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF2_4 xrref2_3 vss vss sky130_fd_pr__res_high_po w=1 l=6.53
 
 * first stage
 * 12 units, 120 uA
@@ -43,8 +49,14 @@ XMFB sense_p mid_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * 1 unit of the bias line each
 XMSA sense_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSB sense_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRS1A sense_n sense1 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS1B sense_p sense1 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS1A_1 sense_n xrs1a_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1A_2 xrs1a_1 xrs1a_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1A_3 xrs1a_2 xrs1a_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1A_4 xrs1a_3 sense1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1B_1 sense_p xrs1b_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1B_2 xrs1b_1 xrs1b_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1B_3 xrs1b_2 xrs1b_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1B_4 xrs1b_3 sense1 vss sky130_fd_pr__res_high_po w=1 l=6.53
 
 * first-stage error amplifier, mirror load
 * 1 unit
@@ -74,14 +86,38 @@ XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.9
 XMT4 tail_n cm2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
 
 * output common-mode sense, 40 kOhm per side
-XRS2A outp sa1 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2B sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2C sa2 sa3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2D sa3 sense2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2E outn sb1 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2F sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2G sb2 sb3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRS2H sb3 sense2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRS2A_1 outp xrs2a_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2A_2 xrs2a_1 xrs2a_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2A_3 xrs2a_2 xrs2a_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2A_4 xrs2a_3 sa1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2B_1 sa1 xrs2b_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2B_2 xrs2b_1 xrs2b_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2B_3 xrs2b_2 xrs2b_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2B_4 xrs2b_3 sa2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2C_1 sa2 xrs2c_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2C_2 xrs2c_1 xrs2c_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2C_3 xrs2c_2 xrs2c_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2C_4 xrs2c_3 sa3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2D_1 sa3 xrs2d_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2D_2 xrs2d_1 xrs2d_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2D_3 xrs2d_2 xrs2d_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2D_4 xrs2d_3 sense2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2E_1 outn xrs2e_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2E_2 xrs2e_1 xrs2e_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2E_3 xrs2e_2 xrs2e_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2E_4 xrs2e_3 sb1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2F_1 sb1 xrs2f_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2F_2 xrs2f_1 xrs2f_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2F_3 xrs2f_2 xrs2f_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2F_4 xrs2f_3 sb2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2G_1 sb2 xrs2g_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2G_2 xrs2g_1 xrs2g_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2G_3 xrs2g_2 xrs2g_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2G_4 xrs2g_3 sb3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2H_1 sb3 xrs2h_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2H_2 xrs2h_1 xrs2h_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2H_3 xrs2h_2 xrs2h_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2H_4 xrs2h_3 sense2 vss sky130_fd_pr__res_high_po w=1 l=6.53
 
 * output error amplifier, mirror load
 * 2 units

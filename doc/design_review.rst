@@ -23,8 +23,8 @@ names a part that stands in ``signoff/pending``.
      - The comparator is capacitively coupled and auto-zeroed. Its input capacitors hold the
        reference during reset and integration and move to the replica outputs before the strobe, so
        the preamplifier only sees the residue at its own common mode.
-     - ``benches/comparator.sp`` (flip point with the residue swept at 0.4 V reference, every
-       corner) and the trim bench's code against the corner's R·C.
+     - ``make comparator``, outside CI: flip point with the residue swept by ±5 mV around a 0.4 V
+       reference, 0.75 mV at tt, ss_cold and ff_hot. In CI, the trim bench's code at every corner.
    * - 2
      - The replica loaded the reference string only while it integrated, so the integrated
        reference was low by the string's resistance over 59 kOhm, and an input switch added its own

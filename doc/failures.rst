@@ -36,6 +36,18 @@ without its arrays.
 Fix (bench only): the stability bench finds the operating point once and starts every AC run from
 it with ``.nodeset``, which brings a case down to 25 s with the same margins.
 
+Comparator memory with unit-segment loads
+-----------------------------------------
+
+The resistors of the opamp and the bias cell were rebuilt from the filter's unit segment (w=1,
+l=6.53). The same change in the comparator, 50 kOhm loads of 20 segments, moved the flip point from
+0.75 to 0.375 mV and left the decision high for a -0.25 mV residue that followed a +5 mV one at
+ff_hot. Loads of 10 segments with twice the current gave the same result.
+
+Cause: not found yet. The single narrow strips (w=0.35, l=49.2) show neither effect.
+
+Fix: none yet. The comparator keeps its narrow strips, and the case stands in ``signoff/pending``.
+
 Loss resistor in the opamp loop bench
 -------------------------------------
 

@@ -24,10 +24,34 @@ code on the capacitor arrays, and the code is read out to fuse pins.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no block is drawn yet. Each
-was made by the command in the Run column on 2026-12-23.
+Every figure below is from the schematic with estimated wire loads, because no block is drawn yet.
+Each was made on 2026-12-23 by the run in the last column.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.95 MHz (code 12) | tt | schematic | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.82 to 10.07 MHz | all corners | schematic | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.68 to 10.16 MHz | tt | schematic | CI |
+| Attenuation at 20 MHz | at least 28 dB | 44.6 dB worst | ss_cold | schematic | CI |
+| Bandwidth error before trim (code 12) | reported | -22.0 to +30.4 % | ss_cold, ff_hot | schematic | CI |
+| Differential loop phase margin | at least 45 deg | 46.3 deg worst | tt | schematic | CI |
+| First-stage common-mode loop margin | at least 45 deg | 80.5 deg worst | ss_cold | schematic | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 65.0 deg worst | ff_hot | schematic | CI |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 0.24 mV worst | ss_cold | schematic | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -61.3 dBc worst | ff_hot | schematic | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -81.0 dBc | tt | schematic | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 329 uV | tt | schematic | CI |
+| Supply current, trim off | at most 6 mA | 3.34 mA | tt | schematic | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.54 mV, not met | tt | schematic | CI |
+| Model IM3 against transistors | within 3 dB | not built | | | |
+| trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
+| trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
+| trim_sar flow slack and violations | 0 or better | not built | | | |
+| Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | all corners | schematic | `make comparator` |
+
+CI is `.ci/run` on a clean clone of this repository. The comparator row comes from `make comparator`,
+which CI does not run. The noise bench also checks that the poly resistors make noise in `.noise`:
+R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
