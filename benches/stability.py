@@ -66,13 +66,13 @@ def injections(prefix, name, loop, kind):
     return [(f"{kind}.{prefix}.{kind}probe_{name}_{loop}", 1)]
 
 
-def deck(env, parent, code, parent_text, probes, prefix, bench_lines, power_up, loops):
+def deck(env, label, parent, code, parent_text, probes, prefix, bench_lines, power_up):
     # Each run switches one probe's AC magnitude on and off again with alter, so the
     # circuit is set up once and the operating point is the same for every run.
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     outputs = []
     for tag, name in probes:
-        for loop in loops:
+        for loop in LOOPS:
             for run, kind in enumerate(("v", "i"), start=1):
                 sources = injections(prefix, name, loop, kind)
                 control += [f"alter @{source}[acmag]={magnitude}" for source, magnitude in sources]
@@ -84,16 +84,16 @@ def deck(env, parent, code, parent_text, probes, prefix, bench_lines, power_up, 
                 else:
                     node = f"{prefix}.{probe_node(parent_text, name, loop)}"
                     control += [f"let vt = v({node})", f"let it = i(v.{prefix}.vprobe_{name}_{loop})"]
-                output = f"{prefix.replace('.', '_')}_{tag}_{loop}_c{code}_r{run}.dat"
+                output = f"{label}_{tag}_{loop}_c{code}_r{run}.dat"
                 control.append(f"wrdata {output} vt it")
                 outputs.append(output)
     control += [".endc", ".end"]
     circuit = "\n".join([parent_text, *bench_lines])
-    op_name = f"{prefix.replace('.', '_')}_{parent}_c{code}_op"
+    op_name = f"{label}_{parent}_c{code}_op"
     if power_up:
         # Start from the state that the trim branch reaches when trim_en rises after the supply,
         # because the held replica also has a stable state with its opamp's input pair cut off.
-        start = ngspice.nodesets(env.folder, op_name, circuit.replace(TRIM_ON, TRIM_AFTER_SUPPLY), settle=3e-6)
+        start = ngspice.nodesets(env.folder, op_name, circuit.replace(TRIM_ON, TRIM_AFTER_SUPPLY), settle=2e-6)
     else:
         start = ngspice.nodesets(env.folder, op_name, circuit)
     text = "\n".join([f"stability {parent} code {code}", circuit, start, *control])
@@ -118,32 +118,42 @@ def filter_bench(env, code):
         f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
 
 
-def replica_bench(env, code):
-    # the macro with trim on, the search register at the code, the replica held in reset
-    text = macro(env, trim_on=True, fuse_code=12, source=QUIET_INPUTS).replace(
-        f".include {env.root / 'circuits' / 'replica.spice'}\n", "")
-    drive = ["vreset reset_drive 0 {vdd}", "rreset reset_drive rep_reset 1k",
-             "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
-             "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k",
-             TRIM_ON, "rtrim trim_drive trim_en 1k"]
-    drive += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
+def trim_branch(env, code, inputs, reset, comparator):
+    """The replica with the bias cell, trim on and the search register at the code.
+
+    The filter is left out, so the replica's power-up transient stays short. The bias cell's filter
+    outputs sink into 10 kOhm from the supply instead of the opamps' diodes.
+    """
+    lines = [env.includes(),
+             "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
+             f"xdut {inputs} rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
+             "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
+             "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50",
+             "ven en_drive 0 {vdd}", "ren en_drive en 1k", TRIM_ON, "rtrim trim_drive trim_en 1k",
+             f"vreset reset_drive 0 {{{reset}*vdd}}", "rreset reset_drive rep_reset 1k"]
+    lines += [f"rib{k} vdd ib{k} 10k" for k in range(1, 5)]
+    lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
               for k, bit in enumerate(bits(code))]
-    return [text, *drive]
+    if comparator:
+        # comparator on the reference during reset, as in the macro, with the macro's wire loads
+        lines += ["xcomp rep_outp rep_outn vrefp vrefn comp_az comp_strobe comp_out ib_cmp vdd 0 comparator",
+                  "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
+                  "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k",
+                  "cwire_vrefp vrefp 0 60f", "cwire_vrefn vrefn 0 60f",
+                  "cwire_p rep_outp 0 40f", "cwire_n rep_outn 0 40f"]
+    else:
+        lines += ["rib_cmp vdd ib_cmp 10k", "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
+    return lines
+
+
+def replica_bench(env, code):
+    # replica held in reset on the vref string, loaded by the comparator
+    return trim_branch(env, code, "vrefp vrefn", reset=1, comparator=True)
 
 
 def integrating_bench(env, code):
     # replica alone with its reset open; equal inputs keep the open integrator at its common mode
-    lines = [env.includes(),
-             "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
-             "xdut vin vin rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
-             "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
-             "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50", "rvin vcm_drive vin 3k",
-             "ven en_drive 0 {vdd}", "ren en_drive en 1k", TRIM_ON, "rtrim trim_drive trim_en 1k",
-             "vreset reset_drive 0 0", "rreset reset_drive rep_reset 1k",
-             "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
-    lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
-              for k, bit in enumerate(bits(code))]
-    return lines
+    return [*trim_branch(env, code, "vin vin", reset=0, comparator=False), "rvin vcm_drive vin 3k"]
 
 
 def margins(env, name, outputs):
@@ -160,15 +170,15 @@ def margins(env, name, outputs):
 def main():
     env = ngspice.Environment()
     worst = {loop: [] for loop in LOOPS}
-    cases = [("filter", "xdut.xfilter", code, filter_bench(env, code), False, LOOPS) for code in CODES]
-    cases += [("replica", "xdut.xreplica", code, replica_bench(env, code), True, LOOPS) for code in CODES]
-    cases += [("replica", "xdut", code, integrating_bench(env, code), True, LOOPS) for code in CODES]
-    for parent, prefix, code, bench_lines, power_up, loops in cases:
+    cases = [("filter", "filter", "xdut.xfilter", code, filter_bench(env, code), False) for code in CODES]
+    cases += [("held", "replica", "xdut", code, replica_bench(env, code), True) for code in CODES]
+    cases += [("integrating", "replica", "xdut", code, integrating_bench(env, code), True) for code in CODES]
+    for label, parent, prefix, code, bench_lines, power_up in cases:
         source = (env.root / "circuits" / f"{parent}.spice").read_text()
         text, probes = probed_parent(source, parent)
-        body, outputs = deck(env, parent, code, text, probes, prefix, bench_lines, power_up, loops)
-        name = f"{parent}_{prefix.replace('.', '_')}_c{code}"
-        ngspice.progress(f"stability: {parent} at code {code}, {len(outputs) // 2} loops")
+        body, outputs = deck(env, label, parent, code, text, probes, prefix, bench_lines, power_up)
+        name = f"{label}_c{code}"
+        ngspice.progress(f"stability: {label} {parent} at code {code}, {len(outputs) // 2} loops")
         ngspice.run(env.folder, name, body, expect=outputs)
         for key, (margin, crossover) in margins(env, name, outputs).items():
             ngspice.progress(f"stability: {key} margin {margin:.1f} deg at {crossover / 1e6:.0f} MHz")

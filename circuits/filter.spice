@@ -244,8 +244,8 @@ Xr43n_5 r43n_4 s4n vss sky130_fd_pr__res_high_po w=1 l=6.53
 
 * phase lead across every SUM resistor
 * Each capacitor is 1.5 pF times the resistor's conductance over that of the feedback resistor, so the
-* feedback factor stays flat. The summing node carries about 1.5 pF of the opamp's input pairs, and
-* 0.5 pF left SUM with 44 degrees and 1.0 pF with 46.
+* feedback factor stays flat. The input pairs put about 1.5 pF on the summing node (2/3 W L Cox),
+* and SUM read 44 degrees with 0.5 pF and 46 with 1.0 pF (stability bench, tt, code 0).
 xcf4p outp s4n sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xcf4n outn s4p sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xc41p x1p s4p sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42

@@ -51,7 +51,8 @@ names a part that stands in ``signoff/pending``.
        (0.3 to 0.5 pF) adds a pole at 67 to 112 MHz, leaving 26 to 38 degrees of margin.
      - serious
      - A MIM capacitor across every SUM resistor in the coefficient ratio, so the feedback factor is
-       flat.
+       flat. The first circuit needs 1.5 pF across R_f, because the opamp's input pairs load the
+       summing node with about 1.5 pF.
      - Row ``loop_phase_margin``, probe on SUM at codes 0 and 31.
    * - 6
      - The fuse multiplexer also fed the replica, so a fused part searched again kept the replica at

@@ -31,7 +31,7 @@ Each was made on 2026-12-23 by the run in the last column.
 |---|---|---|---|---|---|
 | Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.95 MHz (code 12) | tt | schematic | CI |
 | Bandwidth after trim | 9.4 to 10.6 MHz | 9.82 to 10.07 MHz | all corners | schematic | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.68 to 10.16 MHz | tt | schematic | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.68 to 10.19 MHz | tt | schematic | CI |
 | Attenuation at 20 MHz | at least 28 dB | 44.6 dB worst | ss_cold | schematic | CI |
 | Bandwidth error before trim (code 12) | reported | -22.0 to +30.4 % | ss_cold, ff_hot | schematic | CI |
 | Differential loop phase margin | at least 45 deg | 46.3 deg worst | tt | schematic | CI |
@@ -42,7 +42,7 @@ Each was made on 2026-12-23 by the run in the last column.
 | IM3 at typical (stretch) | at most -60 dBc | -81.0 dBc | tt | schematic | CI |
 | Output noise, 0.1 to 20 MHz | at most 500 uV | 329 uV | tt | schematic | CI |
 | Supply current, trim off | at most 6 mA | 3.34 mA | tt | schematic | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.54 mV, not met | tt | schematic | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 11.45 mV, not met | tt | schematic | CI |
 | Model IM3 against transistors | within 3 dB | not built | | | |
 | trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
