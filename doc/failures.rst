@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the first circuit was brought up is kept here with its cause and its fix.
-Figures are from ``signoff sim signoff/lowpass.toml BENCH --corner tt`` on the schematic.
+Figures are from ``signoff sim signoff/lowpass.toml BENCH --corner CORNER`` on the schematic, at
+the corner named, unless a note names CI.
 
 Replica locked up in reset
 --------------------------
@@ -20,21 +21,56 @@ instead removed the lock-up, but the output short (100 Ohm against the opamp's o
 from 6 to 15.
 
 Fix: the follower reset stays, and two more transmission gates hold both outputs at ``vcm`` during
-reset. The held replica now sits at 0.75 V, and the 8 mismatch samples of the trim bench give codes
-10 to 12 and 9.88 to 10.41 MHz.
+reset. The held replica now sits at 0.75 V, and the 8 mismatch samples of the trim bench gave codes
+10 to 12 and 9.88 to 10.41 MHz at tt.
 
-Filter operating point only through the transient fallback
-----------------------------------------------------------
+Filter opamps locked up at ss_cold
+----------------------------------
 
-Every operating point of the filter fails Newton, gmin stepping and source stepping, and ngspice
-falls back to a transient operating point, which takes about 5 s each time. The stability bench took
+The trim bench at ss_cold read 23.3 MHz at code 12 and 0.8 dB of attenuation at 20 MHz. All four
+filter opamps sat with their outputs at 1.59 V and their first-stage outputs at ground.
+
+Cause: the mechanism of the replica's lock-up above, through the filter's resistors. At ss_cold
+|Vth| of the PMOS input pair is 0.60 V, so an input common mode above about 0.9 V cuts the pair off,
+and the fixed first-stage loads then hold the second-stage pair off.
+
+Fix: a PMOS source of 40 uA into each first-stage output, more than the 30 uA fixed load, with the
+controlled load widened to carry 70 uA. With the pair cut off, the first-stage outputs now rise and
+pull the outputs down. Every corner then settles at 0.75 V, and the filter's operating point
+converges with gmin stepping instead of through the transient fallback.
+
+Slow operating point of the filter
+----------------------------------
+
+Before the fix above, every operating point of the filter failed Newton, gmin stepping and source
+stepping, and ngspice fell back to a transient operating point of about 5 s. The stability bench took
 130 s for one case of 24 AC runs.
 
-Cause: not found yet. One opamp alone converges with gmin stepping, and the filter fails with or
-without its arrays.
+Fix (bench): the stability bench finds the operating point once and starts every AC run from it
+with ``.nodeset``, which brings a case down to 25 s with the same margins.
 
-Fix (bench only): the stability bench finds the operating point once and starts every AC run from
-it with ``.nodeset``, which brings a case down to 25 s with the same margins.
+IM3 at ff_hot
+-------------
+
+IM3 read -49.8 dBc at ff_hot against -73 dBc at tt, with the upper product at 6 MHz the worse.
+
+Cause: the feedforward pair's gates and drains sit at the same common mode, so its drains may swing
+above it by only |Vth| before the pair leaves saturation. At L 0.35 um and ff_hot that is 0.12 V,
+less than the two-tone peak of 0.13 V per side.
+
+Fix: L 0.5 um (W 384 um) for the feedforward pair, which gives 0.21 V. IM3 reads -61.3 dBc at
+ff_hot.
+
+SUM phase margin after the longer feedforward pair
+--------------------------------------------------
+
+The larger feedforward pair loads SUM's summing node with about 1.5 pF, and SUM's loop read 44.0
+degrees at tt with 0.5 pF across its feedback resistor.
+
+Fix: the phase-lead capacitors were scaled to 1.5 pF across the feedback resistor, in the same
+ratio, and the output common-mode Cc was raised from 150 to 250 fF, which the heavier load needed.
+The worst differential loop reads 46.3 degrees (tt), and the worst second-stage common-mode loop
+65.0 degrees (ff_hot).
 
 Comparator memory with unit-segment loads
 -----------------------------------------
