@@ -92,7 +92,8 @@ def deck(env, label, parent, code, parent_text, probes, prefix, bench_lines, pow
     op_name = f"{label}_{parent}_c{code}_op"
     if power_up:
         # Start from the state that the trim branch reaches when trim_en rises after the supply,
-        # because the held replica also has a stable state with its opamp's input pair cut off.
+        # as on the chip. An operating point from ngspice's own first guess once found the held
+        # replica locked up.
         start = ngspice.nodesets(env.folder, op_name, circuit.replace(TRIM_ON, TRIM_AFTER_SUPPLY), settle=2e-6)
     else:
         start = ngspice.nodesets(env.folder, op_name, circuit)
