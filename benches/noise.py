@@ -52,7 +52,9 @@ def resistor_noise_ratio(env):
     found = dict((name, float(value)) for name, value in TOTAL.findall(log))
     if "onoise_spectrum" not in found:
         raise MeasurementError("ngspice printed no onoise_spectrum for R0")
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise MeasurementError("SIGNOFF_TEMP is unset, so 4kTR has no temperature")
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     return found["onoise_spectrum"] / math.sqrt(4 * BOLTZMANN * kelvin * 10e3)
 
 

@@ -91,8 +91,8 @@ names a part that stands in ``signoff/pending``.
        in the 100 ns window costs 1 %, and the reset switch leaves vref·Ron/59 kOhm at the output,
        1 % per 590 Ohm.
      - serious
-     - The reset switch is a transmission gate of about 100 Ohm, which leaves 0.34 mV (0.1 % of
-       vref). The trim bench prints the time constant that the replica showed in its last window
+     - The reset switch is a transmission gate of about 100 Ohm, which by arithmetic (3.4 uA through
+       it) leaves 0.34 mV, 0.1 % of vref. The trim bench prints the time constant that the replica showed in its last window
        (``replica_tau_ns``).
      - Trim bench. Absorbing the typical trip error in the replica resistor and bounding its corner
        spread to 0.3 % is not built yet (``signoff/pending``).

@@ -68,8 +68,9 @@ def run(folder, name, text, expect=()):
 def nodesets(folder, name, circuit, settle=None):
     """The operating point of a circuit as .nodeset lines.
 
-    The filter's operating point converges only through ngspice's transient fallback, which takes
-    seconds. A deck that runs many analyses starts each one beside this point instead. With settle
+    The filter's operating point takes ngspice's gmin stepping, and took its transient fallback
+    before the opamp's lock-up was mended. A deck that runs many analyses starts each one beside this
+    point instead, so every analysis converges in a few Newton steps. With settle
     (seconds), the point is the end of a transient from power-up, for a circuit whose sources
     sequence its start as the macro's pins do.
     """
