@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import macro  # noqa: E402
+from benches.macro import input_common_mode, macro  # noqa: E402
 from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
@@ -20,10 +20,11 @@ RECORD = 1e-6
 def two_tone_deck(env, code):
     # Each tone is 150 mV peak differential, split between the two sides. The sine's own offset
     # sets the common mode in the transient, because its dc value holds only at the operating point.
+    vincm = input_common_mode()
     source = [
-        f"vinp inp_tone 0 dc 0.75 sin(0.75 {AMPLITUDE} {TONES[0]:g})",
+        f"vinp inp_tone 0 dc {vincm:g} sin({vincm:g} {AMPLITUDE} {TONES[0]:g})",
         f"vinp2 inp_drive inp_tone sin(0 {AMPLITUDE} {TONES[1]:g})",
-        f"vinn inn_tone 0 dc 0.75 sin(0.75 {-AMPLITUDE} {TONES[0]:g})",
+        f"vinn inn_tone 0 dc {vincm:g} sin({vincm:g} {-AMPLITUDE} {TONES[0]:g})",
         f"vinn2 inn_drive inn_tone sin(0 {-AMPLITUDE} {TONES[1]:g})",
     ]
     return "\n".join([

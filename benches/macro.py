@@ -1,11 +1,19 @@
 """Deck pieces shared by the command benches of the lowpass macro."""
+import os
+
 CODE_BITS = 5
+INPUT_COMMON_MODE = 0.75
 
 
 def bits(code):
     if not 0 <= code < 2 ** CODE_BITS:
         raise ValueError(f"code {code} is outside 0 to 31")
     return [(code >> k) & 1 for k in range(CODE_BITS)]
+
+
+def input_common_mode():
+    """Input common mode in volts, from the corner parameter vincm where one is set."""
+    return float(os.environ.get("SIGNOFF_VINCM", INPUT_COMMON_MODE))
 
 
 def macro(env, trim_on, fuse_code=None, source=None):
@@ -15,9 +23,10 @@ def macro(env, trim_on, fuse_code=None, source=None):
     source replaces the default AC source (1 V differential) behind the 50 Ohm resistors.
     """
     if source is None:
-        source = ["vinp inp_drive 0 dc 0.75 ac 0.5", "vinn inn_drive 0 dc 0.75 ac -0.5"]
+        vincm = input_common_mode()
+        source = [f"vinp inp_drive 0 dc {vincm:g} ac 0.5", f"vinn inn_drive 0 dc {vincm:g} ac -0.5"]
     lines = [
-        env.includes("filter", "replica", "lowpass"),
+        env.includes("resistors", "filter", "replica", "lowpass"),
         "xdut inp inn outp outn vcm iref en trim_en rep_reset comp_az comp_strobe comp_out",
         "+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd 0 lowpass",
         "* supply, references and 50 Ohm signal source",

@@ -15,7 +15,7 @@ from measure.response import MeasurementError  # noqa: E402
 
 TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
-SEGMENT = "sky130_fd_pr__res_high_po w=1 l=6.53"
+SEGMENT = "sky130_fd_pr__res_high_po w=1.41 l=9.65"
 
 
 def noise_deck(env, code):

@@ -9,8 +9,9 @@ vcm vcm 0 0.75
 iib ib 0 10u
 
 * driven input, 10 kOhm per side
-vsp srcp 0 0.75
-vsn srcn 0 0.75
+.param vincm=0.75
+vsp srcp 0 {vincm}
+vsn srcn 0 {vincm}
 xr0p srcp inp 0 sky130_fd_pr__res_high_po w=1 l=29.6
 xr0n srcn inn 0 sky130_fd_pr__res_high_po w=1 l=29.6
 
@@ -123,6 +124,8 @@ let fcm2 = fc2/1e6
 echo "pm_loop_deg = $&pm"
 echo "pm_cm1_deg = $&pm1"
 echo "pm_cm2_deg = $&pm2"
+echo "pm_cm_deg = $&pm1"
+echo "pm_cm_deg = $&pm2"
 echo "gain_db = $&gain"
 echo "fc_loop_mhz = $&fcl"
 echo "fc_cm1_mhz = $&fcm1"

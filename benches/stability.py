@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import bits, macro  # noqa: E402
+from benches.macro import bits, input_common_mode, macro  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.loop import phase_margin, tian_loop_gain  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
@@ -109,13 +109,12 @@ def probe_node(parent_text, name, loop):
     raise MeasurementError(f"opamp {name} not found")
 
 
-# inputs held at the common mode: the probe must be the only AC source
-QUIET_INPUTS = ["vinp inp_drive 0 dc 0.75", "vinn inn_drive 0 dc 0.75"]
-
-
 def filter_bench(env, code):
-    # the macro with trim off and the filter's code from the bench
-    return [macro(env, trim_on=False, fuse_code=code, source=QUIET_INPUTS).replace(
+    # the macro with trim off and the filter's code from the bench, inputs held at their common
+    # mode so that the probe is the only AC source
+    vincm = input_common_mode()
+    quiet_inputs = [f"vinp inp_drive 0 dc {vincm:g}", f"vinn inn_drive 0 dc {vincm:g}"]
+    return [macro(env, trim_on=False, fuse_code=code, source=quiet_inputs).replace(
         f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
 
 
@@ -125,7 +124,7 @@ def trim_branch(env, code, inputs, reset, comparator):
     The filter is left out, so the replica's power-up transient stays short. The bias cell's filter
     outputs sink into 10 kOhm from the supply instead of the opamps' diodes.
     """
-    lines = [env.includes(),
+    lines = [env.includes("resistors"),
              "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
              f"xdut {inputs} rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
              "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",

@@ -6,18 +6,18 @@
 * Cascodes: gm/ID 15 at L 0.5 (gmid table, tt: 3.3 uA/um), 3 x 1 um for 10 uA
 * The 30 kOhm drop from iref to gate sets the cascode gates 0.3 V above the mirror
 * gates, which leaves each mirror device about 0.3 V of Vds, just over 2/(gm/ID).
-XR1_1 iref xr1_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR1_2 xr1_1 xr1_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR1_3 xr1_2 xr1_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR1_4 xr1_3 r12 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR2_1 r12 xr2_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR2_2 xr2_1 xr2_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR2_3 xr2_2 xr2_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR2_4 xr2_3 r23 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR3_1 r23 xr3_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR3_2 xr3_1 xr3_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR3_3 xr3_2 xr3_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XR3_4 xr3_3 gate vss sky130_fd_pr__res_high_po w=1 l=6.53
+XR1_1 iref xr1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR1_2 xr1_1 xr1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR1_3 xr1_2 xr1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR1_4 xr1_3 r12 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR2_1 r12 xr2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR2_2 xr2_1 xr2_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR2_3 xr2_2 xr2_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR2_4 xr2_3 r23 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR3_1 r23 xr3_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR3_2 xr3_1 xr3_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR3_3 xr3_2 xr3_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR3_4 xr3_3 gate vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XMC gate iref tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XM tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
@@ -53,22 +53,22 @@ XM6 tail6 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=3 ad=0.58 as=0.58 
 
 * Reference string. 13/3 x 10 uA through 5 kOhm per half gives 0.200 V per half with the
 * replica's 59 kOhm on each end, and 4.6 kOhm seen from vrefp or vrefn.
-XRP1_1 vrefp xrp1_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP1_2 xrp1_1 xrp1_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP1_3 xrp1_2 xrp1_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP1_4 xrp1_3 vcm vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP2_1 vrefp xrp2_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP2_2 xrp2_1 xrp2_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP2_3 xrp2_2 xrp2_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRP2_4 xrp2_3 vcm vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN1_1 vcm xrn1_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN1_2 xrn1_1 xrn1_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN1_3 xrn1_2 xrn1_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN1_4 xrn1_3 vrefn vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN2_1 vcm xrn2_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN2_2 xrn2_1 xrn2_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN2_3 xrn2_2 xrn2_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRN2_4 xrn2_3 vrefn vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRP1_1 vrefp xrp1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP1_2 xrp1_1 xrp1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP1_3 xrp1_2 xrp1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP1_4 xrp1_3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP2_1 vrefp xrp2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP2_2 xrp2_1 xrp2_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP2_3 xrp2_2 xrp2_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP2_4 xrp2_3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN1_1 vcm xrn1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN1_2 xrn1_1 xrn1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN1_3 xrn1_2 xrn1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN1_4 xrn1_3 vrefn vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN2_1 vcm xrn2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN2_2 xrn2_1 xrn2_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN2_3 xrn2_2 xrn2_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRN2_4 xrn2_3 vrefn vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * string sink, 13 fingers of the unit
 XC7 vrefn cascode_trim tail7 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06

@@ -14,49 +14,50 @@ XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=
 * tail-voltage reference, 10 uA into 20 kOhm
 * 1 unit
 XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRREF1_1 vref xrref1_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF1_2 xrref1_1 xrref1_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF1_3 xrref1_2 xrref1_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF1_4 xrref1_3 rref vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF2_1 rref xrref2_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF2_2 xrref2_1 xrref2_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF2_3 xrref2_2 xrref2_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRREF2_4 xrref2_3 vss vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRREF1_1 vref xrref1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF1_2 xrref1_1 xrref1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF1_3 xrref1_2 xrref1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF1_4 xrref1_3 rref vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF2_1 rref xrref2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF2_2 xrref2_1 xrref2_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF2_3 xrref2_2 xrref2_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF2_4 xrref2_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * first stage
 * 12 units, 120 uA
 XMT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=12 ad=27.84 as=32.48 pd=195.5 ps=228.1
-* gm/ID 14 at L 0.5 (gmid table, tt): 0.45 uA/um at 60 uA, gm 0.84 mS for the noise target
-XM1A mid_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=136 l=0.5 nf=8 ad=19.72 as=24.65 pd=138.3 ps=172.9
-XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=136 l=0.5 nf=8 ad=19.72 as=24.65 pd=138.3 ps=172.9
-* fixed load, 3 units of the bias line (30 uA), L 1 for output resistance
-XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* controlled load, gm/ID 12 at L 1 (gmid table, tt): 3 uA/um, 70 uA
-XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* Source 4 units into each first-stage output, more than the fixed load sinks. With the input
+* gm/ID 17 at L 0.5 (gmid table, tt): 0.12 uA/um at 57 uA, gm 0.97 mS. The area (240 um2) is
+* for matching, 1.0 mV sigma across the pair from the kit's 10.9 mV um for this device.
+XM1A mid_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
+XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
+* fixed load, 7 uA from the bias line at L 2, well under the bleed below at every corner
+XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* controlled load, 72 uA at gm/ID 11; L 3 and 288 um2 keep its share of the offset near 0.4 mV
+XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3
+XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3
+* Source 22 uA into each first-stage output, three times what the fixed load sinks. With the input
 * pair cut off by a high input common mode, the outputs then rise and turn the second-stage pair
 * on, where the fixed load alone would hold them at ground and lock the opamp with its outputs high.
-XMBL1A mid_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
-XMBL1B mid_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
+XMBL1A mid_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
+XMBL1B mid_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
 
 * first-stage common-mode sense
-* followers at the second-stage pair density (gm/ID 18 at L 0.35, 2.4 uA/um), so their
-* outputs sit where the second-stage tail node sits
+* followers at gm/ID 18 (L 0.35, 2.4 uA/um), so their outputs sit within 30 mV of the
+* second-stage tail node at every corner
 XMFA sense_n mid_n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFB sense_p mid_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 unit of the bias line each
 XMSA sense_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSB sense_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRS1A_1 sense_n xrs1a_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1A_2 xrs1a_1 xrs1a_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1A_3 xrs1a_2 xrs1a_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1A_4 xrs1a_3 sense1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1B_1 sense_p xrs1b_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1B_2 xrs1b_1 xrs1b_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1B_3 xrs1b_2 xrs1b_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS1B_4 xrs1b_3 sense1 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS1A_1 sense_n xrs1a_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1A_2 xrs1a_1 xrs1a_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1A_3 xrs1a_2 xrs1a_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1A_4 xrs1a_3 sense1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1B_1 sense_p xrs1b_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1B_2 xrs1b_1 xrs1b_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1B_3 xrs1b_2 xrs1b_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS1B_4 xrs1b_3 sense1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * first-stage error amplifier, mirror load
 * 1 unit
@@ -66,9 +67,9 @@ XME1A mirror1 sense1 tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.
 XME1B cm1_out vref tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMD1A mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD1B cm1_out mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fast path, 150 fF per side
-XCC1A mid_n cm1_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCC1B mid_p cm1_out sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* fast path, 540 fF per side against the controlled loads' large gates
+XCC1A mid_n cm1_out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+XCC1B mid_p cm1_out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * second stage
 * 60 units, 600 uA, vdsat 0.11 V under the 0.16 V left at ss and 0.8 V input
@@ -79,45 +80,46 @@ XMT2 tail_ff ibias vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as
 * two-tone peak.
 XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
 XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
-* gm/ID 18 at L 0.35 (gmid table, tt): 2.4 uA/um, gm 5.4 mS and a low gate voltage for ff
-XM2A outp mid_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
-XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=124 l=0.35 nf=8 ad=17.98 as=22.47 pd=126.3 ps=157.9
+* gm/ID 18 at L 0.7 (gmid table, tt): 1.1 uA/um, gm 5.2 mS. Its 174 um2 of gate hold the
+* slow path's doublet well under the 180 MHz crossover, which is where the loop margin comes from.
+XM2A outp mid_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=248 l=0.7 nf=16 ad=35.96 as=40.45 pd=252.6 ps=284.2
+XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=248 l=0.7 nf=16 ad=35.96 as=40.45 pd=252.6 ps=284.2
 * controlled tail, gm/ID 16 at L 0.5 (gmid table, tt): 2.5 uA/um, vdsat 0.1 V
 XMT4 tail_n cm2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
 
 * output common-mode sense, 40 kOhm per side
-XRS2A_1 outp xrs2a_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2A_2 xrs2a_1 xrs2a_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2A_3 xrs2a_2 xrs2a_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2A_4 xrs2a_3 sa1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2B_1 sa1 xrs2b_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2B_2 xrs2b_1 xrs2b_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2B_3 xrs2b_2 xrs2b_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2B_4 xrs2b_3 sa2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2C_1 sa2 xrs2c_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2C_2 xrs2c_1 xrs2c_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2C_3 xrs2c_2 xrs2c_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2C_4 xrs2c_3 sa3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2D_1 sa3 xrs2d_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2D_2 xrs2d_1 xrs2d_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2D_3 xrs2d_2 xrs2d_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2D_4 xrs2d_3 sense2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2E_1 outn xrs2e_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2E_2 xrs2e_1 xrs2e_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2E_3 xrs2e_2 xrs2e_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2E_4 xrs2e_3 sb1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2F_1 sb1 xrs2f_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2F_2 xrs2f_1 xrs2f_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2F_3 xrs2f_2 xrs2f_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2F_4 xrs2f_3 sb2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2G_1 sb2 xrs2g_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2G_2 xrs2g_1 xrs2g_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2G_3 xrs2g_2 xrs2g_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2G_4 xrs2g_3 sb3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2H_1 sb3 xrs2h_1 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2H_2 xrs2h_1 xrs2h_2 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2H_3 xrs2h_2 xrs2h_3 vss sky130_fd_pr__res_high_po w=1 l=6.53
-XRS2H_4 xrs2h_3 sense2 vss sky130_fd_pr__res_high_po w=1 l=6.53
+XRS2A_1 outp xrs2a_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2A_2 xrs2a_1 xrs2a_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2A_3 xrs2a_2 xrs2a_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2A_4 xrs2a_3 sa1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2B_1 sa1 xrs2b_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2B_2 xrs2b_1 xrs2b_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2B_3 xrs2b_2 xrs2b_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2B_4 xrs2b_3 sa2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2C_1 sa2 xrs2c_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2C_2 xrs2c_1 xrs2c_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2C_3 xrs2c_2 xrs2c_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2C_4 xrs2c_3 sa3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2D_1 sa3 xrs2d_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2D_2 xrs2d_1 xrs2d_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2D_3 xrs2d_2 xrs2d_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2D_4 xrs2d_3 sense2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2E_1 outn xrs2e_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2E_2 xrs2e_1 xrs2e_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2E_3 xrs2e_2 xrs2e_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2E_4 xrs2e_3 sb1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2F_1 sb1 xrs2f_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2F_2 xrs2f_1 xrs2f_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2F_3 xrs2f_2 xrs2f_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2F_4 xrs2f_3 sb2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2G_1 sb2 xrs2g_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2G_2 xrs2g_1 xrs2g_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2G_3 xrs2g_2 xrs2g_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2G_4 xrs2g_3 sb3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2H_1 sb3 xrs2h_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2H_2 xrs2h_1 xrs2h_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2H_3 xrs2h_2 xrs2h_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRS2H_4 xrs2h_3 sense2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * output error amplifier, mirror load
 * 2 units

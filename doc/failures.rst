@@ -152,3 +152,43 @@ asynchronous reset acted only at the first clock.
 
 Fix: the testbench starts the reset pin unknown and drives it low at 1 ns, as a pad does at power-up.
 No output is unknown after that edge.
+
+Trimmed bandwidth spread under mismatch
+---------------------------------------
+
+Eight mismatch samples of the trim bench at tt gave 9.68 to 10.19 MHz after trim, a sigma of 1.6 %,
+while the untrimmed filter at code 12 spread by only 0.24 %. At ss_cold and ff_hot the spread was
+wider still.
+
+Cause: the replica opamp's offset enters the trip twice, as 2·Vos/vref, and the opamp's
+input-referred offset was 2.1 mV sigma (40 samples of ``tools/offset_budget.py``). The input pair
+(W 136 um, L 0.5 um of pfet_01v8_lvt, whose matching constant is twice the other devices') and the
+first-stage loads, which carried about the input pair's gm, shared it nearly equally.
+
+Fix: the input pair is three times larger (W 408 um), the controlled loads run at L 3 um with eight
+times the area, and the fixed loads and bleed sources carry less current at longer L. The opamp
+reads 0.99 mV sigma over the same 40 samples. The budget is in ``doc/matching.rst``.
+
+SUM loop margin
+---------------
+
+SUM's differential loop read 46.3 degrees at tt, 46.9 at ff_hot and 47.8 at ss_cold, which left
+nothing for the capacitance that the drawn opamp adds.
+
+Cause: the slow path (first stage into the NMOS pair) still matched the feedforward path near the
+300 MHz crossover, because the first-stage outputs carried only about 0.6 pF. The phase of the sum
+of the two paths then sat near -135 degrees there. The larger input pair raised the first stage's gm
+and would have made this worse.
+
+Fix: the NMOS second-stage pair runs at L 0.7 um with four times the gate area, which puts the
+doublet of the two paths well below a crossover of about 180 MHz. The first-stage common-mode loop
+then needed a larger fast path, 540 fF in place of 150 fF, against the controlled loads' larger gates.
+The worst differential loop at tt reads 59.2 degrees (stability bench, schematic).
+
+Comparator loads need not be unit segments
+------------------------------------------
+
+The pending row that asked for the comparator's loads to be built from the filter's unit segment
+was dropped. Those loads only have to match each other, and they never set a ratio against R0. One
+code step is about 14 mV at the comparator, while the flip point (0.75 mV) and the memory after a
++5 mV residue (0.25 mV) are far below it, so the narrow strips stay.
