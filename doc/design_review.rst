@@ -76,7 +76,8 @@ names a part that stands in ``signoff/pending``.
      - minor
      - The feedforward pair sits in its own n-well tied to its source, and every tail runs at a
        V_dsat of 0.10 to 0.12 V.
-     - Not built yet: crossing run at ss_cold with input common mode 0.70 and 0.80 V.
+     - ``make crossings``: input common mode 0.70 and 0.80 V at ss_cold, with the headroom of every
+       tail, IM3 and the stability bench (``doc/crossings.rst``).
    * - 9
      - The second common-mode loop's probe left its fast path closed: with Cc on the controlled
        gates, breaking between ``cm2_out`` and ``cm2_gate`` cut only the slow path, so a ringing
@@ -96,3 +97,49 @@ names a part that stands in ``signoff/pending``.
        (``replica_tau_ns``).
      - Trim bench. Absorbing the typical trip error in the replica resistor and bounding its corner
        spread to 0.3 % is not built yet (``signoff/pending``).
+   * - 11
+     - The trim added spread under mismatch: 8 samples at tt gave 9.68 to 10.19 MHz after trim
+       (sigma 1.6 %) against 0.24 % untrimmed, because the replica opamp's offset of about 2 mV
+       sigma enters the trip twice.
+     - serious
+     - The opamp's input pair and first-stage loads were sized for matching (``doc/matching.rst``).
+       The opamp reads 0.91 mV sigma over 40 samples, and the trimmed bandwidth's spread at tt fell
+       to 0.7 % sigma.
+     - Rows ``bandwidth_mismatch`` (tt) and ``bandwidth_mismatch_corners`` (ss_cold and ff_hot, 8
+       samples each, every sample), ``make mismatch`` (30 samples at tt) and ``make offset-budget``.
+   * - 12
+     - SUM's loop margin was 46.3 degrees on the schematic, with nothing left for the capacitance
+       that the drawn opamp adds.
+     - serious
+     - The NMOS second-stage pair has four times the gate area, which moves the slow path's
+       doublet well below crossover, and the first-stage common-mode Cc is 540 fF.
+     - Row ``loop_phase_margin`` on the extracted opamp, and ``make crossings``. The planted fault
+       ``no_sum_phase_lead`` must fail that row.
+   * - 13
+     - The CI corners pair res high with cold and res low with hot, which partly cancel through
+       the resistor's temperature coefficient, so the trim range's ends were not run.
+     - serious
+     - The extremes run as crossings with 8 samples (ss, 85 C, res and cap high; ff, -40 C, res and
+       cap low). The replica resistor was shortened to 5.6875 R0, which also moves every code up
+       by about half a step.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - 14
+     - The unit resistor segment (w=1 um) was not one of the kit's characterised widths, and
+       Magic's generator does not draw it.
+     - minor
+     - The segment is w=1.41 um, l=9.65 um (2.50 kOhm at tt, within 0.3 % of the old one at the
+       resistor corners), in every block.
+     - LVS of the drawn opamp (``signoff/opamp.toml``) and every row of ``signoff/lowpass.toml``.
+   * - 15
+     - A pending item asked for the comparator's loads to be unit segments, which is no limit: they
+       must match each other, and one code step is about 14 mV at the comparator.
+     - minor
+     - Item dropped, with its reason in ``doc/failures.rst``.
+     - ``make comparator``.
+   * - 16
+     - The filter and replica netlists spelt out about 400 resistor segments line by line.
+     - minor
+     - The chains are small subcircuits in ``circuits/resistors.spice``, and the plain decks share
+       the macro's pin ties in ``benches/idle_macro.sp``.
+     - Every bench, unchanged figures before and after the change (trim, startup, supply,
+       stability at tt).
