@@ -96,4 +96,40 @@ with a high input common mode.
 Trim error budget
 -----------------
 
-FIGURES
+The trimmed bandwidth's error has four parts. The table gives each with the figure measured for
+it and the run that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Figure
+     - Source
+   * - Half step of the code
+     - 1.75 % at code 0, 1.23 % at code 12, 0.84 % at code 31
+     - arithmetic, 0.5 unit over 28.5 + code units
+   * - Spread over corners, searched at each corner
+     - 10.15 MHz at ss_cold, 10.06 at tt, 9.97 at ff_hot, so +1.5 % to -0.3 %
+     - trim bench in CI, extracted opamp
+   * - Mismatch at tt
+     - sigma 0.70 %; mean 10.10 MHz, mean - 3 sigma 9.89 MHz (-1.1 %), mean + 3 sigma
+       10.30 MHz (+3.0 %)
+     - ``make mismatch``, 30 samples, schematic, with the replica resistor at 5.75 R0
+   * - Mismatch at tt, extracted
+     - 8 samples from 9.79 to 10.08 MHz
+     - row ``bandwidth_mismatch`` in CI
+   * - Drift after one trim at 27 C
+     - about +3.5 % at -40 C and -2.8 % at 85 C
+     - arithmetic from the res_high_po temperature coefficient; the make target that measures it
+       is not built yet
+
+The spread over corners includes the half step, because each corner lands on a different code:
+ss_cold needs code 3, where the step is largest. The mismatch run was made before the replica
+resistor was shortened from 5.75 to 5.6875 R0, which moved the trimmed filter down by about 1 %
+(10.12 to 10.06 MHz at tt). With that shift the 30 samples would lie within -2.1 % and +2.0 % at
+3 sigma, inside the goal of 4 %. That is an estimate from the shift, and the 30-sample run on the
+final design has not been made.
+
+The terms that remain are the spread of the trip over corners, which is not yet bounded to 0.3 %
+and stands in ``signoff/pending`` as ``trim_corner_spread``, and the drift, which a trim at the
+temperature of use removes.
