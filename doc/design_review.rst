@@ -104,7 +104,7 @@ names a part that stands in ``signoff/pending``.
      - serious
      - The opamp's input pair and first-stage loads were sized for matching (``doc/matching.rst``).
        The opamp reads 0.91 mV sigma over 40 samples, and the trimmed bandwidth's spread at tt fell
-       to 0.7 % sigma.
+       to 0.7 % sigma (``make mismatch``, schematic).
      - Rows ``bandwidth_mismatch`` (tt) and ``bandwidth_mismatch_corners`` (ss_cold and ff_hot, 8
        samples each, every sample), ``make mismatch`` (30 samples at tt) and ``make offset-budget``.
    * - 12

@@ -62,4 +62,31 @@ tail_ff, a slip that costs the stacked stage its headroom at ss_cold. LVS catche
 What the extraction took
 ------------------------
 
-EXTRACTION
+The worst margin of each loop at tt, over every opamp of the filter and replica at codes 0 and 31,
+from the stability bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Schematic
+     - Extracted
+   * - Differential
+     - 58.6 deg
+     - 60.3 deg
+   * - First-stage common mode
+     - 68.2 deg
+     - 68.7 deg
+   * - Second-stage common mode
+     - 66.7 deg
+     - 66.0 deg
+
+The schematic column is ``signoff sim signoff/lowpass.toml stability --corner tt --schematic`` and
+the extracted one is CI. The extraction took at most 0.7 degrees, because the wiring's capacitance
+is small beside the devices' own on every node that sets a pole. At the other corners the extracted
+opamp reads 63.4, 70.3 and 73.1 degrees (ss_cold) and 59.5, 72.9 and 55.9 degrees (ff_hot), in the
+same order (CI). The schematic margins at those corners were not run with the final opamp.
+
+The extracted netlist holds 498 devices against the schematic's 85, because every finger and dummy
+is a device of its own, and 414 capacitors. A trim bench run takes about 9 minutes with it, against
+about 1 minute on the schematic, which sets CI's time.

@@ -24,40 +24,54 @@ code on the capacitor arrays, and the code is read out to fuse pins.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no block is drawn yet.
-Each was made on 2026-12-23 by the run in the last column.
+The opamp is drawn (`layout/opamp.py`, described in `doc/layout.rst`), and every bench of the
+filter simulates its extracted netlist, capacitance only, in the filter and the replica. The other
+blocks are schematics with estimated wire loads. Each figure was made on 2026-12-23 by the run in the
+last column.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.95 MHz (code 12) | tt | schematic | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.82 to 10.07 MHz | all corners | schematic | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.68 to 10.19 MHz | tt | schematic | CI |
-| Attenuation at 20 MHz | at least 28 dB | 44.6 dB worst | ss_cold | schematic | CI |
-| Bandwidth error before trim (code 12) | reported | -22.0 to +30.4 % | ss_cold, ff_hot | schematic | CI |
-| Differential loop phase margin | at least 45 deg | 46.3 deg worst | tt | schematic | CI |
-| First-stage common-mode loop margin | at least 45 deg | 80.5 deg worst | ss_cold | schematic | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 65.0 deg worst | ff_hot | schematic | CI |
-| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 0.24 mV worst | ss_cold | schematic | CI |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -61.3 dBc worst | ff_hot | schematic | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -81.0 dBc | tt | schematic | CI |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 329 uV | tt | schematic | CI |
-| Supply current, trim off | at most 6 mA | 3.34 mA | tt | schematic | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 11.45 mV, not met | tt | schematic | CI |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.97 to 10.15 MHz | all corners | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.08 MHz | tt | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | OWNROW | ss_cold, ff_hot | extracted opamp | CI |
+| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | CI |
+| Bandwidth error before trim (code 12) | reported | -21.8 to +33.5 % | ss_cold, ff_hot | extracted opamp | CI |
+| Differential loop phase margin | at least 45 deg | 59.5 deg worst | ff_hot | extracted opamp | CI |
+| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 55.9 deg worst | ff_hot | extracted opamp | CI |
+| Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp | CI (`signoff/opamp.toml`) |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.56 mV worst | ss_cold | extracted opamp | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | CI |
+| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | OFFSET | tt | extracted opamp | CI |
 | Model IM3 against transistors | within 3 dB | not built | | | |
 | trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar flow slack and violations | 0 or better | not built | | | |
-| Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | all corners | schematic | `make comparator` |
+| Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
-CI is `.ci/run` on a clean clone of this repository. The comparator row comes from `make comparator`,
-which CI does not run. The noise bench also checks that the poly resistors make noise in `.noise`:
-R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
+CI is `.ci/run` on a clean clone of this repository. It took CITIME on 8 cores, most of it in the
+trim bench's 27 runs, each of which takes about 9 minutes with the extracted opamp. The comparator
+row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
+resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
+
+Runs outside CI are make targets, and their results are in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossing corners and input common modes | `doc/crossings.rst` |
+| `make mismatch` | the trim bench at tt with 30 mismatch samples, mean and 3 sigma | `doc/matching.rst` |
+| `make offset-budget` | the opamp's offset by device pair, against 40 samples | `doc/matching.rst` |
+| `make comparator` | the comparator's flip point at every corner | this table |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 
-You need ngspice with its d_cosim Icarus shim (`ivlng.so`), Icarus Verilog, Python 3, GNU make,
+You need ngspice with its d_cosim Icarus shim (`ivlng.so`), Icarus Verilog, Magic and KLayout, Python 3 with gdstk, GNU make,
 the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
 tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -103,7 +117,8 @@ replica's output is above the reference.
 | rtl/ | trim_sar in SystemVerilog |
 | benches/ | ngspice decks and Python command benches that signoff runs |
 | measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) |
-| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`) |
+| layout/ | the opamp's gdstk script and its picture script |
+| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget |
 | tests/ | unit tests of the measurements, the trim_sar testbench, planted faults |
-| doc/ | the design review table and the design failures met |
+| doc/ | the design review table, the design failures met, crossings, matching and the opamp layout |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
