@@ -85,8 +85,9 @@ names a part that stands in ``signoff/pending``.
      - serious
      - Cc ends on the ``cm2_out`` side inside the opamp and only the controlled tail gates sit on
        ``cm2_gate``, so the break cuts both paths.
-     - Row ``cm2_phase_margin`` (stability bench), ``benches/opamp_loops.sp``, and the planted
-       fault ``no_cm2_compensation``, which removes Cc and must fail that row.
+     - Row ``cm2_phase_margin`` (stability bench) and ``benches/opamp_loops.sp``. The planted fault
+       that removed Cc was dropped when the opamp was drawn, because a schematic patch no longer
+       reaches the drawn opamp's own sign-off.
    * - 10
      - The delay of the replica and comparator at the trip was not budgeted. Each nanosecond of lag
        in the 100 ns window costs 1 %, and the reset switch leaves vref·Ron/59 kOhm at the output,
@@ -113,8 +114,8 @@ names a part that stands in ``signoff/pending``.
      - serious
      - The NMOS second-stage pair has four times the gate area, which moves the slow path's
        doublet well below crossover, and the first-stage common-mode Cc is 540 fF.
-     - Row ``loop_phase_margin`` on the extracted opamp, and ``make crossings``. The planted fault
-       ``no_sum_phase_lead`` must fail that row.
+     - Row ``loop_phase_margin`` (one whole run with the extracted opamp, and CI on the schematic),
+       ``make crossings``, and the planted fault ``no_sum_phase_lead``, which must fail that row.
    * - 13
      - The CI corners pair res high with cold and res low with hot, which partly cancel through
        the resistor's temperature coefficient, so the trim range's ends were not run.

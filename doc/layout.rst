@@ -53,8 +53,9 @@ signoff/opamp.toml`` took 23 s and passed, with these margins:
      - 74.1 deg
      - 79.3 deg
 
-``signoff/lowpass.toml`` gives the opamp its layout key, so every bench of the filter simulates the
-extracted opamp in the filter and the replica.
+One whole run of ``signoff/lowpass.toml`` with the opamp's layout key set simulated the extracted
+opamp in the filter and the replica (figures in the README). The key is left out of CI for now,
+because that run took 46 minutes and its stability bench did not finish within 20 minutes.
 
 The planted layout fault ``ff_well_on_vdd`` ties the feedforward pair's well to vdd in place of
 tail_ff, a slip that costs the stacked stage its headroom at ss_cold. LVS catches it.
@@ -73,7 +74,7 @@ from the stability bench:
      - Extracted
    * - Differential
      - 58.6 deg
-     - 60.3 deg
+     - 59.3 deg
    * - First-stage common mode
      - 68.2 deg
      - 68.7 deg
@@ -82,11 +83,13 @@ from the stability bench:
      - 66.0 deg
 
 The schematic column is ``signoff sim signoff/lowpass.toml stability --corner tt --schematic`` and
-the extracted one is CI. The extraction took at most 0.7 degrees, because the wiring's capacitance
+the extracted one is the whole run with the layout key, which printed 27 of the bench's 36 loops
+per corner before its time-out (the filter's 24 and the held replica at code 0). The extraction took
+at most 0.7 degrees, because the wiring's capacitance
 is small beside the devices' own on every node that sets a pole. At the other corners the extracted
-opamp reads 63.4, 70.3 and 73.1 degrees (ss_cold) and 59.5, 72.9 and 55.9 degrees (ff_hot), in the
-same order (CI). The schematic margins at those corners were not run with the final opamp.
+opamp reads 62.4, 70.3 and 73.1 degrees (ss_cold) and 58.8, 72.9 and 55.9 degrees (ff_hot), in the
+same order. The schematic margins at those corners were not run with the final opamp.
 
 The extracted netlist holds 498 devices against the schematic's 85, because every finger and dummy
 is a device of its own, and 414 capacitors. A trim bench run takes about 9 minutes with it, against
-about 1 minute on the schematic, which sets CI's time.
+about 1 minute on the schematic, which would set CI's time.

@@ -110,14 +110,14 @@ it and the run that made it.
      - arithmetic, 0.5 unit over 28.5 + code units
    * - Spread over corners, searched at each corner
      - 10.15 MHz at ss_cold, 10.06 at tt, 9.97 at ff_hot, so +1.5 % to -0.3 %
-     - trim bench in CI, extracted opamp
+     - trim bench in the whole run with the layout key, extracted opamp
    * - Mismatch at tt
      - sigma 0.70 %; mean 10.10 MHz, mean - 3 sigma 9.89 MHz (-1.1 %), mean + 3 sigma
        10.30 MHz (+3.0 %)
      - ``make mismatch``, 30 samples, schematic, with the replica resistor at 5.75 R0
    * - Mismatch at tt, extracted
      - 8 samples from 9.79 to 10.08 MHz
-     - row ``bandwidth_mismatch`` in CI
+     - row ``bandwidth_mismatch`` in the same run
    * - Drift after one trim at 27 C
      - about +3.5 % at -40 C and -2.8 % at 85 C
      - arithmetic from the res_high_po temperature coefficient; the make target that measures it

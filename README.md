@@ -24,37 +24,43 @@ code on the capacitor arrays, and the code is read out to fuse pins.
 
 ## Results
 
-The opamp is drawn (`layout/opamp.py`, described in `doc/layout.rst`), and every bench of the
-filter simulates its extracted netlist, capacitance only, in the filter and the replica. The other
-blocks are schematics with estimated wire loads. Each figure was made on 2026-12-23 by the run in the
-last column.
+The opamp is drawn (`layout/opamp.py`, described in `doc/layout.rst`) and passes its own sign-off,
+`signoff/opamp.toml`, on its extracted netlist. The filter's figures below come from one whole
+`signoff run signoff/lowpass.toml` on a clean clone with the opamp's layout key set, so that every
+bench simulated the extracted opamp (capacitance only) in the filter and the replica, on 2026-12-23.
+In that run the stability bench did not finish within its 20 minutes, so its rows were not judged,
+and the margins given are the worst of the 27 loops per corner that it had printed. CI itself now
+simulates the schematic opamp in the filter (see `signoff/pending`). The other blocks are schematics
+with estimated wire loads.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.97 to 10.15 MHz | all corners | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.08 MHz | tt | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | OWNROW | ss_cold, ff_hot | extracted opamp | CI |
-| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | CI |
-| Bandwidth error before trim (code 12) | reported | -21.8 to +33.5 % | ss_cold, ff_hot | extracted opamp | CI |
-| Differential loop phase margin | at least 45 deg | 59.5 deg worst | ff_hot | extracted opamp | CI |
-| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 55.9 deg worst | ff_hot | extracted opamp | CI |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | extracted run |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.97 to 10.15 MHz | all corners | extracted opamp | extracted run |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.08 MHz | tt | extracted opamp | extracted run |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.93 to 10.17 MHz | ss_cold, ff_hot | extracted opamp | extracted run |
+| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | extracted run |
+| Bandwidth error before trim (code 12) | reported | -21.8 to +33.5 % | ss_cold, ff_hot | extracted opamp | extracted run |
+| Differential loop phase margin | at least 45 deg | 58.8 deg worst | ff_hot | extracted opamp | extracted run |
+| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | extracted run |
+| Second-stage common-mode loop margin | at least 45 deg | 55.9 deg worst | ff_hot | extracted opamp | extracted run |
 | Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp | CI (`signoff/opamp.toml`) |
-| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.56 mV worst | ss_cold | extracted opamp | CI |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | CI |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | CI |
-| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | OFFSET | tt | extracted opamp | CI |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.56 mV worst | ss_cold | extracted opamp | extracted run |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | extracted run |
+| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | extracted run |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | extracted run |
+| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | extracted run |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.04 mV | tt | extracted opamp | extracted run |
 | Model IM3 against transistors | within 3 dB | not built | | | |
 | trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar flow slack and violations | 0 or better | not built | | | |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
-CI is `.ci/run` on a clean clone of this repository. It took CITIME on 8 cores, most of it in the
-trim bench's 27 runs, each of which takes about 9 minutes with the extracted opamp. The comparator
+CI is `.ci/run` on a clean clone of this repository. With the schematic opamp in the filter it took
+about 10 minutes on 8 cores before this change, and the own rows add 16 trim runs. The extracted run
+above took 46 minutes for the filter's rows alone, most of it in the trim bench's 27 runs, each of
+which takes about 9 minutes with the extracted opamp. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
