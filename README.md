@@ -58,7 +58,8 @@ with estimated wire loads.
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
 CI is `.ci/run` on a clean clone of this repository. With the schematic opamp in the filter it took
-about 10 minutes on 8 cores before this change, and the own rows add 16 trim runs. The extracted run
+11 min 31 s on 8 cores (65 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for
+the opamp. The extracted run
 above took 46 minutes for the filter's rows alone, most of it in the trim bench's 27 runs, each of
 which takes about 9 minutes with the extracted opamp. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
