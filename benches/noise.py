@@ -15,7 +15,6 @@ from measure.response import MeasurementError  # noqa: E402
 
 TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
-SEGMENT = "sky130_fd_pr__res_high_po w=1.41 l=9.65"
 
 
 def noise_deck(env, code):
@@ -31,12 +30,12 @@ def noise_deck(env, code):
 
 
 def resistor_deck(env):
-    # R0 as four unit segments, open at the far end through 1 fF, so the output is its own noise
+    # the filter's own R0, open at the far end through 1 fF, so the output is its own noise
     return "\n".join([
         "resistor noise",
-        env.includes(),
+        env.includes("resistors"),
         "vin in 0 dc 0 ac 1",
-        f"xr1 in r1 0 {SEGMENT}", f"xr2 r1 r2 0 {SEGMENT}", f"xr3 r2 r3 0 {SEGMENT}", f"xr4 r3 out 0 {SEGMENT}",
+        "xr0 in out 0 r0",
         "cout out 0 1f",
         ".control",
         "op",
