@@ -14,10 +14,10 @@ figure into ``build/crossings/results.csv``. Each run's exact ``signoff sim`` li
 its log in ``build/crossings/logs/``. The script exits non-zero only when a run crashed. A figure
 that a bench could not make is listed as a failure.
 
-Note that the pass recorded here ran on the schematic (the opamp had no layout key yet) and before
-the replica resistor was shortened from 5.75 to 5.6875 R0, which moves every searched code up by
-about half a step and the trimmed bandwidth down by about 1 %. The pass on the final design with the
-extracted opamp has not been run. It stands in ``signoff/pending``.
+The pass recorded here ran on the final design, with the drawn opamp simulated through its merged
+extracted netlist (``doc/layout.rst``) in every bench except ``headroom``, which reads the schematic's
+device names and runs with ``--schematic``. ``make crossings`` took 21.7 minutes on 2 cores on
+2026-12-23.
 
 Corners
 -------
@@ -67,8 +67,8 @@ product RC is highest with res and cap high at 85 C and lowest with res and cap 
 Results
 -------
 
-Figures are from ``make crossings`` on the schematic. Margins are from ``opamp_loops`` (loop, first
-and second common-mode loop), and the comparator's flip point and delay from ``comparator``.
+Figures are from ``make crossings``. Margins are from ``opamp_loops`` (loop, first and second
+common-mode loop), and the comparator's flip point and delay from ``comparator``.
 
 .. list-table::
    :header-rows: 1
@@ -83,81 +83,88 @@ and second common-mode loop), and the comparator's flip point and delay from ``c
      - Flip (mV) / delay (ns)
    * - ss_cold
      - 3
-     - 10.21
-     - 39.2
-     - -21.2 %
-     - 0.26
-     - 67.7 / 69.6 / 84.7
+     - 10.15
+     - 38.1
+     - -21.7 %
+     - 1.39
+     - 68.2 / 70.6 / 91.5
      - 0.75 / 0.74
    * - ff_hot at 1.7 V
      - 25
-     - 10.03
-     - 39.5
-     - +34.4 %
-     - 0.78
-     - 64.3 / 73.1 / 77.0
+     - 9.98
+     - 37.7
+     - +33.7 %
+     - 1.21
+     - 66.1 / 76.3 / 76.6
      - 0.75 / 0.48
    * - ss_hot_high
      - 2
-     - 10.02
-     - 37.4
-     - -25.6 %
-     - 0.87
-     - 62.7 / 69.7 / 84.4
+     - 9.95
+     - 35.8
+     - -26.1 %
+     - 1.58
+     - 64.0 / 70.9 / 92.0
      - 0.375 / 0.83
    * - ss_hot_high, 8 samples
      - 1 to 2
-     - 9.98 to 10.37
-     - 35.5 to 37.8
-     -
-     -
-     -
-     -
+     - 9.96 to 10.35
+     - 34.1 to 36.1
+     - -
+     - -
+     - -
+     - -
    * - ff_cold_low
      - 28
-     - 10.07
-     - 42.3
-     - +42.4 %
-     - 0.006
-     - 68.4 / 67.4 / 77.8
+     - 10.02
+     - 40.9
+     - +41.6 %
+     - 1.02
+     - 69.3 / 68.5 / 87.5
      - 1.5 / 0.46
    * - ff_cold_low, 8 samples
      - 28 to 29
-     - 9.87 to 10.07
-     - 42.0 to 44.0
-     -
-     -
-     -
-     -
+     - 9.84 to 10.06
+     - 40.4 to 42.0
+     - -
+     - -
+     - -
+     - -
    * - ss_cold_low
      - 28
-     - 10.24
-     - 40.7
-     - +44.9 %
-     - 0.18
-     - 70.5 / 67.4 / 76.1
+     - 10.19
+     - 40.1
+     - +44.1 %
+     - 1.32
+     - 71.1 / 68.3 / 84.2
      - 1.5 / 0.99
    * - ff_hot_high
      - 0, end of range
-     - 10.33
-     - 35.2
-     - -28.4 %
-     - 1.32
-     - 62.4 / 71.5 / 87.8
+     - 10.21
+     - 34.1
+     - -29.0 %
+     - 1.58
+     - 64.2 / 73.1 / 94.1
      - 0.375 / 0.42
 
-Every locked row holds at every crossing. Two results are misses of the project's own goals:
+Every locked row holds at every crossing. Two results miss the project's own goals:
 
-- At ff_hot_high the search ends at code 0. The filter still reads 10.33 MHz, because code 0 is only
-  about one step short of what that corner needs, but the range has no margin there. The needed
-  codes run from about -1 (ff_hot_high) to 29 (ff_cold_low), which is nearly the whole array, so
-  centring alone cannot give a step of margin at both ends. The array's span is fixed by the
-  half-step limit. The trip also depends on the transistor corner (ss_hot_high and ff_hot_high have
-  the same RC but end two codes apart), and that dependence is the open item
-  ``trim_corner_spread``. The two extremes that the CI corners miss, ss_hot_high and ff_cold_low,
-  keep every sample off codes 0 and 31.
+- At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
+  missed. The filter reads 10.21 MHz there. By the replica's own time constant in its last window
+  (``replica_tau_ns``, 101.1 ns at code 1) the trip lies at code 0.7, so code 0 is the right answer
+  and not a clipped one, but no margin is left below it. The needed codes run from about 0.7
+  (ff_hot_high) to 30.5 (ss_cold_low), nearly the whole array, so centring alone cannot give a step
+  of margin at both ends, and the array's span is fixed by the half-step limit. The two extremes
+  that the CI corners miss, ss_hot_high and ff_cold_low, keep every sample off codes 0 and 31.
+  The case stands in ``signoff/pending`` as ``trim_range_end``.
 - The comparator's flip point is 1.5 mV at ff_cold_low and ss_cold_low, against 0.75 mV at the CI
-  corners. One code step is about 14 mV at the comparator, so this moves no code.
+  corners. One code step is about 14 mV at the comparator, so the flip point alone moves no code.
+  On the moving ramp, though, the last decision at ss_cold_low dropped the bit of code 29 while the
+  replica's output had passed the reference by 2.7 % (``replica_tau_ns`` 97.4 ns in a 100 ns
+  window), and at ff_cold_low by 1.0 %. That lag of the decision is the largest part of
+  ``trim_corner_spread`` (``doc/matching.rst``).
+
+Every crossing ends at the same code as in the earlier pass, which ran on the schematic opamp with
+the replica resistor at 5.75 R0 (ff_hot_high then read 10.33 MHz at code 0).
 
 Input common mode
 -----------------
@@ -172,13 +179,13 @@ At ss_cold, with the input common mode moved from 0.75 V, the figures read:
      - IM3 (dBc)
      - Loop / first / second common-mode margin (deg)
    * - 0.70 V
-     - 3 / 10.21
-     - -83.4
-     - 62.1 / 69.3 / 72.6 at worst
+     - 3 / 10.15
+     - -81.0
+     - 62.5 / 70.0 / 72.7 at worst
    * - 0.80 V
-     - 3 / 10.21
-     - -83.4
-     - 62.1 / 69.3 / 72.6 at worst
+     - 3 / 10.15
+     - -81.0
+     - 62.5 / 70.0 / 72.7 at worst
 
 The headroom of every tail, V_DS - V_DSAT from ``headroom`` with ``--schematic``, is in mV:
 

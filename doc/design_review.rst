@@ -105,7 +105,7 @@ names a part that stands in ``signoff/pending``.
      - serious
      - The opamp's input pair and first-stage loads were sized for matching (``doc/matching.rst``).
        The opamp reads 0.91 mV sigma over 40 samples, and the trimmed bandwidth's spread at tt fell
-       to 0.7 % sigma (``make mismatch``, schematic).
+       to 0.76 % sigma (``make mismatch``, 30 samples, drawn opamp).
      - Rows ``bandwidth_mismatch`` (tt) and ``bandwidth_mismatch_corners`` (ss_cold and ff_hot, 8
        samples each, every sample), ``make mismatch`` (30 samples at tt) and ``make offset-budget``.
    * - 12
@@ -114,8 +114,8 @@ names a part that stands in ``signoff/pending``.
      - serious
      - The NMOS second-stage pair has four times the gate area, which moves the slow path's
        doublet well below crossover, and the first-stage common-mode Cc is 540 fF.
-     - Row ``loop_phase_margin`` (one whole run with the extracted opamp, and CI on the schematic),
-       ``make crossings``, and the planted fault ``no_sum_phase_lead``, which must fail that row.
+     - Row ``loop_phase_margin`` on the drawn opamp in CI, ``make crossings``, and the planted
+       fault ``no_sum_phase_lead``, which must fail that row.
    * - 13
      - The CI corners pair res high with cold and res low with hot, which partly cancel through
        the resistor's temperature coefficient, so the trim range's ends were not run.

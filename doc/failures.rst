@@ -192,3 +192,23 @@ The pending row that asked for the comparator's loads to be built from the filte
 was dropped. Those loads only have to match each other, and they never set a ratio against R0. One
 code step is about 14 mV at the comparator, while the flip point (0.75 mV) and the memory after a
 +5 mV residue (0.25 mV) are far below it, so the narrow strips stay.
+
+Extracted opamp too slow for the filter's benches
+-------------------------------------------------
+
+With the opamp's layout key set, one whole ``signoff run signoff/lowpass.toml`` took 46 minutes on 8
+cores, and the stability bench did not finish within its 20 minutes at any corner.
+
+Cause: Magic extracts every finger and dummy as a transistor of its own, 442 in the opamp against
+the schematic's 33, so the five opamps bring about 2,200 BSIM4 instances into each deck. The filter
+deck of the stability bench grew from 3,969 to 14,134 equations, and its operating point, which
+each AC analysis repeats, from 1.2 to 8.6 seconds, nearly all of it in the devices' model
+equations (``rusage all`` in ngspice, tt). The AC sweeps themselves took under a second.
+
+Fix: the filter's configuration simulates the project's own extraction, ``layout/extract.py``
+(``make layout``), which runs the same Magic extraction and merges each array of parallel fingers
+into one device with their count as nf. With capacitance only, the fingers share their four nets, so
+the circuit is the same; the kit's models bin on the finger width and scale mismatch with the whole
+gate area. signoff matches that netlist against the schematic before it simulates it. The stability
+bench at tt took 4 min 33 s on it (4 min 7 s on the schematic). The figures of both netlists are
+compared in ``doc/layout.rst``.

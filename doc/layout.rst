@@ -53,12 +53,52 @@ signoff/opamp.toml`` took 23 s and passed, with these margins:
      - 74.1 deg
      - 79.3 deg
 
-One whole run of ``signoff/lowpass.toml`` with the opamp's layout key set simulated the extracted
-opamp in the filter and the replica (figures in the README). The key is left out of CI for now,
-because that run took 46 minutes and its stability bench did not finish within 20 minutes.
+The filter's configuration, ``signoff/lowpass.toml``, gives the opamp its layout key, so every bench
+simulates the drawn opamp in the filter and the replica, through the netlist described below.
 
 The planted layout fault ``ff_well_on_vdd`` ties the feedforward pair's well to vdd in place of
 tail_ff, a slip that costs the stacked stage its headroom at ss_cold. LVS catches it.
+
+The filter's netlist of the drawn opamp
+---------------------------------------
+
+Magic extracts each finger and dummy as a transistor of its own: 438 transistors, 56 resistor
+segments, 4 MIM capacitors and 414 wiring capacitances, against the schematic's 33 transistors. In
+the filter, with five opamps, that made the stability bench run past its 20 minutes (see
+``doc/failures.rst``). ``layout/extract.py``, which ``make layout`` runs, makes the netlist that the
+filter's benches simulate: the same Magic extraction (capacitance only, as for LVS), with each array
+of parallel fingers merged into one device whose nf is the count of its fingers, whose width is their
+sum and whose junction areas and perimeters are summed on the net that each side touches. The 48
+dummies that have all four terminals on one net are left out, and the rest become 36 devices.
+Resistors, MIM capacitors and every wiring capacitance stay as Magic writes them.
+
+The merge changes nothing in the circuit: the fingers share their nets, the kit's models bin on the
+finger width (W/nf), and their mismatch scales with the whole gate area, as for separate fingers.
+signoff matches the merged netlist against the schematic before it simulates it. The two netlists
+were compared at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist
+     - Merged netlist
+   * - ``opamp_loops``: differential / first / second common-mode margin
+     - 65.35 / 69.73 / 92.39 deg
+     - 65.61 / 69.76 / 92.38 deg
+   * - ``opamp_loops``: crossover, supply current
+     - 148.64 MHz, 0.7787 mA
+     - 148.62 MHz, 0.7787 mA
+   * - ``stability``: the 30 loops that both runs printed
+     - reference
+     - -0.1 to +0.3 deg from it, loop by loop
+   * - ``stability``: time of the bench at one corner
+     - over 20 minutes (timed out after 30 of 36 loops)
+     - 4 min 33 s
+
+Commands: ``signoff sim CONFIG opamp_loops --corner tt`` and ``signoff sim CONFIG stability --corner
+tt`` on two copies of ``signoff/lowpass.toml`` under ``build/``, one with the layout key alone
+(signoff's own extraction) and one with ``extracted`` set to the merged netlist, as CI now runs it.
 
 What the extraction took
 ------------------------
@@ -71,25 +111,21 @@ from the stability bench:
 
    * - Loop
      - Schematic
-     - Extracted
+     - Extracted (merged netlist)
    * - Differential
      - 58.6 deg
-     - 59.3 deg
+     - 59.5 deg
    * - First-stage common mode
      - 68.2 deg
      - 68.7 deg
    * - Second-stage common mode
      - 66.7 deg
-     - 66.0 deg
+     - 65.9 deg
 
 The schematic column is ``signoff sim signoff/lowpass.toml stability --corner tt --schematic`` and
-the extracted one is the whole run with the layout key, which printed 27 of the bench's 36 loops
-per corner before its time-out (the filter's 24 and the held replica at code 0). The extraction took
-at most 0.7 degrees, because the wiring's capacitance
-is small beside the devices' own on every node that sets a pole. At the other corners the extracted
-opamp reads 62.4, 70.3 and 73.1 degrees (ss_cold) and 58.8, 72.9 and 55.9 degrees (ff_hot), in the
-same order. The schematic margins at those corners were not run with the final opamp.
-
-The extracted netlist holds 498 devices against the schematic's 85, because every finger and dummy
-is a device of its own, and 414 capacitors. A trim bench run takes about 9 minutes with it, against
-about 1 minute on the schematic, which would set CI's time.
+the extracted one is ``signoff sim signoff/lowpass.toml stability --corner tt``, both on the final
+opamp. The extraction took at most 0.8 degrees from any worst margin, because the wiring's
+capacitance is small beside the devices' own on every node that sets a pole. Loop by loop it moved
+the second-stage common-mode margins most: INT3's at code 0 fell from 70.1 to 65.9 degrees, and
+SUM's rose from 66.7 to 75.6. The margins at every corner, on the merged netlist, are in the README
+(CI run).

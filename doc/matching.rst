@@ -19,7 +19,8 @@ their share.
 You can remake the table with ``make offset-budget``, which runs
 ``signoff sim signoff/lowpass.toml offset_budget --corner tt --schematic``. The same command runs
 40 fixed-seed mismatch samples of the opamp alone, as an inverting amplifier of gain -1, and reads
-the offset from the output difference. Its figures are from the schematic at tt.
+the offset from the output difference. Its figures are from the schematic at tt; the "now" column
+was remade on 2026-12-23 on the final opamp.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +38,9 @@ the offset from the output difference. Its figures are from the schematic at tt.
      - 136/0.5
      - 1.00
      - 1.87
-     - 408/0.5
+     - 480/0.5
      - 1.00
-     - 1.08
+     - 0.99
    * - fixed load (XML1)
      - nfet_01v8_lvt
      - 18/1
@@ -53,9 +54,9 @@ the offset from the output difference. Its figures are from the schematic at tt.
      - 24/1
      - 1.03
      - 1.63
-     - 64/3
-     - 0.86
-     - 0.48
+     - 96/3
+     - 0.99
+     - 0.45
    * - bleed source (XMBL1)
      - pfet_01v8
      - 64/0.5
@@ -71,7 +72,7 @@ the offset from the output difference. Its figures are from the schematic at tt.
      - 2.90
      -
      -
-     - 1.23
+     - 1.14
    * - 40 samples
      -
      -
@@ -79,7 +80,7 @@ the offset from the output difference. Its figures are from the schematic at tt.
      - 2.12
      -
      -
-     - 0.99
+     - 0.91
 
 The samples read 20 to 27 % below the sum. The kit's constant is given for the
 difference of two devices with a root of 2, and how the threshold error splits between the
@@ -109,27 +110,94 @@ it and the run that made it.
      - 1.75 % at code 0, 1.23 % at code 12, 0.84 % at code 31
      - arithmetic, 0.5 unit over 28.5 + code units
    * - Spread over corners, searched at each corner
-     - 10.15 MHz at ss_cold, 10.06 at tt, 9.97 at ff_hot, so +1.5 % to -0.3 %
-     - trim bench in the whole run with the layout key, extracted opamp
+     - 10.15 MHz at ss_cold, 10.06 at tt, 9.96 at ff_hot, so +1.5 % to -0.4 %
+     - trim bench, CI, drawn opamp
+   * - The same at the crossings
+     - 9.95 MHz (ss_hot_high) to 10.21 MHz (ff_hot_high)
+     - ``make crossings`` (``doc/crossings.rst``)
    * - Mismatch at tt
-     - sigma 0.70 %; mean 10.10 MHz, mean - 3 sigma 9.89 MHz (-1.1 %), mean + 3 sigma
-       10.30 MHz (+3.0 %)
-     - ``make mismatch``, 30 samples, schematic, with the replica resistor at 5.75 R0
-   * - Mismatch at tt, extracted
-     - 8 samples from 9.79 to 10.08 MHz
-     - row ``bandwidth_mismatch`` in the same run
+     - sigma 0.76 %; mean 10.04 MHz, mean - 3 sigma 9.81 MHz (-1.9 %), mean + 3 sigma
+       10.27 MHz (+2.7 %); codes 12 and 13
+     - ``make mismatch``, 30 samples, drawn opamp, 13.4 minutes on 2 cores
+   * - Mismatch at tt, 8 samples
+     - 9.85 to 10.10 MHz
+     - row ``bandwidth_mismatch``, CI
+   * - Mismatch at ss_cold and ff_hot, 8 samples each
+     - 10.12 to 10.55 MHz (ss_cold, codes 2 and 3), 9.80 to 10.01 MHz (ff_hot)
+     - row ``bandwidth_mismatch_corners``, CI
    * - Drift after one trim at 27 C
      - about +3.5 % at -40 C and -2.8 % at 85 C
      - arithmetic from the res_high_po temperature coefficient; the make target that measures it
        is not built yet
 
-The spread over corners includes the half step, because each corner lands on a different code:
-ss_cold needs code 3, where the step is largest. The mismatch run was made before the replica
-resistor was shortened from 5.75 to 5.6875 R0, which moved the trimmed filter down by about 1 %
-(10.12 to 10.06 MHz at tt). With that shift the 30 samples would lie within -2.1 % and +2.0 % at
-3 sigma, inside the goal of 4 %. That is an estimate from the shift, and the 30-sample run on the
-final design has not been made.
+The 30 samples at tt lie within -1.9 % and +2.7 % at 3 sigma, inside the goal of 4 %. The spread
+over corners includes the half step, because each corner lands on a different code: ss_cold needs
+code 3, where the step is largest, and its samples that land on code 2 read up to 10.55 MHz.
 
-The terms that remain are the spread of the trip over corners, which is not yet bounded to 0.3 %
-and stands in ``signoff/pending`` as ``trim_corner_spread``, and the drift, which a trim at the
-temperature of use removes.
+Trip over corners
+-----------------
+
+Without the code's steps, the search would trim each corner to the bandwidth that the filter has
+where the replica's time constant equals the window. The replica's time constant in the last
+window (``replica_tau_ns``, at code c_last, the searched code with its last bit set) gives that
+point by arithmetic: the replica's capacitance there is (28 + c_last)·window/tau units, and the
+filter, whose arrays carry the extra half unit, would read bw·(28.5 + code) over it. From the
+trim bench's printed code, bw_mhz, window_ns and replica_tau_ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Searched code
+     - Replica trips at code
+     - Bandwidth at the replica's trip (MHz)
+     - Run
+   * - tt
+     - 12
+     - 13.0
+     - 9.94
+     - CI
+   * - ss_cold
+     - 3
+     - 4.1
+     - 9.96
+     - CI
+   * - ff_hot
+     - 25
+     - 25.6
+     - 9.95
+     - CI
+   * - ff_hot at 1.7 V
+     - 25
+     - 25.6
+     - 9.96
+     - ``make crossings``
+   * - ss_hot_high
+     - 2
+     - 2.2
+     - 10.06
+     - ``make crossings``
+   * - ff_cold_low
+     - 28
+     - 29.6
+     - 9.84
+     - ``make crossings``
+   * - ss_cold_low
+     - 28
+     - 30.5
+     - 9.84
+     - ``make crossings``
+   * - ff_hot_high
+     - 0
+     - 0.7
+     - 10.15
+     - ``make crossings``
+
+Over the CI corners the replica's trip spreads by 0.2 %, within the 0.3 % that the review asked
+for, but over the crossings by 3.1 %: it rises with the RC product, from 9.84 MHz with the
+passives low at -40 C to 10.15 MHz with them high at 85 C. That is the replica and the filter
+alone; the comparator's decision comes on top. At ff_cold_low and ss_cold_low the search dropped
+the last bit although the replica's output had passed the reference (trip at code 29.6 and 30.5,
+searched code 28), so on the moving ramp the decision lags the replica by at least 1.0 % and 2.7 %
+of the window there. Both effects are open, and the item stands in ``signoff/pending`` as
+``trim_corner_spread``. The drift, the last term, is removed by a trim at the temperature of use.

@@ -25,43 +25,40 @@ code on the capacitor arrays, and the code is read out to fuse pins.
 ## Results
 
 The opamp is drawn (`layout/opamp.py`, described in `doc/layout.rst`) and passes its own sign-off,
-`signoff/opamp.toml`, on its extracted netlist. The filter's figures below come from one whole
-`signoff run signoff/lowpass.toml` on a clean clone with the opamp's layout key set, so that every
-bench simulated the extracted opamp (capacitance only) in the filter and the replica, on 2026-12-23.
-In that run the stability bench did not finish within its 20 minutes, so its rows were not judged,
-and the margins given are the worst of the 27 loops per corner that it had printed. CI itself now
-simulates the schematic opamp in the filter (see `signoff/pending`). The other blocks are schematics
-with estimated wire loads.
+`signoff/opamp.toml`, on Magic's extracted netlist. In `signoff/lowpass.toml` the opamp has its
+layout key, so every bench of the filter simulates the drawn opamp (capacitance only) in the filter
+and the replica, through Magic's extraction with each array's fingers merged into one device
+(`layout/extract.py`; `doc/layout.rst` compares the two netlists). The other blocks are schematics
+with estimated wire loads. The figures below are from CI, `signoff run signoff/lowpass.toml` on a
+clean clone, 2026-12-23.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | extracted run |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.97 to 10.15 MHz | all corners | extracted opamp | extracted run |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.08 MHz | tt | extracted opamp | extracted run |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.93 to 10.17 MHz | ss_cold, ff_hot | extracted opamp | extracted run |
-| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | extracted run |
-| Bandwidth error before trim (code 12) | reported | -21.8 to +33.5 % | ss_cold, ff_hot | extracted opamp | extracted run |
-| Differential loop phase margin | at least 45 deg | 58.8 deg worst | ff_hot | extracted opamp | extracted run |
-| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | extracted run |
-| Second-stage common-mode loop margin | at least 45 deg | 55.9 deg worst | ff_hot | extracted opamp | extracted run |
-| Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp | CI (`signoff/opamp.toml`) |
-| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.56 mV worst | ss_cold | extracted opamp | extracted run |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | extracted run |
-| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | extracted run |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | extracted run |
-| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | extracted run |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.04 mV | tt | extracted opamp | extracted run |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.96 to 10.15 MHz | all corners | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.85 to 10.10 MHz | tt | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 10.12 to 10.55 MHz (ss_cold), 9.80 to 10.01 MHz (ff_hot) | ss_cold, ff_hot | extracted opamp | CI |
+| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | CI |
+| Bandwidth error before trim (code 12) | reported | -21.7 to +33.5 % | ss_cold, ff_hot | extracted opamp | CI |
+| Differential loop phase margin | at least 45 deg | 59.0 deg worst | ff_hot | extracted opamp | CI |
+| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 56.2 deg worst | ff_hot | extracted opamp | CI |
+| Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.46 mV worst | tt | extracted opamp | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | CI |
+| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.83 mV | tt | extracted opamp | CI |
 | Model IM3 against transistors | within 3 dB | not built | | | |
 | trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar flow slack and violations | 0 or better | not built | | | |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
-CI is `.ci/run` on a clean clone of this repository. With the schematic opamp in the filter it took
-11 min 31 s on 8 cores (65 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for
-the opamp. The extracted run
-above took 46 minutes for the filter's rows alone, most of it in the trim bench's 27 runs, each of
-which takes about 9 minutes with the extracted opamp. The comparator
+CI is `.ci/run` on a clean clone of this repository. It took CI_TIME on 8 cores and ended SIGNOFF
+OPEN for the filter and SIGNOFF PASS for the opamp. The whole `signoff run signoff/lowpass.toml`
+alone took 13 min 28 s and 74 CPU minutes on the working tree of the same commit. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
@@ -124,7 +121,7 @@ replica's output is above the reference.
 | rtl/ | trim_sar in SystemVerilog |
 | benches/ | ngspice decks and Python command benches that signoff runs |
 | measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) |
-| layout/ | the opamp's gdstk script and its picture script |
+| layout/ | the opamp's gdstk script, its netlist for the filter's benches (`layout/extract.py`) and its picture script |
 | tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget |
 | tests/ | unit tests of the measurements, the trim_sar testbench, planted faults |
 | doc/ | the design review table, the design failures met, crossings, matching and the opamp layout |
