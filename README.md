@@ -59,7 +59,8 @@ clean clone, 2026-12-23.
 CI is `.ci/run` on a clean clone of this repository. On 2f2f9a4 it took 18 min 52 s on 8 cores
 (101 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the opamp. Of that, the
 filter's rows took 11.1 minutes and its planted fault, which reruns the stability bench at every
-corner, 7.1 minutes. On 2 cores the CPU time would make it about 50 minutes. The comparator
+corner, 7.1 minutes. On 2 cores it would take about 50 minutes, an estimate from the CPU time that
+was not run. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
