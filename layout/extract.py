@@ -1,7 +1,7 @@
 """The drawn opamp's netlist for the filter's simulations: Magic's devices and wiring capacitance,
 each array of parallel fingers merged into one device.
 
-Magic extracts every finger and dummy as a transistor of its own: 442 in the drawn opamp against the
+Magic extracts every finger and dummy as a transistor of its own: 438 in the drawn opamp against the
 schematic's 33, and the filter's benches spend their time in those devices' model equations. With
 capacitance only, the fingers of an array share all four nets, so one device with their count as nf,
 their summed width and their summed junction areas is the same circuit: the kit's models bin on the
@@ -96,6 +96,8 @@ def merge(text, ports, cell=CELL):
         body = line.split("$")[0].split()
         if line.startswith("+"):
             raise ExtractionError(f"continued line not expected from ext2spice: {line}")
+        if not body:
+            raise ExtractionError(f"unparsed line: {line}")
         kind = body[0][0].upper()
         if kind == "C":
             if len(body) != 4:
@@ -126,12 +128,13 @@ def merge(text, ports, cell=CELL):
         if len(set(terminals)) == 1:
             shorted += 1
             continue
-        key = (model, gate, bulk, tuple(sorted((drain, source))), values["w"], values["l"])
+        fingers = int(values.get("nf", 1))
+        key = (model, gate, bulk, tuple(sorted((drain, source))), values["w"] / fingers, values["l"])
         if key not in groups:
             groups[key] = {"nf": 0, "area": {}, "perimeter": {}}
             order.append(key)
         group = groups[key]
-        group["nf"] += int(values.get("nf", 1))
+        group["nf"] += fingers
         for side, terminal in (("d", drain), ("s", source)):
             group["area"][terminal] = group["area"].get(terminal, 0.0) + values["a" + side]
             group["perimeter"][terminal] = group["perimeter"].get(terminal, 0.0) + values["p" + side]
@@ -156,7 +159,9 @@ def merge(text, ports, cell=CELL):
     for index, (terminals, model, values) in enumerate(others):
         params = " ".join(f"{key}={number(value)}" for key, value in values.items())
         out.append(f"X{index} {' '.join(terminals)} {model} {params}")
-    for index, (a, b, farads) in enumerate(capacitors):
+    # Magic writes the capacitances in an order that changes from run to run; sorted, the netlist
+    # and the figures simulated on it are the same for every build
+    for index, (a, b, farads) in enumerate(sorted(capacitors)):
         out.append(f"C{index} {a} {b} {farads:.6g}")
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n", count, shorted, len(order)

@@ -57,6 +57,14 @@ def test_other_devices_and_capacitance_kept():
                                                          ("a", "vss", pytest.approx(2e-13))]
 
 
+def test_device_with_fingers_joins_its_array_by_finger_width():
+    text, fingers, _, count = merge(MAGIC.replace("X5 a b vss", "X6 a b a_10_20# vss sky130_fd_pr__nfet_01v8_lvt "
+                                                  "ad=2 pd=2 as=2 ps=2 w=12 l=0.5 nf=3\nX5 a b vss"), PORTS)
+    assert (fingers, count) == (6, 3)
+    values = params(devices(text)["XM0"])
+    assert values["w"] == pytest.approx(20) and values["nf"] == 5
+
+
 def test_port_missing_from_layout_fails():
     with pytest.raises(ExtractionError, match="vcm"):
         merge(MAGIC, PORTS + ["vcm"])
