@@ -111,14 +111,14 @@ it and the run that made it.
      - arithmetic, 0.5 unit over 28.5 + code units
    * - Spread over corners, searched at each corner
      - 10.15 MHz at ss_cold, 10.06 at tt, 9.96 at ff_hot, so +1.5 % to -0.4 %
-     - trim bench, CI, drawn opamp
+     - trim bench, CI, extracted opamp
    * - The same at the crossings
      - 9.95 MHz (ss_hot_high) to 10.21 MHz (ff_hot_high)
      - ``make crossings`` (``doc/crossings.rst``)
    * - Mismatch at tt
      - sigma 0.76 %; mean 10.04 MHz, mean - 3 sigma 9.81 MHz (-1.9 %), mean + 3 sigma
        10.27 MHz (+2.7 %); codes 12 and 13
-     - ``make mismatch``, 30 samples, drawn opamp, 13.4 minutes on 2 cores
+     - ``make mismatch``, 30 samples, extracted opamp, 13.4 minutes on 2 cores
    * - Mismatch at tt, 8 samples
      - 9.85 to 10.10 MHz
      - row ``bandwidth_mismatch``, CI
@@ -142,7 +142,7 @@ where the replica's time constant equals the window. The replica's time constant
 window (``replica_tau_ns``, at code c_last, the searched code with its last bit set) gives that
 point by arithmetic: the replica's capacitance there is (28 + c_last)·window/tau units, and the
 filter, whose arrays carry the extra half unit, would read bw·(28.5 + code) over it. From the
-trim bench's printed code, bw_mhz, window_ns and replica_tau_ns:
+trim bench's printed code, bw_mhz, window_ns and replica_tau_ns, every run on the extracted opamp:
 
 .. list-table::
    :header-rows: 1

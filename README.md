@@ -56,10 +56,10 @@ clean clone, 2026-12-23.
 | trim_sar flow slack and violations | 0 or better | not built | | | |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
-CI is `.ci/run` on a clean clone of this repository. On 2f2f9a4 it took 18 min 52 s on 8 cores
-(101 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the opamp. Of that, the
-filter's rows took 11.1 minutes and its planted fault, which reruns the stability bench at every
-corner, 7.1 minutes. On 2 cores it would take about 50 minutes, an estimate from the CPU time that
+CI is `.ci/run` on a clean clone of this repository. On c91a7b2 it took 16 min 4 s on 8 cores
+(91 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the opamp. Of that, the
+filter's rows took 10.0 minutes and its planted fault, which reruns the stability bench at every
+corner, 5.6 minutes. On 2 cores it would take about 45 minutes, an estimate from the CPU time that
 was not run. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
