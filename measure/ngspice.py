@@ -43,11 +43,14 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def run(folder, name, text, expect=()):
-    """Run one deck in batch mode; fail on any ngspice error or a missing output file."""
+def run(folder, name, text, expect=(), init=""):
+    """Run one deck in batch mode; fail on any ngspice error or a missing output file.
+
+    init adds lines to the start-up file, such as a compiled model to load.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + init)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     for output in expect:

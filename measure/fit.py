@@ -1,0 +1,133 @@
+"""Fits of the opamp model's transconductors and conductances."""
+import numpy as np
+
+from .response import MeasurementError
+
+
+def _sweep(voltage, current, points=9):
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or len(voltage) < points:
+        raise MeasurementError(f"a sweep needs at least {points} points of equal-length voltage and current")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise MeasurementError("a sweep holds a value that is not finite")
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasurementError("a sweep's voltage must rise from point to point")
+    return voltage, current
+
+
+def odd_part(voltage, current):
+    """The part of a sweep that is odd about zero, on the sweep's positive half.
+
+    Offsets and even-order terms drop out, so a pair's small mismatch does not bend the fit.
+    """
+    voltage, current = _sweep(voltage, current)
+    if voltage[0] > -voltage[-1] * 0.999 or voltage[-1] < -voltage[0] * 0.999:
+        raise MeasurementError("a sweep must be symmetric about zero")
+    positive = voltage[voltage > 0]
+    mirror = np.interp(-positive, voltage, current)
+    return positive, (np.interp(positive, voltage, current) - mirror) / 2
+
+
+def tanh_fit(voltage, current):
+    """Peak current and knee voltage of i = peak * tanh(v / knee), from a sweep symmetric about zero.
+
+    For each knee the peak is a linear least-squares answer, so the search runs over the knee alone:
+    a log grid first, then a golden-section refinement.
+    """
+    positive, odd = odd_part(voltage, current)
+    if np.max(np.abs(odd)) <= 0:
+        raise MeasurementError("the sweep shows no odd current")
+
+    def residual(knee):
+        shape = np.tanh(positive / knee)
+        peak = float(np.dot(shape, odd) / np.dot(shape, shape))
+        return float(np.sum((odd - peak * shape) ** 2)), peak
+
+    knees = np.geomspace(positive[0] / 20, positive[-1] * 20, 200)
+    errors = [residual(knee)[0] for knee in knees]
+    best = int(np.argmin(errors))
+    if best in (0, len(knees) - 1):
+        raise MeasurementError("the knee lies outside the sweep; widen or narrow the sweep")
+
+    # refine between the neighbours
+    low, high = np.log(knees[best - 1]), np.log(knees[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if residual(np.exp(a))[0] < residual(np.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    knee = float(np.exp((low + high) / 2))
+    error, peak = residual(knee)
+    if peak <= 0:
+        raise MeasurementError("the fitted peak current is not positive; check the sweep's sign")
+    spread = float(np.sqrt(error / len(positive)) / np.max(np.abs(odd)))
+    return peak, knee, spread
+
+
+def slope(voltage, current, span):
+    """Small-signal conductance: least-squares slope of the sweep within +-span of zero."""
+    voltage, current = _sweep(voltage, current, points=3)
+    inside = np.abs(voltage) <= span
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"fewer than 3 points within {span:g} V of zero")
+    return float(np.polyfit(voltage[inside], current[inside], 1)[0])
+
+
+def drain_factor(headroom, saturation, vout):
+    """Share of each side of a pair whose drains sit at +-vout/2 around a common mode.
+
+    headroom is the source-to-drain voltage at the common mode; a side's current goes as
+    tanh(vsd / saturation), and the tail current is shared in that ratio.
+    """
+    near = np.tanh((headroom - vout / 2) / saturation)
+    far = np.tanh((headroom + vout / 2) / saturation)
+    return (near - far) / (near + far)
+
+
+def triode_fit(voltage, current, tail, headroom, span=0.02):
+    """Saturation voltage of a pair's drain factor and the conductance left beside it.
+
+    The sweep drives the pair's two drains apart by voltage and reads the difference of the
+    currents driven into them: current = tail * drain_factor(headroom, saturation, voltage) - g * voltage.
+    The slope within +-span of zero is kept exactly, so the drain factor takes only the bend.
+    """
+    positive, odd = odd_part(voltage, current)
+    if tail <= 0 or headroom <= 0:
+        raise MeasurementError("a drain factor needs a positive tail current and headroom")
+    total = -slope(voltage, current, span)
+    if total <= 0:
+        raise MeasurementError("the sweep's conductance at zero is not positive")
+
+    def residual(saturation):
+        step = 1e-4
+        pair = -tail * (drain_factor(headroom, saturation, step) - drain_factor(headroom, saturation, -step)) / (2 * step)
+        conductance = total - pair
+        model = tail * drain_factor(headroom, saturation, positive) - conductance * positive
+        return float(np.sum((model - odd) ** 2)), conductance
+
+    # A wide drain factor can stand in for more than the whole conductance, so only saturation
+    # voltages that leave a positive conductance beside it are candidates.
+    saturations = np.geomspace(headroom / 100, headroom * 10, 300)
+    errors = [error if conductance > 0 else np.inf
+              for error, conductance in map(residual, saturations)]
+    best = int(np.argmin(errors))
+    if not np.isfinite(errors[best]):
+        raise MeasurementError("the conductance beside the drain factor is not positive")
+    if best in (0, len(saturations) - 1) or not np.all(np.isfinite(errors[best - 1:best + 2])):
+        raise MeasurementError("the saturation voltage lies at the edge of its search")
+    low, high = np.log(saturations[best - 1]), np.log(saturations[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if residual(np.exp(a))[0] < residual(np.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    saturation = float(np.exp((low + high) / 2))
+    error, conductance = residual(saturation)
+    return saturation, conductance, float(np.sqrt(error / len(positive)) / np.max(np.abs(odd)))
