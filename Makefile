@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings mismatch offset-budget test unit signoff clean
+.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings mismatch offset-budget im3-amplitude drift test unit signoff clean
 
 # build everything from source
 all: rtl layout model
@@ -72,10 +72,57 @@ mismatch: all
 	-signoff sim $(CONFIG) trim --corner tt --samples 30 -j 2 --out $(MISMATCH_RUN)
 	$(PYTHON) tools/mismatch.py $(MISMATCH_RUN) --samples 30
 
+# datasheet plots in doc/ from the trimmed response at every corner, IM3 and noise at tt, and the
+# mismatch run, outside CI
+# Each run folder is emptied first so that a run that stops early leaves no old figures. A row that
+# misses its limit makes signoff exit 1, so its status is ignored, and tools/datasheet.py fails
+# instead when a run printed no figures. The mismatch run is made only when its folder is missing.
+DATASHEET_RUN ?= build/datasheet
+DATASHEET_TRIMS := $(foreach c,$(CORNERS),$(DATASHEET_RUN)/trim_$(c))
+DATASHEET_TT := $(DATASHEET_RUN)/im3_tt $(DATASHEET_RUN)/noise_tt
+
+.PHONY: datasheet $(DATASHEET_TRIMS) $(DATASHEET_TT)
+
+datasheet: $(DATASHEET_TRIMS) $(DATASHEET_TT) | $(MISMATCH_RUN)
+	$(PYTHON) tools/datasheet.py --config $(CONFIG) --response $(DATASHEET_TRIMS) --im3 $(DATASHEET_RUN)/im3_tt \
+	  --noise $(DATASHEET_RUN)/noise_tt --mismatch $(MISMATCH_RUN) --samples 30 --out doc
+
+$(DATASHEET_TRIMS): $(DATASHEET_RUN)/trim_%: all
+	rm -rf $@
+	-signoff sim $(CONFIG) trim --corner $* --samples 0 -j 1 --out $@
+
+$(DATASHEET_TT): $(DATASHEET_RUN)/%_tt: all
+	rm -rf $@
+	-signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out $@
+
+$(MISMATCH_RUN):
+	$(MAKE) mismatch
+
 # opamp offset by pair from the kit's matching constants, against 40 mismatch samples, outside CI
 offset-budget:
 	signoff sim $(CONFIG) offset_budget --corner tt --schematic -j 1 --out build/offset_budget
 	grep -E '^(pair|X)' build/offset_budget/spec/offset_budget/tt/command.log
+
+# Records on the fitted opamp model, outside CI. Each corner's model bench run fits the model and
+# searches the code on transistors; a run whose agreement row misses makes signoff exit 1, so its
+# status is ignored here and the record fails instead when the run left no fitted model.
+RECORDS ?= build/records
+
+# IM3 against tone amplitude and the in-band IIP3 at tt and ff_hot
+im3-amplitude: all
+	@for corner in tt ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RECORDS)/model_$$corner; \
+	  $(PYTHON) tools/im3_amplitude.py $(RECORDS)/model_$$corner/spec/model/$$corner \
+	    --out $(RECORDS)/im3_$$corner || exit 1; \
+	done
+
+# single trim searched at 27 C and held at -40 and 85 C, at tt
+drift: all
+	-signoff sim $(CONFIG) model --corner tt -j 1 --out $(RECORDS)/drift_27
+	-signoff sim $(CONFIG) model --corner tt --at temp=-40 -j 1 --out $(RECORDS)/drift_cold
+	-signoff sim $(CONFIG) model --corner tt --at temp=85 -j 1 --out $(RECORDS)/drift_hot
+	$(PYTHON) tools/drift.py $(RECORDS)/drift_27/spec/model/* $(RECORDS)/drift_cold/spec/model/* \
+	  $(RECORDS)/drift_hot/spec/model/* --out $(RECORDS)/drift
 
 # what CI runs
 test: all unit signoff

@@ -12,20 +12,22 @@ from measure.response import MeasurementError  # noqa: E402
 from measure.spectrum import im3_dbc  # noqa: E402
 
 TONES = (4e6, 5e6)
-AMPLITUDE = 0.075
+AMPLITUDE = 0.15
 SETTLE = 2e-6
 RECORD = 1e-6
 
 
-def two_tone_deck(env, code):
-    # Each tone is 150 mV peak differential, split between the two sides. The sine's own offset
-    # sets the common mode in the transient, because its dc value holds only at the operating point.
+def two_tone_deck(env, code, amplitude=AMPLITUDE):
+    # Each tone's amplitude is its peak differential value, split between the two sides. The sine's
+    # own offset sets the common mode in the transient, because its dc value holds only at the
+    # operating point.
     vincm = input_common_mode()
+    side = amplitude / 2
     source = [
-        f"vinp inp_tone 0 dc {vincm:g} sin({vincm:g} {AMPLITUDE} {TONES[0]:g})",
-        f"vinp2 inp_drive inp_tone sin(0 {AMPLITUDE} {TONES[1]:g})",
-        f"vinn inn_tone 0 dc {vincm:g} sin({vincm:g} {-AMPLITUDE} {TONES[0]:g})",
-        f"vinn2 inn_drive inn_tone sin(0 {-AMPLITUDE} {TONES[1]:g})",
+        f"vinp inp_tone 0 dc {vincm:g} sin({vincm:g} {side:g} {TONES[0]:g})",
+        f"vinp2 inp_drive inp_tone sin(0 {side:g} {TONES[1]:g})",
+        f"vinn inn_tone 0 dc {vincm:g} sin({vincm:g} {-side:g} {TONES[0]:g})",
+        f"vinn2 inn_drive inn_tone sin(0 {-side:g} {TONES[1]:g})",
     ]
     return "\n".join([
         "two-tone intermodulation",

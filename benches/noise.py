@@ -23,6 +23,9 @@ def noise_deck(env, code):
         macro(env, trim_on=False, fuse_code=code),
         ".control",
         "noise v(outp, outn) vinp dec 40 100k 20Meg",
+        "set wr_singlescale", "set wr_vecnames",
+        "setplot noise1",
+        "wrdata density.dat onoise_spectrum",
         "setplot noise2",
         "print onoise_total",
         ".endc", ".end",
@@ -62,7 +65,7 @@ def main():
     ngspice.progress(f"noise: search at {env.corner}")
     code = search(env)["code"]
     ngspice.progress(f"noise: .noise at code {code}")
-    log = ngspice.run(env.folder, "noise", noise_deck(env, code))
+    log = ngspice.run(env.folder, "noise", noise_deck(env, code), expect=["density.dat"])
     found = dict((name, float(value)) for name, value in TOTAL.findall(log))
     if "onoise_total" not in found:
         raise MeasurementError("ngspice printed no onoise_total")

@@ -109,10 +109,10 @@ def ac_deck(env, codes):
     return "\n".join(lines)
 
 
-def response(env, codes):
+def response(env, codes, init=""):
     """Bandwidth and attenuation at 20 MHz for each code."""
     names = [f"ac{code}.dat" for code in codes]
-    ngspice.run(env.folder, "ac", ac_deck(env, codes), expect=names)
+    ngspice.run(env.folder, "ac", ac_deck(env, codes), expect=names, init=init)
     figures = {}
     for code, name in zip(codes, names):
         table = ngspice.read_table(env.folder / name)

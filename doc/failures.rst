@@ -212,3 +212,23 @@ the circuit is the same; the kit's models bin on the finger width and scale mism
 gate area. signoff matches that netlist against the schematic before it simulates it. The stability
 bench at tt took 4 min 33 s on it (4 min 7 s on the schematic). The figures of both netlists are
 compared in ``doc/layout.rst``.
+
+Opamp model far from the transistors at ff_hot
+----------------------------------------------
+
+The first model, three tanh transconductors with linear output conductances, matched the
+transistor filter's IM3 within 2.8 dB at tt and 0.9 dB at ss_cold, but read -75.5 dBc against
+-57.7 dBc at ff_hot, 17.7 dB apart (``signoff sim`` of the model bench at each corner).
+
+Cause: at ff_hot the feedforward pair's source sits only 0.32 V above the output common mode,
+because |Vth| of the pfet is lowest there. In the output sweep with the inputs held, the output's
+conductance rose by 15 % at 0.3 V difference and by 32 % at 0.4 V, against 1 % at tt. The device
+on the side whose output rises nears triode, and the tail current moves to the other side. The
+linear conductance had none of that.
+
+Fix: the feedforward pair's tail is shared in the ratio of each side's drain factor,
+tanh(vsd / vsat), with the pair's source voltage taken from the operating point. A first fit of
+vsat and the conductance beside it by least squares over the whole sweep found two minima, and
+took the one with a negative conductance. The fit now keeps the sweep's slope at zero exactly and
+fits only the bend, and only saturation voltages that leave a positive conductance are candidates.
+ff_hot then read -60.1 against -57.7 dBc (2.4 dB), tt 0.5 dB and ss_cold 2.1 dB.

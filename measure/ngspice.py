@@ -33,6 +33,30 @@ class Environment:
             if not path.is_file():
                 raise MeasurementError(f"{path} is missing")
 
+    @classmethod
+    def from_run(cls, run, folder, netlist="model_netlist.spice"):
+        """The environment of an earlier bench run, with another of its netlists, working in folder.
+
+        Records outside CI reuse the header and the fitted model that a model bench run left.
+        """
+        run = Path(run)
+        header = run / "header.spice"
+        for path in (header, run / netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing; run the model bench there first")
+        text = header.read_text()
+        vdd = re.search(r"^\.param vdd=([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if not vdd:
+            raise MeasurementError(f"{header} sets no vdd")
+        env = cls.__new__(cls)
+        env.header, env.netlist = header.resolve(), (run / netlist).resolve()
+        env.folder = Path(folder)
+        env.vdd = float(vdd.group(1))
+        env.corner = text.splitlines()[0].lstrip("* ").strip()
+        env.seed = ""
+        env.root = Path.cwd()
+        return env
+
     def includes(self, *parents):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {self.root / 'circuits' / (name + '.spice')}" for name in parents]

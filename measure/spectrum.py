@@ -43,3 +43,24 @@ def im3_dbc(time, value, start, period, f1, f2, points=4096):
         raise MeasurementError("a fundamental tone is missing from the record")
     floor = 1e-30
     return max(20 * np.log10(max(p_low, floor) / a_low), 20 * np.log10(max(p_high, floor) / a_high))
+
+
+def third_order_intercept(amplitudes, im3):
+    """Input intercept of third-order products and the slope of IM3 in dB per dB of amplitude.
+
+    A pure third-order product sits at 40 log10(amplitude / intercept) dBc, so each point gives the
+    intercept amplitude * 10^(-im3 / 40); the points' intercepts are averaged in dB. The slope of a
+    least-squares line tells whether the points are in that region (2 dB per dB).
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    im3 = np.asarray(im3, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != im3.shape or len(amplitudes) < 2:
+        raise MeasurementError("an intercept needs two or more amplitudes, each with its IM3")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(im3))):
+        raise MeasurementError("an amplitude or IM3 figure is not finite")
+    if np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
+        raise MeasurementError("amplitudes must be positive and distinct")
+    level = 20 * np.log10(amplitudes)
+    intercept = 10 ** (np.mean(level - im3 / 2) / 20)
+    slope = float(np.polyfit(level, im3, 1)[0])
+    return float(intercept), slope

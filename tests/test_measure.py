@@ -190,3 +190,27 @@ def test_read_table_rejects_a_short_row(tmp_path):
     table.write_text(" frequency vt vt\n 1e4 2.0 -0.5\n 2e4 1.5\n")
     with pytest.raises(MeasurementError):
         ngspice.read_table(table, complex_columns=True)
+
+
+def test_third_order_intercept():
+    from measure.spectrum import third_order_intercept
+    amplitudes = [0.05, 0.1, 0.15]
+    im3 = [40 * np.log10(a / 0.9) for a in amplitudes]
+    intercept, slope = third_order_intercept(amplitudes, im3)
+    assert intercept == pytest.approx(0.9, rel=1e-9)
+    assert slope == pytest.approx(2.0, rel=1e-9)
+    # reversed order gives the same answer; a 6 dB lower IM3 doubles the intercept's square
+    intercept, _ = third_order_intercept(amplitudes[::-1], [x - 6 for x in im3[::-1]])
+    assert intercept == pytest.approx(0.9 * 10 ** (3 / 20), rel=1e-9)
+
+
+def test_third_order_intercept_bad_input():
+    from measure.spectrum import third_order_intercept
+    with pytest.raises(MeasurementError):
+        third_order_intercept([0.1], [-80])
+    with pytest.raises(MeasurementError):
+        third_order_intercept([0.1, 0.2], [-80])
+    with pytest.raises(MeasurementError):
+        third_order_intercept([0.1, -0.2], [-80, -70])
+    with pytest.raises(MeasurementError):
+        third_order_intercept([0.1, 0.2], [-80, float("nan")])

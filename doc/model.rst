@@ -1,0 +1,116 @@
+Opamp model
+===========
+
+``model/opamp.va`` is a behavioural model of the feedforward opamp in Verilog-A, with the same
+twelve pins as ``circuits/opamp.spice``. ``make`` compiles it with OpenVAF into
+``build/model/opamp.osdi``. Its parameters are fitted at each corner by the model bench
+(``benches/model.py``) from the opamp that signoff hands the bench, which is the drawn opamp's
+extraction. The filter with four model opamps runs about four times faster than with transistor
+opamps, so records that are too long for CI use it.
+
+Equations
+---------
+
+Each stage is a tanh transconductor into a node with a conductance and a capacitance. With
+``vin = V(inp) - V(inn)`` and ``vmid = V(mid_p) - V(mid_n)`` (two inner nodes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current
+   * - First stage, into mid_p and out of mid_n
+     - ``i1 tanh(vin / v1) / 2``, with ``g1`` and ``c1`` from each mid node
+   * - Second stage, into outp and out of outn
+     - ``i2 tanh(vmid / v2) / 2``
+   * - Feedforward pair, into outp and out of outn
+     - ``iff (sp - sn) / (sp + sn) / 2``, with ``sp = (1 + tanh(vin / vff)) tanh((vsff - V(outp)) / vsat)``
+       and ``sn`` likewise with the signs of ``vin`` and the other output
+   * - Outputs
+     - ``g2`` to vcm and ``c2`` from each output, ``cin`` across the inputs
+   * - First-stage common-mode loop
+     - ``gc1 (V(cm1_gate) - vg1)`` out of each mid node, error current ``ge1 (mid common mode - v1cm)``
+       into cm1_out, ``go1`` and ``ce1`` there, and ``cc1`` from each mid node to cm1_out
+   * - Second-stage common-mode loop
+     - ``gc2 (V(cm2_gate) - vg2)`` out of each output, error current ``ge2 (output common mode - V(vcm))``
+       into cm2_out, ``go2`` and ``ce2`` there, and ``cc2`` from each output to cm2_out
+   * - Bias input
+     - ``ib V(vdd, ibias) / vb`` into the pin
+
+The feedforward pair's two tanh factors are its drain factors. The pair's tail is a current source,
+so when one output rises towards the pair's source the device on that side leaves saturation, its
+share of the tail falls, and the other side takes the difference. At ff_hot the source sits only
+0.32 V above the output common mode, and this is the opamp's main odd-order nonlinearity there: a
+model without it read IM3 17.7 dB below the transistors (``doc/failures.rst``).
+
+Fit
+---
+
+The bench copies the opamp's subcircuit as it was handed and brings out three inner nets as extra
+pins: the input pair's two drains (the mid nodes) and the feedforward pair's source. It finds them
+by their devices, so the same code serves the schematic and the extraction. It then takes the
+operating point with the opamp in unity-gain inverting feedback at the filter's common modes, holds
+every pin and both mid nodes at that point with sources, and sweeps one source at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Read
+     - Parameters
+   * - vin, -0.4 to 0.4 V
+     - current into the mid nodes and into the outputs
+     - ``i1``, ``v1``; ``iff``, ``vff``
+   * - vmid, -0.3 to 0.3 V
+     - current into the outputs and into the mid nodes
+     - ``i2``, ``v2``; ``g1``
+   * - output difference, -0.4 to 0.4 V
+     - current into the outputs
+     - ``vsat``, ``g2``
+   * - cm1_gate, mid common mode, cm1_out (20 mV each way)
+     - common-mode current, cm1_out current
+     - ``gc1``, ``ge1``, ``go1``
+   * - cm2_gate, output common mode, cm2_out (20 mV each way)
+     - common-mode current, cm2_out current
+     - ``gc2``, ``ge2``, ``go2``
+   * - AC at 10 MHz on each held source
+     - susceptances
+     - every capacitance
+
+The tanh fits (``measure/fit.py``) use only the part of a sweep that is odd about zero, so offsets
+and even-order terms drop out. For each knee voltage the peak current is a linear least-squares
+answer, so the search runs over the knee alone. The drain factor keeps the sweep's slope within
+20 mV of zero exactly and fits only the bend. The bench writes the parameters and the fits' rms
+errors to ``model_parameters.json`` in its run folder. At every corner each tanh fits within 0.8 %
+of its peak, and the output sweep within 0.6 %.
+
+Agreement
+---------
+
+The bench then searches the code on transistors and runs the im3 bench's two tones (4 and 5 MHz,
+150 mV peak differential each) at that code twice: once with the transistor opamps and once with
+the model in all four opamps. The row ``model_agreement`` holds the difference to 3 dB at every
+corner.
+
+AGREEMENT_TABLE
+
+The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
+delivers another current leaves the model behind, and the planted fault ``sum_bias_one_finger``
+(SUM's bias mirror drawn with one finger of three) makes the row fail by that route.
+
+IM3 against amplitude
+---------------------
+
+``make im3-amplitude`` runs the model bench at tt and ff_hot (for the fit and the searched code)
+and then the two tones at seven amplitudes with model opamps (``tools/im3_amplitude.py``). The
+in-band IIP3 is extrapolated from the amplitudes up to 100 mV, where IM3 rises at 2 dB per dB.
+
+IM3_TABLE
+
+What the model leaves out
+-------------------------
+
+The model has no noise, no supply dependence, no offset and no Miller capacitance between a
+stage's input and output (each node's capacitance is taken with its neighbours held). Its bias
+pin is a resistor that draws 10 uA at the operating point, and its tail currents do not follow the
+bias current.

@@ -1,0 +1,127 @@
+Tester procedure
+================
+
+The filter's RC time constant is set once at wafer or final test. The macro runs the search itself
+from your clock: a replica integrator integrates the macro's own reference for exactly two clock
+cycles, a comparator decides whether it passed the reference, and trim_sar keeps or drops each bit
+of a 5-bit code, most significant first. You read the code, blow it into the fuses, and check the
+part with the fuses selected. The whole search takes about 3 us.
+
+Set-up
+------
+
+Apply these before you release reset, and keep them for the whole procedure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Setting
+   * - vdd, vss
+     - 1.7 to 1.9 V; trim at the temperature of the test (see `Drift after a single trim`_)
+   * - vcm
+     - 0.75 V
+   * - iref
+     - 10 uA into the pin
+   * - en
+     - high
+   * - inp, inn
+     - 0.75 V common mode, no signal needed during the search
+   * - clk
+     - 20 MHz, 50 % duty cycle
+   * - fuse_valid
+     - low (an unfused part), so that the filter takes the search register
+   * - rst_n
+     - low, then high (below)
+
+The integration window is two clock periods, so the clock's accuracy enters the trim one for one:
+a clock 1 % slow leaves the filter 1 % high in bandwidth. A tester clock within 100 ppm adds nothing
+that you can measure.
+
+Search
+------
+
+1. Hold rst_n low for at least one clock cycle. Reset is asynchronous. After it, trim_code and
+   filter_code read 12, the code before trim, and trim_done is low.
+2. Release rst_n. The release is synchronised, so allow two clock cycles before the next step.
+3. Raise trim_start and keep it high for at least three clock cycles. The search starts on its
+   rising edge, which is synchronised to clk; trim_en rises on the third rising clock edge that sees
+   trim_start high.
+4. Wait for trim_done. It rises 51 clock cycles after trim_en, so 54 cycles (2.7 us) after
+   trim_start is first sampled high. Allow 60 cycles (3.0 us) before you treat a missing trim_done
+   as a failure.
+5. Read trim_code[4:0]. It holds until the next reset or the next rising edge of trim_start.
+
+During the search the replica, the comparator and the reference string draw current from vdd
+(trim_en high). They turn off with trim_done, so supply current measured afterwards is the filter's
+own. To repeat a search, lower trim_start and raise it again.
+
+Fuses
+-----
+
+1. Blow trim_code[4:0] into the fuse bank that drives fuse_code[4:0].
+2. Raise fuse_valid. The filter's arrays then take fuse_code, and the replica keeps the search
+   register.
+3. Repeat the search with fuse_valid high. A good part gives a trim_code equal to fuse_code, or one
+   step away from it, because the comparator's decision near a code boundary can go either way
+   between two searches.
+4. Check the filter itself with a tone at the input. The gain at 9.4 MHz must lie within 3 dB of the
+   gain at 100 kHz, and the gain at 10.6 MHz must be more than 3 dB below it. This holds the bandwidth
+   to 10 MHz within 6 %.
+
+A part that fails step 3 or step 4 is rejected.
+
+Codes at the ends of the range
+------------------------------
+
+The array covers 70 % to 146 % of the nominal RC product. Code 0 means that even the smallest
+capacitor left the replica's time constant longer than the window, so the part's resistors and
+capacitors are at the slow end of the process. Code 31 means the opposite. A part that ends at
+code 0 or code 31 may still be inside its bandwidth limit, but the search cannot tell by how much.
+Run the tone check of step 4 on it before you blow its fuses, and reject it if the check fails.
+
+In simulation over the crossing corners, one part ended at code 0: ff transistors with the
+resistors and capacitors high, at 1.9 V and 85 C, read 10.21 MHz, inside its limit, with the replica
+tripping at code 0.7 (``make crossings``, recorded in the crossings record of the documentation).
+No simulated part ended at code 31.
+
+Drift after a single trim
+-------------------------
+
+The poly resistors have a positive temperature coefficient and the MIM capacitors have almost none,
+so a part trimmed at one temperature drifts when the temperature changes. The table below gives the
+drift of a part trimmed at 27 C at the typical corner, from ``make drift``: the code is searched on
+the transistor netlist at 27 C, and the bandwidth at -40 and 85 C is taken by AC with the opamp
+model fitted at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Bandwidth at code 12
+     - Drift
+     - Code that a search there would give
+     - Bandwidth at that code
+   * - 27 C (trimmed)
+     - 10.21 MHz
+     -
+     - 12
+     - 10.21 MHz
+   * - -40 C
+     - 10.46 MHz
+     - +2.5 %
+     - 13
+     - 10.20 MHz
+   * - 85 C
+     - 9.88 MHz
+     - -3.2 %
+     - 11
+     - 10.15 MHz
+
+The model opamps read the bandwidth about 1.5 % higher than the transistor filter does at the
+same code (10.21 against 10.06 MHz at tt, code 12), so read the drift from the third column. Both
+ends stay inside the bandwidth limit at tt, but together with a part's own trim error the
+margin at the ends of the temperature range is smaller than after a trim at temperature.
+
+If your system needs the bandwidth held over temperature, run the same search in the system at
+power-up from a 20 MHz reference instead of using the fuses.
