@@ -155,7 +155,10 @@ Every locked row holds at every crossing. Two results miss the project's own goa
   (ff_hot_high) to 30.5 (ss_cold_low), nearly the whole array, so centring alone cannot give a step
   of margin at both ends, and the array's span is fixed by the half-step limit. The two extremes
   that the CI corners miss, ss_hot_high and ff_cold_low, keep every sample off codes 0 and 31.
-  The case stands in ``signoff/pending`` as ``trim_range_end``.
+  Every locked row holds there, so nothing of the specification is unmet, and the item
+  ``trim_range_end`` was taken off ``signoff/pending``. A part that ends at code 0 or 31 is instead
+  checked with a tone before its fuses are blown (tester procedure, section "Codes at the ends of
+  the range"), and the datasheet gives the needed codes over the crossings.
 - The comparator's flip point is 1.5 mV at ff_cold_low and ss_cold_low, against 0.75 mV at the CI
   corners. One code step is about 14 mV at the comparator, so the flip point alone moves no code.
   On the moving ramp, though, the last decision at ss_cold_low dropped the bit of code 29 while the

@@ -92,7 +92,37 @@ The bench then searches the code on transistors and runs the im3 bench's two ton
 the model in all four opamps. The row ``model_agreement`` holds the difference to 3 dB at every
 corner.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IM3, transistors (dBc)
+     - IM3, model (dBc)
+     - Difference (dB)
+   * - tt
+     - 12
+     - -76.7
+     - -76.3
+     - 0.48
+   * - ss_cold
+     - 3
+     - -81.0
+     - -78.9
+     - 2.14
+   * - ff_hot
+     - 25
+     - -57.7
+     - -60.1
+     - 2.36
+
+These are from CI's ``signoff run signoff/lowpass.toml``, and the same figures came from
+``signoff sim signoff/lowpass.toml model --corner C`` at each corner. The model bench also ran at
+tt with the temperature at -40 and 85 C for the drift record below: 2.64 and 1.55 dB.
+
+The model's small-signal response is close but not exact. At tt the filter with model opamps reads
+10.21 MHz at code 12, 1.5 % above the transistor filter's 10.06 MHz, so records that use the model
+give bandwidths as changes from the model's own figure at the trim temperature.
 
 The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
 delivers another current leaves the model behind, and the planted fault ``sum_bias_one_finger``
@@ -105,7 +135,46 @@ IM3 against amplitude
 and then the two tones at seven amplitudes with model opamps (``tools/im3_amplitude.py``). The
 in-band IIP3 is extrapolated from the amplitudes up to 100 mV, where IM3 rises at 2 dB per dB.
 
-IM3_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Each tone (mV peak differential)
+     - IM3 at tt (dBc)
+     - IM3 at ff_hot (dBc)
+   * - 50
+     - -96.2
+     - -82.0
+   * - 75
+     - -89.0
+     - -74.5
+   * - 100
+     - -83.8
+     - -68.9
+   * - 150
+     - -76.3
+     - -60.1
+   * - 200
+     - -70.4
+     - -52.6
+   * - 250
+     - -65.4
+     - -45.4
+   * - 300
+     - -60.6
+     - -37.9
+
+The in-band IIP3 is 12.6 V peak differential per tone (22.0 dBV) at tt, with IM3 rising at
+2.05 dB per dB, and 5.44 V (14.7 dBV) at ff_hot, at 2.17 dB per dB. At ff_hot IM3 passes the
+specification's -50 dBc between 200 and 250 mV per tone, because the feedforward pair's drain
+factor bends harder there. The codes are 12 at tt and 25 at ff_hot.
+
+Drift after a single trim
+-------------------------
+
+``make drift`` runs the model bench at tt at 27, -40 and 85 C, then takes the bandwidth by AC
+with the model fitted at each temperature, at the code that the transistor search found at 27 C
+(``tools/drift.py``). The results are in the tester procedure
+(section "Drift after a single trim") and the datasheet: +2.5 % at -40 C and -3.2 % at 85 C.
 
 What the model leaves out
 -------------------------
