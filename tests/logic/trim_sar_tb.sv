@@ -10,12 +10,15 @@ module trim_sar_tb;
   localparam realtime HOLD = 4 * PERIOD;
   localparam realtime WINDOW = 2 * PERIOD;
   localparam realtime SEARCH = 51 * PERIOD;
+  localparam realtime COMPARATOR_DELAY = 2.0;
   localparam int SEARCH_WAIT = 60;
+  localparam int ARRAY_BASE = 28;
+  localparam real VREF = 0.4;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       trim_start = 1'b0;
-  logic       comp_out = 1'b0;
+  logic       comp_out = 1'bx;
   logic [4:0] fuse_code = '0;
   logic       fuse_valid = 1'b0;
   logic       trim_en;
@@ -28,8 +31,10 @@ module trim_sar_tb;
 
   int         failures = 0;
   int         reset_unknowns = 0;
-  int         trip_code = 0;
   int         strobes = 0;
+  int         expected = 0;
+  real        tau_unit = 1.0;
+  realtime    ramp_start = 0.0;
   logic [4:0] released_code;
   realtime    search_time = -1.0e9;
   realtime    release_time, reset_time, az_fall_time, strobe_rise_time, strobe_fall_time;
@@ -46,11 +51,32 @@ module trim_sar_tb;
     end
   endtask
 
-  // Behavioural replica and comparator
-  // The replica trips (output above vref) for every code up to trip_code,
-  // so a correct search ends exactly at trip_code.
-  always @(posedge comp_strobe) comp_out <= #5 (trim_code <= trip_code);
-  always @(negedge comp_strobe) comp_out <= #2 1'b0;
+  // Replica integrator
+  // Its input resistor stays on vref, so the charge grows linearly from the reset release, and
+  // the output is that charge over the array of the code present now.
+  always @(negedge replica_reset) ramp_start = $realtime;
+
+  function automatic real replica_out();
+    if (replica_reset !== 1'b0) return 0.0;
+    return VREF * ($realtime - ramp_start) / (tau_unit * (ARRAY_BASE + trim_code));
+  endfunction
+
+  // Auto-zeroed comparator
+  // The output latch holds each decision through the next auto-zero until the next strobe. A
+  // strobe during auto-zero resolves on the preamplifier's own offset, so its output is X.
+  always @(posedge comp_strobe) begin
+    if (comp_az === 1'b0) comp_out <= #(COMPARATOR_DELAY) (replica_out() > VREF);
+    else comp_out <= #(COMPARATOR_DELAY) 1'bx;
+  end
+
+  // Largest code whose time constant fits in the window
+  function automatic int expected_code(input real unit);
+    int code;
+    code = int'($floor(WINDOW / unit)) - ARRAY_BASE;
+    if (code < 0) return 0;
+    if (code > 31) return 31;
+    return code;
+  endfunction
 
   // Record edge times
   always @(negedge replica_reset) release_time = $realtime;
@@ -87,6 +113,8 @@ module trim_sar_tb;
       if (strobes < 5) begin
         check(trim_code[4-strobes] == 1'b1, "trial bit not set");
         check((trim_code & ((5'd1 << (4 - strobes)) - 5'd1)) == '0, "bits below the trial bit not clear");
+        check((trim_code >> (5 - strobes)) == (expected >> (5 - strobes)),
+              $sformatf("decided bits of trial code %0d differ from expected code %0d", trim_code, expected));
       end
       strobes++;
     end
@@ -130,9 +158,11 @@ module trim_sar_tb;
   end
 
   // Start a search on a falling edge, so it is taken 2.5 cycles later
-  task automatic start_search(input int code);
+  // The part's trip is the real code at which its time constant equals the window.
+  task automatic start_search(input real trip);
     @(negedge clk);
-    trip_code = code;
+    tau_unit = WINDOW / (ARRAY_BASE + trip);
+    expected = expected_code(tau_unit);
     trim_start = 1'b1;
     search_time = $realtime + START_LATENCY;
     strobes = 0;
@@ -140,11 +170,12 @@ module trim_sar_tb;
     trim_start = 1'b0;
   endtask
 
-  task automatic finish_search(input int code, input string name);
+  task automatic finish_search(input string name);
     repeat (SEARCH_WAIT) @(posedge clk);
     #1;
     check(trim_done && !trim_en, {name, ": search did not finish"});
-    check(trim_code == code, $sformatf("%s: trip at %0d gave code %0d", name, code, trim_code));
+    check(trim_code == expected, $sformatf("%s: tau unit %0.4f ns gave code %0d, expected %0d",
+                                           name, tau_unit, trim_code, expected));
   endtask
 
   // Count output bits that are X or Z while in reset
@@ -180,11 +211,12 @@ module trim_sar_tb;
     #1;
     check_reset_values("after reset release");
 
-    // Search for every trip code
+    // Search parts that trip half a step above every code
     $display("trim_sar_tb: every code");
     for (int code = 0; code < 32; code++) begin
-      start_search(code);
-      finish_search(code, "every code");
+      start_search(code + 0.5);
+      check(expected == code, $sformatf("every code: trip at %0d.5 expects code %0d", code, expected));
+      finish_search($sformatf("every code, %0d", code));
     end
 
     // Keep the result after the search
@@ -192,12 +224,22 @@ module trim_sar_tb;
     #1;
     check(trim_done && trim_code == 5'd31, "result not held after the search");
 
+    // Search parts beyond both ends of the array
+    $display("trim_sar_tb: fast part, every code trips");
+    start_search(40.0);
+    check(expected == 31, "fast part: expected code not 31");
+    finish_search("fast part");
+    $display("trim_sar_tb: slow part, no code trips");
+    start_search(-8.0);
+    check(expected == 0, "slow part: expected code not 0");
+    finish_search("slow part");
+
     // Search with the fuse selected
     $display("trim_sar_tb: fuse selected during a search");
     fuse_code = 5'd7;
     fuse_valid = 1'b1;
-    start_search(21);
-    finish_search(21, "fused part");
+    start_search(21.5);
+    finish_search("fused part");
     check(filter_code == 5'd7, "fused part: filter_code left the fuse");
     fuse_valid = 1'b0;
     #1;
@@ -205,14 +247,14 @@ module trim_sar_tb;
 
     // Restart during a search
     $display("trim_sar_tb: restart during a search");
-    start_search(3);
+    start_search(3.5);
     repeat (25) @(posedge clk);
-    start_search(26);
-    finish_search(26, "restart");
+    start_search(26.5);
+    finish_search("restart");
 
     // Reset during a search
     $display("trim_sar_tb: reset during a search");
-    start_search(9);
+    start_search(9.5);
     repeat (30) @(posedge clk);
     #7 rst_n = 1'b0;
     #1;
@@ -223,8 +265,8 @@ module trim_sar_tb;
     repeat (5) @(posedge clk);
     #1;
     check_reset_values("reset during a search");
-    start_search(17);
-    finish_search(17, "after reset");
+    start_search(17.5);
+    finish_search("after reset");
 
     $display("trim_sar_tb: done, failures %0d, reset unknowns %0d", failures, reset_unknowns);
     $finish;
