@@ -50,10 +50,12 @@ clean clone, 2026-12-23.
 | Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | CI |
 | Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
 | Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.83 mV | tt | extracted opamp | CI |
-| Model IM3 against transistors | within 3 dB | not built | | | |
-| trim_sar testbench failures | 0 | 0 | Icarus | RTL | CI |
+| Model IM3 against transistors | within 3 dB | 2.36 dB worst (-60.1 against -57.7 dBc) | ff_hot | model against extracted opamp | CI |
+| trim_sar testbench failures, around a replica that ramps with its time constant | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
-| trim_sar flow slack and violations | 0 or better | not built | | | |
+| trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
+| trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.088 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
+| trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
 CI is `.ci/run` on a clean clone of this repository. On c91a7b2 it took 16 min 4 s on 8 cores
@@ -64,6 +66,16 @@ was not run. The comparator
 row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
+CI also plants four faults, each a patch under `tests/faults/` that signoff applies to a copy of the
+project, and each must make its row fail:
+
+| Fault | Where | What goes wrong | Row that catches it |
+|---|---|---|---|
+| `no_sum_phase_lead` | circuit (filter) | SUM loses the phase-lead capacitors beside its resistors | `loop_phase_margin` |
+| `sum_bias_one_finger` | circuit (bias) | SUM's bias mirror is drawn with one finger of three, so the filter leaves the opamp model fitted at 10 uA | `model_agreement` |
+| `ff_well_on_vdd` | layout (opamp) | the feedforward pair's n-well and guard ring are tied to vdd instead of its source | LVS (`signoff/opamp.toml`) |
+| `late_strobe` | logic (trim_sar) | the comparator is strobed one cycle late, after 150 ns of integration | `logic_bench` |
+
 Runs outside CI are make targets, and their results are in `doc/`:
 
 | Target | What it runs | Record |
@@ -72,12 +84,17 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make mismatch` | the trim bench at tt with 30 mismatch samples, mean and 3 sigma | `doc/matching.rst` |
 | `make offset-budget` | the opamp's offset by device pair, against 40 samples | `doc/matching.rst` |
 | `make comparator` | the comparator's flip point at every corner | this table |
+| `make flow` | trim_sar through the kit's OpenROAD flow into `build/flow` | the flow bench's rows above |
+| `make im3-amplitude` | two tones at seven amplitudes on the fitted opamp model, tt and ff_hot, and the in-band IIP3 | `doc/model.rst` |
+| `make drift` | a search at 27 C, the code held at -40 and 85 C, on the fitted model | `doc/tester_procedure.rst` |
+| `make datasheet` | the trim bench at every corner, IM3 and noise at tt, and the mismatch run's bandwidths | `doc/datasheet_*.png`, `doc/datasheet.rst` |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 
-You need ngspice with its d_cosim Icarus shim (`ivlng.so`), Icarus Verilog, Magic and KLayout, Python 3 with gdstk, GNU make,
+You need ngspice with its d_cosim Icarus shim (`ivlng.so`), Icarus Verilog, Magic and KLayout, OpenVAF, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with gdstk and matplotlib, GNU make,
 the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off
 tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -121,10 +138,12 @@ replica's output is above the reference.
 |---|---|
 | circuits/ | one SPICE subcircuit per block: opamp, cap_array, comparator, bias (leaf cells), filter, replica, lowpass (parents) |
 | rtl/ | trim_sar in SystemVerilog |
+| model/ | the opamp's Verilog-A model (`make` compiles it with OpenVAF) |
+| flow/ | trim_sar's configuration and constraints for the kit's OpenROAD flow |
 | benches/ | ngspice decks and Python command benches that signoff runs |
-| measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) |
+| measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) and the model's fits |
 | layout/ | the opamp's gdstk script, its netlist for the filter's benches (`layout/extract.py`) and its picture script |
-| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget |
+| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget, the model's records, the datasheet's plots |
 | tests/ | unit tests of the measurements, the trim_sar testbench, planted faults |
-| doc/ | the design review table, the design failures met, crossings, matching and the opamp layout |
+| doc/ | the datasheet, the tester procedure, the opamp model, the design review table, the design failures met, crossings, matching and the opamp layout |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
