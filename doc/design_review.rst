@@ -96,8 +96,9 @@ names a part that stands in ``signoff/pending``.
      - The reset switch is a transmission gate of about 100 Ohm, which by arithmetic (3.4 uA through
        it) leaves 0.34 mV, 0.1 % of vref. The trim bench prints the time constant that the replica showed in its last window
        (``replica_tau_ns``).
-     - Trim bench. Absorbing the typical trip error in the replica resistor and bounding its corner
-       spread to 0.3 % is not built yet (``signoff/pending``).
+     - Trim bench. The typical trip error is absorbed in the replica resistor (5.6875 R0). The spread
+       over the crossings and the comparator's lag on the ramp, measured in ``doc/matching.rst``
+       (section "Decision lag"), are open in ``signoff/pending``.
    * - 11
      - The trim added spread under mismatch: 8 samples at tt gave 9.68 to 10.19 MHz after trim
        (sigma 1.6 %) against 0.24 % untrimmed, because the replica opamp's offset of about 2 mV

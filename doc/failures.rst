@@ -232,3 +232,20 @@ vsat and the conductance beside it by least squares over the whole sweep found t
 took the one with a negative conductance. The fit now keeps the sweep's slope at zero exactly and
 fits only the bend, and only saturation voltages that leave a positive conductance are candidates.
 ff_hot then read -60.1 against -57.7 dBc (2.4 dB), tt 0.5 dB and ss_cold 2.1 dB.
+
+Trim decision lags the replica's ramp at the cold corners
+---------------------------------------------------------
+
+At ss_cold_low and ff_cold_low the search dropped its last bit although the replica's output had
+passed the reference (``make crossings``). A ramp deck put the comparator's lag at 4.4 % of the
+window at ss_cold_low and 3.5 % at ss_cold, a CI corner.
+
+Cause: the comparator's outer plate switches are minimum standard-threshold devices, nearly off
+at 0.58 and 0.92 V at ss, 1.7 V and -40 C, so the plates trail the replica's ramp by about 3.7 ns.
+At the CI corners the replica's own output of about 5 mV at the release of its reset cancels most
+of it, so the trimmed bandwidth stayed within 9.96 to 10.15 MHz.
+
+Fix: not applied. Low-threshold plate switches with a faster first stage and latch brought the lag
+to 0.35 % in a copy of the project, but then ss_cold_low needs a code beyond the array. The
+comparator and the replica's release offset have to be mended together (``doc/matching.rst``,
+section "Decision lag").

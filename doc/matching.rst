@@ -199,5 +199,73 @@ passives low at -40 C to 10.15 MHz with them high at 85 C. That is the replica a
 alone; the comparator's decision comes on top. At ff_cold_low and ss_cold_low the search dropped
 the last bit although the replica's output had passed the reference (trip at code 29.6 and 30.5,
 searched code 28), so on the moving ramp the decision lags the replica by at least 1.0 % and 2.7 %
-of the window there. Both effects are open, and the item stands in ``signoff/pending`` as
+of the window there (measured in the section "Decision lag" below). Both effects are open, and the item stands in ``signoff/pending`` as
 ``trim_corner_spread``. The drift, the last term, is removed by a trim at the temperature of use.
+
+Decision lag
+------------
+
+The lag of the comparator's decision was measured with a ramp deck outside the project's benches:
+an ideal differential ramp at the replica's slope into the comparator, the corner's reference, the
+plates moved at 75 ns and the strobe at 100 ns, and the residue at the strobe at which the decision
+flips found in steps of 0.05 % of the reference. The lag is that residue as time before the
+strobe, in per cent of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lag on the ramp
+     - Settled flip point (mV)
+   * - ss_cold_low
+     - 4.4 %
+     - 0.41
+   * - ss_cold
+     - 3.5 %
+     - 0.33
+   * - ff_cold_low
+     - 1.6 %
+     - 1.77
+   * - tt
+     - 1.0 %
+     - -
+   * - ff_hot
+     - 0.25 %
+     - -
+
+Most of it is the outer plate switches. The plates sit 0.17 to 0.22 V either side of 0.75 V,
+where the minimum standard-threshold switches are nearly off at ss, 1.7 V and -40 C. In the trim
+bench's own waveforms at ss_cold_low the plates trailed the replica by 12 to 14 mV (3.7 ns) at
+the strobe, and the preamp added about 0.8 ns. The CI corners still trim close to the replica's
+trip because the replica's output already stands about 5 mV above zero when its reset opens, and
+that offset cancels most of the lag. ``replica_tau_ns`` measures only the ramp, so it does not show
+either term.
+
+Two changes of the comparator alone were tried, each in a copy of the project, with the trim bench
+at the CI corners and the two cold crossings and ``benches/comparator.sp`` at the CI corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Lag, ss_cold_low / ff_cold_low
+     - Result
+   * - 1
+     - plate switches 32 and 16 times wider, stage 1 at 40 uA with 25 kOhm loads
+     - 0.84 % / 0.55 %
+     - failed: at tt and ff_hot the comparator bench's -0.25 mV decision after +5 mV stayed high,
+       because the regenerative latch favours repeating its last decision
+   * - 2
+     - low-threshold nfets in the plate switches (16/0.15, pfets 16/0.15), stage 1 at 60 uA with
+       16.7 kOhm loads, latch devices four times wider and a stronger strobe driver; 106 uA while
+       trim_en is high
+     - 0.35 % / 0.35 %
+     - every trim and comparator row met at the CI corners, but ss_cold moves from code 3
+       (10.15 MHz) to code 4 (9.82 MHz) and ss_cold_low from code 28 (10.19 MHz) to code 31, the
+       end of the array (9.66 MHz)
+
+Attempt 2 removes the lag, and with it the cancellation: the replica's offset at release then
+shows in full, and the cold, low-passive crossing needs a code beyond the array. The comparator
+is therefore left as it is until the replica's release offset is mended with it, and
+``trim_corner_spread`` stays open in ``signoff/pending``.
