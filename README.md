@@ -58,12 +58,13 @@ clean clone, 2026-12-23.
 | trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
 
-CI is `.ci/run` on a clean clone of this repository. On c91a7b2 it took 16 min 4 s on 8 cores
-(91 CPU minutes) and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the opamp. Of that, the
-filter's rows took 10.0 minutes and its planted fault, which reruns the stability bench at every
-corner, 5.6 minutes. On 2 cores it would take about 45 minutes, an estimate from the CPU time that
-was not run. The comparator
-row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
+CI is `.ci/run` on a clean clone of this repository. On 23eb352 it took 18 min 31 s on 8 cores
+(79 CPU minutes) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's
+rows took 8.0 minutes and its three planted faults 9.9 minutes; these rerun the stability bench,
+the model bench and the logic bench. On 2 cores it would take about 40 minutes, an estimate from
+the CPU time that was not run. No check of CI judges the two items still in `signoff/pending`: the
+trim's spread over the crossing corners, a goal of the project's own that is not met, and the later
+5 MHz mode, which is not built yet. The comparator row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
 CI also plants four faults, each a patch under `tests/faults/` that signoff applies to a copy of the
