@@ -25,6 +25,14 @@ CAPACITANCE_FREQUENCY = 10e6
 OSDI = Path("build") / "model" / "opamp.osdi"
 
 
+def osdi_init(root):
+    """The start-up line that loads the compiled model, which make must have built."""
+    osdi = Path(root) / OSDI
+    if not osdi.is_file():
+        raise MeasurementError(f"{osdi} is missing; run make first")
+    return f"osdi {osdi}\n"
+
+
 def subckt_block(text, name):
     """Start and end line indices of a subcircuit, continuation lines joined into its lines."""
     lines = text.splitlines()
@@ -257,9 +265,7 @@ def tones(env, code, name, init=""):
 
 def main():
     env = ngspice.Environment()
-    osdi = env.root / OSDI
-    if not osdi.is_file():
-        raise MeasurementError(f"{osdi} is missing; run make first")
+    init = osdi_init(env.root)
     vicm = input_common_mode()
 
     # characterise the opamp as signoff hands it
@@ -283,7 +289,7 @@ def main():
     netlist = env.folder / "model_netlist.spice"
     netlist.write_text(model_netlist(env.netlist.read_text(), parameters))
     env.netlist = netlist
-    model = tones(env, code, "tones_model", init=f"osdi {osdi}\n")
+    model = tones(env, code, "tones_model", init=init)
 
     gain = parameters["i1"] / parameters["v1"] / parameters["g1"] * (
         parameters["i2"] / parameters["v2"] / parameters["g2"])

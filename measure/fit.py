@@ -16,6 +16,20 @@ def _sweep(voltage, current, points=9):
     return voltage, current
 
 
+def _refine(error, low, high):
+    """Golden-section search for the minimum of error between two grid neighbours, on a log scale."""
+    low, high = np.log(low), np.log(high)
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if error(np.exp(a)) < error(np.exp(b)):
+            high = b
+        else:
+            low = a
+    return float(np.exp((low + high) / 2))
+
+
 def odd_part(voltage, current):
     """The part of a sweep that is odd about zero, on the sweep's positive half.
 
@@ -50,17 +64,7 @@ def tanh_fit(voltage, current):
     if best in (0, len(knees) - 1):
         raise MeasurementError("the knee lies outside the sweep; widen or narrow the sweep")
 
-    # refine between the neighbours
-    low, high = np.log(knees[best - 1]), np.log(knees[best + 1])
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        a = high - ratio * (high - low)
-        b = low + ratio * (high - low)
-        if residual(np.exp(a))[0] < residual(np.exp(b))[0]:
-            high = b
-        else:
-            low = a
-    knee = float(np.exp((low + high) / 2))
+    knee = _refine(lambda knee: residual(knee)[0], knees[best - 1], knees[best + 1])
     error, peak = residual(knee)
     if peak <= 0:
         raise MeasurementError("the fitted peak current is not positive; check the sweep's sign")
@@ -119,15 +123,7 @@ def triode_fit(voltage, current, tail, headroom, span=0.02):
         raise MeasurementError("the conductance beside the drain factor is not positive")
     if best in (0, len(saturations) - 1) or not np.all(np.isfinite(errors[best - 1:best + 2])):
         raise MeasurementError("the saturation voltage lies at the edge of its search")
-    low, high = np.log(saturations[best - 1]), np.log(saturations[best + 1])
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        a = high - ratio * (high - low)
-        b = low + ratio * (high - low)
-        if residual(np.exp(a))[0] < residual(np.exp(b))[0]:
-            high = b
-        else:
-            low = a
-    saturation = float(np.exp((low + high) / 2))
+    saturation = _refine(lambda saturation: residual(saturation)[0], saturations[best - 1],
+                         saturations[best + 1])
     error, conductance = residual(saturation)
     return saturation, conductance, float(np.sqrt(error / len(positive)) / np.max(np.abs(odd)))

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.trim import NOMINAL_BANDWIDTH, response  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
-from tools.im3_amplitude import OSDI, searched_code  # noqa: E402
+from benches.model import osdi_init  # noqa: E402
+from tools.im3_amplitude import searched_code  # noqa: E402
 
 
 def temperature(run):
@@ -26,9 +27,7 @@ def main():
     parser.add_argument("hold", nargs="+", help="model bench runs at the temperatures where the code is held")
     parser.add_argument("--out", required=True, help="folder for this record's decks")
     args = parser.parse_args()
-    osdi = Path.cwd() / OSDI
-    if not osdi.is_file():
-        raise MeasurementError(f"{osdi} is missing; run make first")
+    init = osdi_init(Path.cwd())
 
     code = searched_code(args.search)
     print(f"Single trim: code {code} searched at {temperature(args.search):g} C on transistors, "
@@ -41,7 +40,7 @@ def main():
         celsius = temperature(run)
         own = searched_code(run)
         env = ngspice.Environment.from_run(run, Path(args.out) / f"temp{celsius:g}")
-        figures = response(env, sorted({code, own}), init=f"osdi {osdi}\n")
+        figures = response(env, sorted({code, own}), init=init)
         held, retrimmed = figures[code][0], figures[own][0]
         if reference is None:
             reference = held

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.im3 import RECORD, SETTLE, TONES, two_tone_deck  # noqa: E402
+from benches.model import osdi_init  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spectrum import im3_dbc, third_order_intercept  # noqa: E402
@@ -16,7 +17,6 @@ from measure.spectrum import im3_dbc, third_order_intercept  # noqa: E402
 # peak differential volts of each tone
 AMPLITUDES = (0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3)
 INTERCEPT_UP_TO = 0.1
-OSDI = Path("build") / "model" / "opamp.osdi"
 
 
 def searched_code(run):
@@ -35,9 +35,7 @@ def main():
     parser.add_argument("run", help="run folder of the model bench at one corner")
     parser.add_argument("--out", required=True, help="folder for this record's decks")
     args = parser.parse_args()
-    osdi = Path.cwd() / OSDI
-    if not osdi.is_file():
-        raise MeasurementError(f"{osdi} is missing; run make first")
+    init = osdi_init(Path.cwd())
 
     env = ngspice.Environment.from_run(args.run, args.out)
     code = searched_code(args.run)
@@ -48,7 +46,7 @@ def main():
     results = []
     for amplitude in AMPLITUDES:
         ngspice.run(env.folder, "tones", two_tone_deck(env, code, amplitude), expect=["tones.dat"],
-                    init=f"osdi {osdi}\n")
+                    init=init)
         wave = ngspice.read_table(env.folder / "tones.dat")
         im3 = im3_dbc(wave["time"], wave["out"], SETTLE, RECORD, *TONES)
         results.append((amplitude, im3))
