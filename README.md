@@ -62,7 +62,7 @@ CI is `.ci/run` on a clean clone of this repository. On 23eb352 it took 18 min 3
 (79 CPU minutes) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's
 rows took 8.0 minutes and its three planted faults 9.9 minutes; these rerun the stability bench,
 the model bench and the logic bench. A second run, on fddc169, gave the same figures and verdicts
-in 23 min 9 s (107 CPU minutes); the cause of the longer time was not looked into. On 2 cores it would take about 40 minutes, an estimate from
+in 23 min 9 s (107 CPU minutes); the cause of the longer time was not looked into. On 2 cores it would take about 40 to 55 minutes, an estimate from
 the CPU time that was not run. No check of CI judges the two items still in `signoff/pending`: the
 trim's spread over the crossing corners, a goal of the project's own that is not met, and the later
 5 MHz mode, which is not built yet. The comparator row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
