@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings mismatch offset-budget im3-amplitude drift test unit signoff clean
+.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings trip mismatch offset-budget im3-amplitude drift test unit signoff clean
 
 # build everything from source
 all: rtl layout model
@@ -63,6 +63,12 @@ comparator:
 CROSSINGS_RUNS ?= build/crossings/runs
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --runs $(CROSSINGS_RUNS)
+
+# window at which the search's decision turns, at the CI corners and the crossings, outside CI
+TRIP_RUN ?= build/trip
+TRIP_JOBS ?= 4
+trip: all
+	$(PYTHON) tools/trip.py --out $(TRIP_RUN) --jobs $(TRIP_JOBS)
 
 # trimmed bandwidth and code over 30 mismatch samples at tt, outside CI
 # A sample that misses its row makes signoff exit 1, so its status is ignored here and the reader

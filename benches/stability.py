@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import bits, input_common_mode, macro  # noqa: E402
+from benches.macro import TRIM_ON, input_common_mode, macro, trim_branch  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.loop import phase_margin, tian_loop_gain  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
@@ -14,7 +14,6 @@ CODES = (0, 31)
 # opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
 OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 3, 4, 7, 8, 9, 10
 LOOPS = ("loop", "cm1", "cm2")
-TRIM_ON = "vtrim trim_drive 0 {vdd}"
 TRIM_AFTER_SUPPLY = "vtrim trim_drive 0 pwl(0 0 1u 0 1.01u {vdd})"
 POINTS_PER_DECADE = 20
 START = "100k"
@@ -118,42 +117,14 @@ def filter_bench(env, code):
         f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
 
 
-def trim_branch(env, code, inputs, reset, comparator):
-    """The replica with the bias cell, trim on and the search register at the code.
-
-    The filter is left out, so the replica's power-up transient stays short. The bias cell's filter
-    outputs sink into 10 kOhm from the supply instead of the opamps' diodes.
-    """
-    lines = [env.includes("resistors"),
-             "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
-             f"xdut {inputs} rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
-             "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
-             "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50",
-             "ven en_drive 0 {vdd}", "ren en_drive en 1k", TRIM_ON, "rtrim trim_drive trim_en 1k",
-             f"vreset reset_drive 0 {{{reset}*vdd}}", "rreset reset_drive rep_reset 1k"]
-    lines += [f"rib{k} vdd ib{k} 10k" for k in range(1, 5)]
-    lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
-              for k, bit in enumerate(bits(code))]
-    if comparator:
-        # comparator on the reference during reset, as in the macro, with the macro's wire loads
-        lines += ["xcomp rep_outp rep_outn vrefp vrefn comp_az comp_strobe comp_out ib_cmp vdd 0 comparator",
-                  "vaz az_drive 0 {vdd}", "raz az_drive comp_az 1k",
-                  "vstrobe strobe_drive 0 0", "rstrobe strobe_drive comp_strobe 1k",
-                  "cwire_vrefp vrefp 0 60f", "cwire_vrefn vrefn 0 60f",
-                  "cwire_p rep_outp 0 40f", "cwire_n rep_outn 0 40f"]
-    else:
-        lines += ["rib_cmp vdd ib_cmp 10k", "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
-    return lines
-
-
 def replica_bench(env, code):
     # replica held in reset on the vref string, loaded by the comparator
-    return trim_branch(env, code, "vrefp vrefn", reset=1, comparator=True)
+    return trim_branch(env, code, "vrefp vrefn", reset="{vdd}")
 
 
 def integrating_bench(env, code):
     # replica alone with its reset open; equal inputs keep the open integrator at its common mode
-    return [*trim_branch(env, code, "vin vin", reset=0, comparator=False), "rvin vcm_drive vin 3k"]
+    return [*trim_branch(env, code, "vin vin", reset="0", comparator=None), "rvin vcm_drive vin 3k"]
 
 
 def margins(env, name, outputs):
