@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings trip mismatch offset-budget im3-amplitude drift test unit signoff clean
+.PHONY: all rtl model layout layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift test unit signoff clean
 
 # build everything from source
 all: rtl layout model
@@ -69,6 +69,13 @@ TRIP_RUN ?= build/trip
 TRIP_JOBS ?= 4
 trip: all
 	$(PYTHON) tools/trip.py --out $(TRIP_RUN) --jobs $(TRIP_JOBS)
+
+# filter bandwidth and replica ramp against the code at the CI corners, outside CI
+SCALING_RUN ?= build/scaling
+scaling: all
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) scaling --corner $$corner --samples 0 -j 1 --out $(SCALING_RUN)/$$corner || exit 1; \
+	done
 
 # trimmed bandwidth and code over 30 mismatch samples at tt, outside CI
 # A sample that misses its row makes signoff exit 1, so its status is ignored here and the reader

@@ -27,6 +27,11 @@ SAMPLE = 40e-9
 COARSE = np.arange(-12, 13, 4) * 1e-9
 REFINE = (8, 10)
 
+# A first window far below the trip, so that every window that counts follows a low decision. The
+# comparator remembers its last decision by a fraction of a millivolt, which is the size of the
+# finest step, and the first window after power-up would otherwise follow none.
+WARM_UP = -20e-9
+
 
 def pwl(events, vdd, start=0):
     """A pwl source value from (time, level) steps with EDGE rise and fall times."""
@@ -37,10 +42,10 @@ def pwl(events, vdd, start=0):
 
 
 def sweep_deck(env, code, offsets):
-    """Replica and comparator at the code, one window for each strobe offset."""
+    """Replica and comparator at the code, a warm-up window and then one for each strobe offset."""
     vdd = env.vdd
     reset, az, strobe = [], [], []
-    for k, offset in enumerate(offsets):
+    for k, offset in enumerate([WARM_UP, *offsets]):
         release = FIRST_RELEASE + k * PERIOD
         strobe_rise = release + WINDOW + offset
         reset += [(release, 0), (strobe_rise + STROBE_HIGH, 1)]
@@ -48,7 +53,7 @@ def sweep_deck(env, code, offsets):
         strobe += [(strobe_rise, 1), (strobe_rise + STROBE_HIGH, 0)]
     lines = trim_branch(env, code, "vrefp vrefn", trim=pwl([(TRIM_RISE, 1)], vdd), reset=pwl(reset, vdd, 1),
                         comparator=(pwl(az, vdd, 1), pwl(strobe, vdd)))
-    stop = FIRST_RELEASE + len(offsets) * PERIOD
+    stop = FIRST_RELEASE + (len(offsets) + 1) * PERIOD
     signals = "v(rep_reset) v(comp_strobe) v(comp_out) v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)"
     replica = f".include {env.root / 'circuits' / 'replica.spice'}"
     return "\n".join([f"trip sweep, code {code}", replica, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
@@ -63,12 +68,15 @@ def sweep(env, code, offsets, name):
     time, half = wave["time"], env.vdd / 2
     releases = edges(time, wave["v(rep_reset)"], half, rising=False)
     strobes = edges(time, wave["v(comp_strobe)"], half, rising=True)
-    if len(releases) != len(offsets) or len(strobes) != len(offsets):
-        raise MeasurementError(f"{name}: {len(releases)} releases and {len(strobes)} strobes "
-                               f"for {len(offsets)} windows")
+    count = len(offsets) + 1
+    if len(releases) != count or len(strobes) != count:
+        raise MeasurementError(f"{name}: {len(releases)} releases and {len(strobes)} strobes for {count} windows")
     levels = [np.interp(strobe + SAMPLE, time, wave["v(comp_out)"]) for strobe in strobes]
+    high = decisions(levels, env.vdd)
+    if high[0]:
+        raise MeasurementError(f"{name}: the warm-up window {WARM_UP * 1e9:g} ns from the window decided high")
     windows = np.array(strobes) - np.array(releases)
-    return windows, decisions(levels, env.vdd), wave, releases
+    return windows[1:], high[1:], wave, releases
 
 
 def trip_window(env, code):
