@@ -2,14 +2,15 @@
 
 .subckt comparator inp inn refp refn az strobe out ibias vdd vss
 
-* bias, 10 uA in the diode and 20 uA per tail
+* bias, 10 uA in the diode and 40 uA per tail
 * pfet gm/ID 10 at L 1 (gmid table, tt: 0.85 uA/um), 12 um for 10 uA
 XPB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XPM nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * nfet gm/ID 10 at L 1 (gmid table, tt: 4.7 uA/um), 2 um for 10 uA
 XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XNT1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XNT2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* tails, 8 fingers of the diode's 1 um unit for 40 uA
+XNT1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XNT2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * az delay chain, long inverters for about 0.3 ns a tap
 XD1N az1_n az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -27,79 +28,97 @@ XD6P az6 az5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 
 * Release stage 1, then stage 2, then move the outer plates, so that each
 * stage's switch charge is stored by the next. The plates break before make.
-* ref_n = nand(az4, az6)
+* ref_n = nand(az4, az6), minimum gates
 XRN1 ref_n az4 ref_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRN2 ref_mid az6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP1 ref_n az4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP2 ref_n az6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ref_on, minimum inverter, off 0.1 ns or more before sample turns the native switches on
 XRIN ref_on ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRIP ref_on ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* sample = nor(az4, az6)
+* sample = nor(az4, az6), pfets twice the width for the stack
 XSP1 sample_mid az4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSP2 sample az6 sample_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN1 sample az4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN2 sample az6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sample_n, minimum inverter
 XSIN sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* outer plate switches
-XTRPN refp ref_on outer_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTRPP refp ref_n outer_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTSPN inp sample outer_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTSPP inp sample_n outer_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTRNN refn ref_on outer_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTRNP refn ref_n outer_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTSNN inn sample outer_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTSNP inn sample_n outer_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Outer plate switches. The native nfets carry the plates at about 0.6 kOhm (2.4 kOhm um)
+* from 0.55 to 0.95 V at every corner. At 0.95 V, ss, 1.7 V and -40 C a 1.8 V nfet is
+* 0.25 MOhm um (lvt) or 3.7 MOhm um, which left the plates up to 3.7 ns behind the ramp.
+* The lvt pfets, 21 kOhm um there, only help near the top of the range.
+XTRPN refp ref_on outer_p vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTRPP refp ref_n outer_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTSPN inp sample outer_p vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTSPP inp sample_n outer_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTRNN refn ref_on outer_n vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTRNP refn ref_n outer_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTSNN inn sample outer_n vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTSNP inn sample_n outer_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input capacitors, 249 fF, top plates on the gates
 XCIP in1_p outer_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCIN in1_n outer_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* stage 1: nfet gm/ID 18 at L 0.35 (gmid table, tt: 2.5 uA/um), 4 um for 10 uA
-* and 50 kOhm loads, gain about 8. The plus input pulls out1_n down.
+* stage 1: nfet gm/ID 15 at L 0.35 (gmid table, tt: 4.7 uA/um), 4 um for 20 uA
+* and 27 kOhm loads, gain about 7 and 0.2 ns behind the ramp. The plus input pulls out1_n down.
 XA1P out1_n in1_p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XA1N out1_p in1_n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XR1P vdd out1_n vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XR1N vdd out1_p vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-* auto-zero, each input onto its own drain
-XZ1P in1_p az1_n out1_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XZ1N in1_n az1_n out1_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1P vdd out1_n vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR1N vdd out1_p vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+* Auto-zero, each input onto its own drain, minimum standard-threshold pfets. Lvt switches
+* (|Vth| 0.12 V at ff_hot) leaked the stored offset while the inputs swung near the supply.
+XZ1P in1_p az1_n out1_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZ1N in1_n az1_n out1_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * coupling capacitors, 149 fF, hold stage 1's output offset
 XC2P in2_p out1_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC2N in2_n out1_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
-* stage 2: nfet gm/ID 18 at L 0.35 (gmid table, tt: 2.5 uA/um), 4 um for 10 uA
-* and 50 kOhm loads, gain about 8. The plus input pulls out2_n down.
-XA2P out2_n in2_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XA2N out2_p in2_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XR2P vdd out2_n vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XR2N vdd out2_p vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-* auto-zero, each input onto its own drain
-XZ2P in2_p az3_n out2_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XZ2N in2_n az3_n out2_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2: nfet gm/ID 13 at L 0.15 (gmid table, tt: 10.8 uA/um), 2 um for 20 uA, whose
+* small gates keep stage 1 fast, and 21 kOhm loads, gain about 4 and 0.15 ns behind the
+* ramp. The plus input pulls out2_n down.
+XA2P out2_n in2_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XA2N out2_p in2_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XR2P vdd out2_n vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+XR2N vdd out2_p vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+* auto-zero, as stage 1
+XZ2P in2_p az3_n out2_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZ2N in2_n az3_n out2_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* strobe buffer
-XK1N strobe_n strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK1P strobe_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK2N clock strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK2P clock strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* strobe buffer, four times the minimum for the latch's wider reset gates
+XK1N strobe_n strobe vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK1P strobe_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XK2N clock strobe_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XK2P clock strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
-* regenerative latch, reset high while strobe is low
-XLT latch_tail clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLIP node_p out2_p latch_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLIN node_n out2_n latch_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLNP set_n reset_n node_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLNN reset_n set_n node_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPP set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPN reset_n set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLRA set_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLRB reset_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLRC node_p clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLRD node_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Regenerative latch, reset high while strobe is low. The output latch loads set_n or reset_n
+* by about 0.5 fF more on the side of its last decision, and a minimum latch at full tail
+* current repeated that decision for 12 mV or more at out2. The tail is long, so that the
+* input pair integrates in weak inversion first, and the cross-coupled pairs are 16 times
+* the minimum. That leaves about 2 mV at out2, 0.07 mV at the input.
+* Tail, 1.68/0.5. Its slow start moves the decision about 0.35 ns past the strobe, which
+* cancels most of the preamp's 0.3 ns lag on the ramp.
+XLT latch_tail clock vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+* input pair, 8/0.35, since narrower pairs let the latch repeat its decision for more
+XLIP node_p out2_p latch_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLIN node_n out2_n latch_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* cross-coupled pairs, 16 times the minimum against the output latch's load
+XLNP set_n reset_n node_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLNN reset_n set_n node_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLPP set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLPN reset_n set_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* reset of set_n and reset_n, 2 um to recharge the wider pairs about 1 ns after the strobe
+XLRA set_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLRB reset_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset of node_p and node_n, twice the minimum for the input pair's drains
+XLRC node_p clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLRD node_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output latch, holds the decision while the latch resets
+* output latch, holds the decision while the latch resets; minimum devices keep its load
+* on set_n and reset_n small
 XQN1 q set_n q_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQN2 q_mid q_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP1 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -108,6 +127,7 @@ XQN3 q_n reset_n qb_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XQN4 qb_mid q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP3 q_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP4 q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output inverter, twice the minimum for the flip-flop's input and wire
 XON out q_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XOP out q_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
