@@ -2,10 +2,10 @@
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
 * input resistor 5.6875 R0, on vref in every phase
-* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. The replica's trip comes
-* late by the opamp's delay, so with that value the trimmed filter came out 2 % above 10 MHz at
-* tt (trim bench, schematic). The resistor is 3.2 % shorter, which absorbs that typical error in
-* the searched code.
+* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. The filter's bandwidth
+* per unit of the array falls from code 0 to code 31, so the replica's trip moves with the corner's
+* RC product (scaling bench). This value centres the trip over the CI corners and the crossings,
+* at 9.79 to 10.18 MHz (trip bench).
 xrep sp sn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
 xrrepp vrefp sp vss series22_parallel2_parallel4
 xrrepn vrefn sn vss series22_parallel2_parallel4
@@ -13,18 +13,23 @@ xcap_p sn outp c0 c1 c2 c3 c4 vdd vss cap_array
 xcap_n sp outn c0 c1 c2 c3 c4 vdd vss cap_array
 
 * reset switch drivers
-xdrv1 reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv2 reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv3 reset_on reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv4 reset_on reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four times the minimum, because the low-threshold switches add about 0.2 pF of gate. Minimum
+* drivers opened the switches about 0.1 ns later at ss, 1.7 V, -40 C.
+xdrv1 reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv2 reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrv3 reset_on reset_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv4 reset_on reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset switches across the arrays
-* Each transmission gate is about 100 Ohm at tt; the 3.4 uA from the input resistor leaves 0.34 mV,
-* 0.1 % of vref.
-xswpn sn reset_on outp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswpp sn reset_b outp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xswnn sp reset_on outn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswnp sp reset_b outn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The input resistor's 3.4 uA flows through these gates while the replica is held, so the array
+* starts each window charged to 2 x 3.4 uA x R_on. Low-threshold devices keep that under 1 mV at
+* every corner (trip bench, release_mv), where the standard gates left 5 mV at ss, 1.7 V, -40 C.
+* With both ends at 0.75 V the gate is 126 Ohm at ss, 1.7 V, -40 C and 81 Ohm at tt (standard
+* devices 10/0.15 and 20/0.15: 733 and 247 Ohm, DC operating point).
+xswpn sn reset_on outp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswpp sn reset_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswnn sp reset_on outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswnp sp reset_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Hold both outputs at vcm during reset as well. A follower whose inputs follow its outputs can
 * otherwise power up locked, with the outputs high and the input pair cut off. The closed loop
