@@ -1,14 +1,13 @@
 * Replica integrator
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
-* input resistor 5.6875 R0, on vref in every phase
-* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. The filter's bandwidth
-* per unit of the array falls from code 0 to code 31, so the replica's trip moves with the corner's
-* RC product (scaling bench). This value centres the trip over the CI corners and the crossings,
-* at 9.79 to 10.18 MHz (trip bench).
+* input resistor 5.75 R0, on vref in every phase
+* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. The filter and the
+* replica scale differently with the array's code (scaling bench), so the trip moves with the
+* corner's RC product. This value centres the trip over the CI corners near 10.0 MHz (trip bench).
 xrep sp sn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
-xrrepp vrefp sp vss series22_parallel2_parallel4
-xrrepn vrefn sn vss series22_parallel2_parallel4
+xrrepp vrefp sp vss series23
+xrrepn vrefn sn vss series23
 xcap_p sn outp c0 c1 c2 c3 c4 vdd vss cap_array
 xcap_n sp outn c0 c1 c2 c3 c4 vdd vss cap_array
 

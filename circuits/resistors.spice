@@ -62,8 +62,8 @@ xr0_9 n8 n9 body r0
 x1 n9 b body segment
 .ends series37
 
-* 5.6875 R0, 22 in series, then two and four in parallel
-.subckt series22_parallel2_parallel4 a b body
+* 5.75 R0
+.subckt series23 a b body
 xr0_1 a n1 body r0
 xr0_2 n1 n2 body r0
 xr0_3 n2 n3 body r0
@@ -71,10 +71,5 @@ xr0_4 n3 n4 body r0
 xr0_5 n4 n5 body r0
 x1 n5 n6 body segment
 x2 n6 n7 body segment
-xp2_1 n7 n8 body segment
-xp2_2 n7 n8 body segment
-xp4_1 n8 b body segment
-xp4_2 n8 b body segment
-xp4_3 n8 b body segment
-xp4_4 n8 b body segment
-.ends series22_parallel2_parallel4
+x3 n7 b body segment
+.ends series23
