@@ -14,10 +14,12 @@ figure into ``build/crossings/results.csv``. Each run's exact ``signoff sim`` li
 its log in ``build/crossings/logs/``. The script exits non-zero only when a run crashed. A figure
 that a bench could not make is listed as a failure.
 
-The pass recorded here ran on the final design, with the drawn opamp simulated through its merged
-extracted netlist (``doc/layout.rst``) in every bench except ``headroom``, which reads the schematic's
-device names and runs with ``--schematic``. ``make crossings`` took 21.7 minutes on 2 cores on
-2026-12-23.
+The pass recorded here ran on the present design, after the comparator and the replica's reset
+gates were mended and the replica's resistor re-centred (``doc/matching.rst``, section "Decision
+lag"). The drawn opamp is simulated through its merged extracted netlist (``doc/layout.rst``) in
+every bench except ``headroom``, which reads the schematic's device names and runs with
+``--schematic``. ``make crossings`` took 27.2 minutes (46 CPU minutes) on 2026-12-24, beside other
+runs on the same machine.
 
 Corners
 -------
@@ -88,55 +90,55 @@ common-mode loop), and the comparator's flip point and delay from ``comparator``
      - -21.7 %
      - 1.39
      - 68.2 / 70.6 / 91.5
-     - 0.75 / 0.74
+     - 0 / 1.35
    * - ff_hot at 1.7 V
      - 25
      - 9.98
      - 37.7
      - +33.7 %
-     - 1.21
+     - 1.22
      - 66.1 / 76.3 / 76.6
-     - 0.75 / 0.48
+     - 0 / 1.07
    * - ss_hot_high
-     - 2
-     - 9.95
-     - 35.8
+     - 1
+     - 10.31
+     - 34.5
      - -26.1 %
-     - 1.58
+     - 1.60
      - 64.0 / 70.9 / 92.0
-     - 0.375 / 0.83
+     - 0 / 1.53
    * - ss_hot_high, 8 samples
      - 1 to 2
-     - 9.96 to 10.35
-     - 34.1 to 36.1
+     - 10.00 to 10.35
+     - 34.1 to 35.2
      - -
      - -
      - -
      - -
    * - ff_cold_low
-     - 28
-     - 10.02
-     - 40.9
+     - 29
+     - 9.83
+     - 41.4
      - +41.6 %
      - 1.02
      - 69.3 / 68.5 / 87.5
-     - 1.5 / 0.46
+     - 0 / 0.89
    * - ff_cold_low, 8 samples
      - 28 to 29
-     - 9.84 to 10.06
+     - 9.83 to 10.06
      - 40.4 to 42.0
      - -
      - -
      - -
      - -
    * - ss_cold_low
-     - 28
-     - 10.19
-     - 40.1
+     - 30
+     - 9.83
+     - 41.8
      - +44.1 %
      - 1.32
      - 71.1 / 68.3 / 84.2
-     - 1.5 / 0.99
+     - 0 / 1.29
    * - ff_hot_high
      - 0, end of range
      - 10.21
@@ -144,30 +146,27 @@ common-mode loop), and the comparator's flip point and delay from ``comparator``
      - -29.0 %
      - 1.58
      - 64.2 / 73.1 / 94.1
-     - 0.375 / 0.42
+     - 0 / 0.97
 
-Every locked row holds at every crossing. Two results miss the project's own goals:
+Every locked row holds at every crossing. One result misses the project's own goals:
 
 - At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
   missed. The filter reads 10.21 MHz there. By the replica's own time constant in its last window
-  (``replica_tau_ns``, 101.1 ns at code 1) the trip lies at code 0.7, so code 0 is the right answer
-  and not a clipped one, but no margin is left below it. The needed codes run from about 0.7
-  (ff_hot_high) to 30.5 (ss_cold_low), nearly the whole array, so centring alone cannot give a step
-  of margin at both ends, and the array's span is fixed by the half-step limit. The two extremes
-  that the CI corners miss, ss_hot_high and ff_cold_low, keep every sample off codes 0 and 31.
-  Every locked row holds there, so nothing of the specification is unmet, and the item
-  ``trim_range_end`` was taken off ``signoff/pending``. A part that ends at code 0 or 31 is instead
-  checked with a tone before its fuses are blown (tester procedure, section "Codes at the ends of
-  the range"), and the datasheet gives the needed codes over the crossings.
-- The comparator's flip point is 1.5 mV at ff_cold_low and ss_cold_low, against 0.75 mV at the CI
-  corners. One code step is about 14 mV at the comparator, so the flip point alone moves no code.
-  On the moving ramp, though, the last decision at ss_cold_low dropped the bit of code 29 while the
-  replica's output had passed the reference by 2.7 % (``replica_tau_ns`` 97.4 ns in a 100 ns
-  window), and at ff_cold_low by 1.0 %. That lag of the decision is the largest part of
-  ``trim_corner_spread`` (``doc/matching.rst``).
+  (``replica_tau_ns``, 102.2 ns at code 1) the trip lies at code 0.4, so code 0 is the right answer
+  and not a clipped one, but no margin is left below it. The needed codes run from about 0.4
+  (ff_hot_high) to 30.0 (ss_cold_low, 101.7 ns at code 31), nearly the whole array, so centring
+  alone cannot give a step of margin at both ends, and the array's span is fixed by the half-step
+  limit. The two extremes that the CI corners miss, ss_hot_high and ff_cold_low, keep every sample
+  off codes 0 and 31. Every locked row holds there, so nothing of the specification is unmet. A
+  part that ends at code 0 or 31 is instead checked with a tone before its fuses are blown (tester
+  procedure, section "Codes at the ends of the range"), and the datasheet gives the needed codes
+  over the crossings.
 
-Every crossing ends at the same code as in the earlier pass, which ran on the schematic opamp with
-the replica resistor at 5.75 R0 (ff_hot_high then read 10.33 MHz at code 0).
+The comparator's flip point reads 0 mV at every crossing, where the first comparator read 1.5 mV
+at ff_cold_low and ss_cold_low and dropped a bit on the moving ramp there. Its lag on the ramp is
+now under 0.11 % of the window at every corner (``make trip``, ``doc/matching.rst``). The trip's
+remaining spread over the crossings, 3.97 %, stands in ``signoff/pending`` as
+``trim_corner_spread``.
 
 Input common mode
 -----------------

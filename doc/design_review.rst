@@ -93,12 +93,13 @@ names a part that stands in ``signoff/pending``.
        in the 100 ns window costs 1 %, and the reset switch leaves vref·Ron/59 kOhm at the output,
        1 % per 590 Ohm.
      - serious
-     - The reset switch is a transmission gate of about 100 Ohm, which by arithmetic (3.4 uA through
-       it) leaves 0.34 mV, 0.1 % of vref. The trim bench prints the time constant that the replica showed in its last window
-       (``replica_tau_ns``).
-     - Trim bench. The typical trip error is absorbed in the replica resistor (5.6875 R0). The spread
-       over the crossings and the comparator's lag on the ramp, measured in ``doc/matching.rst``
-       (section "Decision lag"), are open in ``signoff/pending``.
+     - The reset switch is a low-threshold transmission gate of 126 Ohm at ss, 1.7 V, -40 C, and the
+       comparator's plate switches are native nfets. The trim bench prints the time constant that
+       the replica showed in its last window (``replica_tau_ns``), and the trip bench the window at
+       which the decision turns.
+     - ``make trip``: the comparator's lag under 0.11 % of the window and the replica's held output
+       under 1 mV at the CI corners and the crossings (``doc/matching.rst``, section "Decision
+       lag"). The trip's remaining spread over the crossings is open in ``signoff/pending``.
    * - 11
      - The trim added spread under mismatch: 8 samples at tt gave 9.68 to 10.19 MHz after trim
        (sigma 1.6 %) against 0.24 % untrimmed, because the replica opamp's offset of about 2 mV

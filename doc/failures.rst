@@ -245,7 +245,74 @@ at 0.58 and 0.92 V at ss, 1.7 V and -40 C, so the plates trail the replica's ram
 At the CI corners the replica's own output of about 5 mV at the release of its reset cancels most
 of it, so the trimmed bandwidth stayed within 9.96 to 10.15 MHz.
 
-Fix: not applied. Low-threshold plate switches with a faster first stage and latch brought the lag
-to 0.35 % in a copy of the project, but then ss_cold_low needs a code beyond the array. The
-comparator and the replica's release offset have to be mended together (``doc/matching.rst``,
-section "Decision lag").
+Fix: the comparator and the replica were mended together (``doc/matching.rst``, section "Decision
+lag"). Native nfets in the plate switches, faster preamplifier stages and a wider latch bring the
+lag under 0.11 % at every corner, and the replica's low-threshold reset gates remove the offset that
+had cancelled it (trip bench, ``make trip``).
+
+Replica started each window off zero
+------------------------------------
+
+The trip bench read the replica's differential output at 1.6 mV at tt and 4.9 mV at ss_cold just
+before its reset opened, which moves the trip by up to 1.1 % of the window.
+
+Cause: while the replica is held, the input resistor's 3.4 uA flows through the reset gates across
+the arrays, and the standard-threshold gates are 733 Ohm each with both ends at 0.75 V at ss, 1.7 V
+and -40 C.
+
+Fix: low-threshold gates (nfet 20/0.15, pfet 20/0.35), 126 Ohm there, and drivers four times the
+minimum for their larger gates. The held output reads 0.22 to 0.94 mV over the CI corners and the
+crossings.
+
+Comparator repeated its last decision
+-------------------------------------
+
+With the faster preamplifier a minimum latch repeated its last decision for 12 mV or more at the
+second stage's output, about 0.4 mV at the input.
+
+Cause: the output latch's input devices load set_n or reset_n by about 0.5 fF more on the side of
+the last decision. High-threshold pfets there did nothing, and a longer input device made it worse.
+
+Fix: cross-coupled pairs 16 times the minimum, an input pair of 8/0.35 and a long tail (1.68/0.5) that
+lets the input pair integrate before the latch regenerates. About 2 mV is left at the second stage's
+output, 0.07 mV at the input, and the comparator bench's -0.25 mV decision after +5 mV reads low at
+every corner.
+
+Comparator's lag overcompensated by its latch tail
+--------------------------------------------------
+
+A 0.42/2 latch tail moved the decision 0.65 ns after the ramp had passed the reference, on a
+ramp deck outside the project's benches.
+
+Cause: the tail's slow start delays regeneration, and the delay adds to the time at which the
+preamplifier's output is judged.
+
+Fix: a tail of 1.68/0.5, whose delay of about 0.35 ns cancels most of the preamplifier's 0.3 ns
+lag.
+
+Low-threshold auto-zero switches leaked at ff_hot
+-------------------------------------------------
+
+With lvt auto-zero pfets the lag was -0.7 ns at ff_hot against -0.1 ns elsewhere, and the second
+stage's input sat 8 mV off the first stage's output.
+
+Cause: at ff_hot |Vth| of pfet_01v8_lvt is 0.12 V, and on the ramp the stage input swung to within
+about 0.1 V of the off gate, so the switch conducted.
+
+Fix: minimum standard-threshold pfets.
+
+Trip bench decided differently in its first window
+--------------------------------------------------
+
+At ff_hot and 1.7 V the trip bench stopped with every decision of its last pass high, although the
+pass before had read low at the lowest window of that pass. The same happened at ff_hot with an
+early comparator candidate whose preamplifier gain was 12.5.
+
+Cause: each pass is a new transient, so its first window followed the power-up state and not a low
+decision, and the comparator's memory of its last decision is about the size of the last pass's
+0.05 ns step (0.2 mV at the input).
+
+Fix: the bench starts every sweep with a window 20 ns short of the window, which always decides low,
+so every window that counts follows a low decision. The present comparator's memory is about
+0.075 mV at ff_hot. The bench can still stop this way if a later comparator's memory reaches the
+bracket's edge, and it then fails rather than reading a wrong trip.

@@ -113,12 +113,12 @@ it and the run that made it.
      - 10.15 MHz at ss_cold, 10.06 at tt, 9.96 at ff_hot, so +1.5 % to -0.4 %
      - trim bench, CI, extracted opamp
    * - The same at the crossings
-     - 9.95 MHz (ss_hot_high) to 10.21 MHz (ff_hot_high)
+     - 9.83 MHz (ff_cold_low and ss_cold_low) to 10.31 MHz (ss_hot_high)
      - ``make crossings`` (``doc/crossings.rst``)
    * - Mismatch at tt
      - sigma 0.76 %; mean 10.04 MHz, mean - 3 sigma 9.81 MHz (-1.9 %), mean + 3 sigma
        10.27 MHz (+2.7 %); codes 12 and 13
-     - ``make mismatch``, 30 samples, extracted opamp, 13.4 minutes on 2 cores
+     - ``make mismatch``, 30 samples, extracted opamp, 18.0 minutes on 2 cores (35 CPU minutes)
    * - Mismatch at tt, 8 samples
      - 9.85 to 10.10 MHz
      - row ``bandwidth_mismatch``, CI
@@ -137,135 +137,210 @@ code 3, where the step is largest, and its samples that land on code 2 read up t
 Trip over corners
 -----------------
 
-Without the code's steps, the search would trim each corner to the bandwidth that the filter has
-where the replica's time constant equals the window. The replica's time constant in the last
-window (``replica_tau_ns``, at code c_last, the searched code with its last bit set) gives that
-point by arithmetic: the replica's capacitance there is (28 + c_last)·window/tau units, and the
-filter, whose arrays carry the extra half unit, would read bw·(28.5 + code) over it. From the
-trim bench's printed code, bw_mhz, window_ns and replica_tau_ns, every run on the extracted opamp:
+The search keeps a bit when the comparator says that the replica's output has passed the
+reference at the strobe. Without the code's steps it would therefore trim each corner to the
+bandwidth that the filter has where the replica trips exactly at the end of the window. The trip
+bench (``benches/trip.py``) measures that point with the replica, the bias cell and the comparator
+as transistors. It runs the search, takes the filter's bandwidth at the searched code by AC, and then
+holds the replica at that code while the strobe is swept around the window in three passes of 4 ns,
+0.5 ns and 0.05 ns steps. Each sweep begins with a window far below the trip, so every window that
+counts follows a low decision. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``trip_window_ns``
+     - window at which the decision turns from low to high
+   * - ``crossing_ns``
+     - time after the release at which the replica's output passes the reference
+   * - ``lag_pct``
+     - the difference of the two, in per cent of the 100 ns window
+   * - ``release_mv``
+     - the replica's differential output just before its reset opens
+   * - ``trip_bw_mhz``
+     - the filter's bandwidth with its capacitance where the whole chain trips, bw·(28.5 + code)·T*/((28 + code)·T)
+   * - ``replica_trip_bw_mhz``
+     - the same at the replica's crossing, which leaves out the comparator
+
+``make trip`` runs the bench at the three CI corners and the five crossings of ``doc/crossings.rst``
+and prints the spread of each trip figure, (highest - lowest) over the mean. The table is from
+``make trip TRIP_JOBS=6`` on the present design, 11.1 minutes on 6 cores (46 CPU minutes), extracted
+opamp:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Searched code
-     - Replica trips at code
-     - Bandwidth at the replica's trip (MHz)
-     - Run
+     - Code
+     - Bandwidth at the code (MHz)
+     - ``lag_pct``
+     - ``release_mv``
+     - ``trip_bw_mhz``
    * - tt
      - 12
-     - 13.0
-     - 9.94
-     - CI
+     - 10.06
+     - 0.034
+     - 0.46
+     - 10.03
    * - ss_cold
      - 3
-     - 4.1
-     - 9.96
-     - CI
+     - 10.15
+     - 0.009
+     - 0.79
+     - 10.04
    * - ff_hot
      - 25
-     - 25.6
-     - 9.95
-     - CI
+     - 9.96
+     - 0.013
+     - 0.33
+     - 10.04
    * - ff_hot at 1.7 V
      - 25
-     - 25.6
-     - 9.96
-     - ``make crossings``
+     - 9.98
+     - -0.013
+     - 0.55
+     - 10.04
    * - ss_hot_high
-     - 2
-     - 2.2
-     - 10.06
-     - ``make crossings``
+     - 1
+     - 10.31
+     - -0.100
+     - 0.94
+     - 10.17
    * - ff_cold_low
-     - 28
-     - 29.6
-     - 9.84
-     - ``make crossings``
+     - 29
+     - 9.83
+     - 0.013
+     - 0.39
+     - 9.91
    * - ss_cold_low
-     - 28
-     - 30.5
-     - 9.84
-     - ``make crossings``
+     - 30
+     - 9.83
+     - -0.013
+     - 0.79
+     - 9.89
    * - ff_hot_high
      - 0
-     - 0.7
-     - 10.15
-     - ``make crossings``
+     - 10.21
+     - 0.000
+     - 0.22
+     - 10.29
 
-Over the CI corners the replica's trip spreads by 0.2 %, within the 0.3 % that the review asked
-for, but over the crossings by 3.1 %: it rises with the RC product, from 9.84 MHz with the
-passives low at -40 C to 10.15 MHz with them high at 85 C. That is the replica and the filter
-alone; the comparator's decision comes on top. At ff_cold_low and ss_cold_low the search dropped
-the last bit although the replica's output had passed the reference (trip at code 29.6 and 30.5,
-searched code 28), so on the moving ramp the decision lags the replica by at least 1.0 % and 2.7 %
-of the window there (measured in the section "Decision lag" below). Both effects are open, and the item stands in ``signoff/pending`` as
-``trim_corner_spread``. The drift, the last term, is removed by a trim at the temperature of use.
+Over the CI corners the trip spreads by 0.13 % (10.03 to 10.04 MHz), and over every corner by
+3.97 % (9.89 MHz at ss_cold_low to 10.29 MHz at ff_hot_high). The comparator's lag is under 0.11 %
+at every corner, so nearly all of the spread is the replica against the filter. It rises with the RC
+product, because the filter and the replica do not scale with the array alike.
+
+The scaling bench (``benches/scaling.py``, ``make scaling``) shows why. It takes the filter's
+bandwidth at nine codes and the replica's time constant (vref over its ramp rate, before the
+comparator joins) at five, and fits each to the array's units. The filter acts as if its array held
+fewer units than it does, and the replica as if it held more. The filter's share fits the opamps'
+excess phase, which peaks the response more at low codes, where the open bits load the integrator
+outputs, and the replica's share fits a fixed capacitance across its array, such as the feedforward
+pair's gate-drain capacitance. Neither cause was separated by a run of its own.
+``tracking_pct`` is the trip's change from code 0 to code 31 that the two fits predict at one
+corner. The figures are from ``make scaling`` with the replica's resistor at 5.6875 R0, before it
+was re-centred, extracted opamp. A resistor scales every time constant alike, so it leaves the
+fitted units as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Filter (units)
+     - Replica (units)
+     - ``tracking_pct``
+   * - tt
+     - -1.62
+     - +0.88
+     - 3.84
+   * - ss_cold
+     - -0.86
+     - +0.66
+     - 1.93
+   * - ff_hot
+     - -2.34
+     - +2.33
+     - 8.06
+
+The replica's resistor is 5.75 R0, which centres the trip over the CI corners at 10.04 MHz. The
+lead
+compensation of the integrators, which is the next change of the filter, cancels the excess phase
+that sets the filter's share, and the trip's spread is measured again after it. Until then
+``trim_corner_spread`` stands in ``signoff/pending``.
 
 Decision lag
 ------------
 
-The lag of the comparator's decision was measured with a ramp deck outside the project's benches:
-an ideal differential ramp at the replica's slope into the comparator, the corner's reference, the
-plates moved at 75 ns and the strobe at 100 ns, and the residue at the strobe at which the decision
-flips found in steps of 0.05 % of the reference. The lag is that residue as time before the
-strobe, in per cent of the window.
+The first design trimmed close to the replica's trip at the CI corners only because two errors
+cancelled. The comparator decided up to 4.5 % of the window after the replica's output had passed
+the reference, and the replica started each window up to 5 mV above zero. That offset came from the
+input resistor's 3.4 uA flowing through the reset gates (733 Ohm each at ss, 1.7 V, -40 C) while
+the replica was held. The lag came from the comparator's outer plate switches, minimum
+standard-threshold gates that are nearly off at ss, 1.7 V and -40 C with the plates at 0.55 to
+0.95 V, and from the two preamplifier stages.
+
+The three attempts on this item are below. Attempts 1 and 2 changed the comparator alone, in copies
+of the project, measured with a ramp deck outside the project's benches at ss_cold_low and
+ff_cold_low. Attempt 3 changed the comparator and the replica together and is the present design.
+The last three columns are from the trip bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lag on the ramp
-     - Settled flip point (mV)
-   * - ss_cold_low
-     - 4.4 %
-     - 0.41
-   * - ss_cold
-     - 3.5 %
-     - 0.33
-   * - ff_cold_low
-     - 1.6 %
-     - 1.77
-   * - tt
-     - 1.0 %
-     - -
-   * - ff_hot
-     - 0.25 %
-     - -
-
-Most of it is the outer plate switches. The plates sit 0.17 to 0.22 V either side of 0.75 V,
-where the minimum standard-threshold switches are nearly off at ss, 1.7 V and -40 C. In the trim
-bench's own waveforms at ss_cold_low the plates trailed the replica by 12 to 14 mV (3.7 ns) at
-the strobe, and the preamp added about 0.8 ns. The CI corners still trim close to the replica's
-trip because the replica's output already stands about 5 mV above zero when its reset opens, and
-that offset cancels most of the lag. ``replica_tau_ns`` measures only the ramp, so it does not show
-either term.
-
-Two changes of the comparator alone were tried, each in a copy of the project, with the trim bench
-at the CI corners and the two cold crossings and ``benches/comparator.sp`` at the CI corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
+   * - Design
      - Change
-     - Lag, ss_cold_low / ff_cold_low
-     - Result
-   * - 1
+     - ``lag_pct``
+     - ``release_mv``
+     - ``trip_bw_mhz``, CI corners / every corner
+   * - first design
+     - none
+     - 1.16 (tt), 3.64 (ss_cold)
+     - 1.61 (tt), 4.94 (ss_cold)
+     - 10.02 (tt), 10.22 (ss_cold); other corners not run
+   * - attempt 1
      - plate switches 32 and 16 times wider, stage 1 at 40 uA with 25 kOhm loads
-     - 0.84 % / 0.55 %
-     - failed: at tt and ff_hot the comparator bench's -0.25 mV decision after +5 mV stayed high,
-       because the regenerative latch favours repeating its last decision
-   * - 2
-     - low-threshold nfets in the plate switches (16/0.15, pfets 16/0.15), stage 1 at 60 uA with
-       16.7 kOhm loads, latch devices four times wider and a stronger strobe driver; 106 uA while
-       trim_en is high
-     - 0.35 % / 0.35 %
-     - every trim and comparator row met at the CI corners, but ss_cold moves from code 3
-       (10.15 MHz) to code 4 (9.82 MHz) and ss_cold_low from code 28 (10.19 MHz) to code 31, the
-       end of the array (9.66 MHz)
+     - 0.84 / 0.55 on the ramp deck
+     - -
+     - failed: the latch repeated its last decision in the comparator bench at tt and ff_hot
+   * - attempt 2
+     - low-threshold plate switches, stage 1 at 60 uA, latch four times wider
+     - 0.35 / 0.35 on the ramp deck
+     - -
+     - ss_cold_low moved to code 31, the end of the array
+   * - replica alone
+     - low-threshold reset gates, the first comparator
+     - 0.36 to 4.47
+     - 0.22 to 0.95
+     - 9.97 to 10.31 MHz (3.3 %) / 9.97 to 10.31 MHz (3.3 %)
+   * - comparator alone
+     - the present comparator, the first replica
+     - -0.07 to 0.04
+     - 0.90 to 4.97
+     - 9.82 to 9.92 MHz (1.0 %) / 9.67 to 10.16 MHz (5.0 %), ss_cold_low at code 31
+   * - attempt 3, resistor 5.6875 R0
+     - both
+     - -0.10 to 0.05
+     - 0.22 to 0.95
+     - 9.90 to 9.94 MHz (0.41 %) / 9.79 to 10.18 MHz (3.96 %)
+   * - attempt 3, resistor 5.75 R0
+     - both, the replica's resistor re-centred
+     - -0.10 to 0.03
+     - 0.22 to 0.94
+     - 10.03 to 10.04 MHz (0.13 %) / 9.89 to 10.29 MHz (3.97 %)
 
-Attempt 2 removes the lag, and with it the cancellation: the replica's offset at release then
-shows in full, and the cold, low-passive crossing needs a code beyond the array. The comparator
-is therefore left as it is until the replica's release offset is mended with it, and
-``trim_corner_spread`` stays open in ``signoff/pending``.
+In attempt 3 the comparator's outer plate switches are native nfets (nfet_03v3_nvt, about
+0.6 kOhm over the plates' range at every corner) beside low-threshold pfets, both preamplifier
+stages run at 40 uA with lower loads, and the latch is wider with a long tail, so that it does not
+repeat its last decision. Its sizes and their reasons are in ``circuits/comparator.spice``. The
+replica's reset gates are low-threshold devices of 126 Ohm at ss, 1.7 V and -40 C, so the held
+output stays under 1 mV at every corner.
+
+Attempt 3 meets the goal of 0.3 % over the CI corners (0.13 %) and misses it over the crossings
+(3.97 % over every corner).
+The replica-alone design read a smaller spread over every corner only because its
+comparator's lag, largest at the cold corners where the trip is lowest, happened to offset part
+of the tracking error. The comparator's lag is now under 0.11 % and the replica's held output under
+1 mV (0.25 % of the reference) at every corner, and what is left is how the filter and the replica
+scale with the array.

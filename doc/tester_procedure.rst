@@ -82,7 +82,7 @@ Run the tone check of step 4 on it before you blow its fuses, and reject it if t
 
 In simulation over the crossing corners, one part ended at code 0: ff transistors with the
 resistors and capacitors high, at 1.9 V and 85 C, read 10.21 MHz, inside its limit, with the replica
-tripping at code 0.7 (``make crossings``, recorded in the crossings record of the documentation).
+tripping at code 0.4 (``make crossings``, recorded in the crossings record of the documentation).
 No simulated part ended at code 31.
 
 Drift after a single trim

@@ -56,7 +56,9 @@ clean clone, 2026-12-23.
 | trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
 | trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.088 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
 | trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
-| Comparator flip point, 0.4 V reference | within 1 mV | 0.75 mV | CI corners | schematic | `make comparator` |
+| Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | schematic | `make comparator` |
+| Comparator lag on the replica's ramp | reported | -0.10 to +0.03 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
+| Spread of the search's trip (own goal) | at most 0.3 % | 0.13 % over the CI corners, 3.97 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
 
 CI is `.ci/run` on a clean clone of this repository. On 23eb352 it took 18 min 31 s on 8 cores
 (79 CPU minutes) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's
@@ -83,6 +85,8 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossing corners and input common modes | `doc/crossings.rst` |
+| `make trip` | the trip bench at the CI corners and the crossings: the window at which the search's decision turns, the comparator's lag and the replica's held output | `doc/matching.rst` |
+| `make scaling` | the filter's bandwidth and the replica's time constant against the code, fitted to the array's units, at the CI corners | `doc/matching.rst` |
 | `make mismatch` | the trim bench at tt with 30 mismatch samples, mean and 3 sigma | `doc/matching.rst` |
 | `make offset-budget` | the opamp's offset by device pair, against 40 samples | `doc/matching.rst` |
 | `make comparator` | the comparator's flip point at every corner | this table |
