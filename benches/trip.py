@@ -96,7 +96,10 @@ def trip_window(env, code):
 
 
 def crossing(wave, release):
-    """Time after the release at which the replica's output passes the reference, and its output there."""
+    """Time after the release at which the replica's output passes the reference.
+
+    Also returns the replica's output just before the release.
+    """
     time = wave["time"]
     residue = (wave["v(rep_outp)"] - wave["v(rep_outn)"]) - (wave["v(vrefp)"] - wave["v(vrefn)"])
     start = release + 0.1 * WINDOW

@@ -10,7 +10,7 @@ DECIDED = 0.2
 
 
 def decisions(levels, vdd):
-    """Comparator output levels as decisions; a level within 20 % of mid-rail is undecided."""
+    """Comparator output levels as decisions; a level between 20 % and 80 % of the supply is undecided."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or len(levels) == 0 or not np.all(np.isfinite(levels)):
         raise MeasurementError("decisions need a non-empty vector of finite levels")
