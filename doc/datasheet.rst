@@ -91,8 +91,8 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.80 to 10.55 MHz
-     - ff_hot, ss_cold
+     - 9.87 to 10.20 MHz
+     - ss_cold, ff_hot
      - extracted opamp
      - CI
    * - Attenuation at 20 MHz, relative to DC
@@ -238,14 +238,14 @@ ff_hot (CI). The search then settles at these codes:
      - -21.7 %
      - 3
      - 10.15 MHz
-     - 3 (5), 2 (3)
-     - 10.12 to 10.55 MHz
+     - 3 (7), 4 (1)
+     - 9.87 to 10.19 MHz
    * - ff_hot
      - +33.5 %
      - 25
      - 9.96 MHz
-     - 25 (7), 26 (1)
-     - 9.80 to 10.01 MHz
+     - 25 (4), 24 (4)
+     - 9.96 to 10.20 MHz
 
 All from CI, on the extracted opamp. The counts of samples at each code are in parentheses. A
 sample whose search ends one code above the nominal part's reads 1.6 to 2.1 % lower, and one code
@@ -262,10 +262,14 @@ A part trimmed at 27 C drifts by +2.5 % at -40 C and -3.2 % at 85 C at tt (``mak
 model). The tester procedure gives the table and the alternative of a search at power-up.
 
 The array covers 70 % to 146 % of the nominal RC product. Over the crossing corners the searched
-codes run from 0 (ff, 1.9 V, 85 C, resistors and capacitors high, 10.21 MHz) to 29 (a mismatch
-sample at ff, 1.7 V, -40 C, resistors and capacitors low; ``make crossings``), so a part at either end of the process and temperature
-range can end at the end of the array and still be within its bandwidth limit. The tester procedure
+codes run from 0 (ff, 1.9 V, 85 C, resistors and capacitors high, 10.21 MHz) to 30 (ss, 1.7 V,
+-40 C, resistors and capacitors low, 9.83 MHz; ``make crossings``), so a part at either end of the
+process and temperature range can end at the end of the array and still be within its bandwidth limit. The tester procedure
 checks such a part with a tone before its fuses are blown.
+
+Without the code's steps, the search trips where the filter reads 10.03 to 10.04 MHz over the three
+corners and 9.89 to 10.29 MHz over the crossings (``make trip``, extracted opamp). The comparator
+decides within 0.11 % of the window of the replica's crossing at every one of them.
 
 Linearity
 ---------

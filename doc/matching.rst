@@ -123,16 +123,15 @@ it and the run that made it.
      - 9.85 to 10.10 MHz
      - row ``bandwidth_mismatch``, CI
    * - Mismatch at ss_cold and ff_hot, 8 samples each
-     - 10.12 to 10.55 MHz (ss_cold, codes 2 and 3), 9.80 to 10.01 MHz (ff_hot)
+     - 9.87 to 10.19 MHz (ss_cold, codes 3 and 4), 9.96 to 10.20 MHz (ff_hot, codes 24 and 25)
      - row ``bandwidth_mismatch_corners``, CI
    * - Drift after one trim at 27 C
-     - about +3.5 % at -40 C and -2.8 % at 85 C
-     - arithmetic from the res_high_po temperature coefficient; the make target that measures it
-       is not built yet
+     - +2.5 % at -40 C and -3.2 % at 85 C, at tt
+     - ``make drift``, code searched on transistors, bandwidth on the fitted model
 
 The 30 samples at tt lie within -1.9 % and +2.7 % at 3 sigma, inside the goal of 4 %. The spread
 over corners includes the half step, because each corner lands on a different code: ss_cold needs
-code 3, where the step is largest, and its samples that land on code 2 read up to 10.55 MHz.
+code 3, where the step is largest, and its sample that lands on code 4 reads 9.87 MHz.
 
 Trip over corners
 -----------------

@@ -30,14 +30,14 @@ layout key, so every bench of the filter simulates the drawn opamp (capacitance 
 and the replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`; `doc/layout.rst` compares the two netlists). The other blocks are schematics
 with estimated wire loads. The figures below are from CI, `signoff run signoff/lowpass.toml` on a
-clean clone, 2026-12-23.
+clean clone of 49c446d, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | CI |
 | Bandwidth after trim | 9.4 to 10.6 MHz | 9.96 to 10.15 MHz | all corners | extracted opamp | CI |
 | Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.85 to 10.10 MHz | tt | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 10.12 to 10.55 MHz (ss_cold), 9.80 to 10.01 MHz (ff_hot) | ss_cold, ff_hot | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.87 to 10.19 MHz (ss_cold), 9.96 to 10.20 MHz (ff_hot) | ss_cold, ff_hot | extracted opamp | CI |
 | Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | CI |
 | Bandwidth error before trim (code 12) | reported | -21.7 to +33.5 % | ss_cold, ff_hot | extracted opamp | CI |
 | Differential loop phase margin | at least 45 deg | 59.0 deg worst | ff_hot | extracted opamp | CI |
@@ -60,14 +60,15 @@ clean clone, 2026-12-23.
 | Comparator lag on the replica's ramp | reported | -0.10 to +0.03 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
 | Spread of the search's trip (own goal) | at most 0.3 % | 0.13 % over the CI corners, 3.97 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
 
-CI is `.ci/run` on a clean clone of this repository. On 23eb352 it took 18 min 31 s on 8 cores
-(79 CPU minutes) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's
-rows took 8.0 minutes and its three planted faults 9.9 minutes; these rerun the stability bench,
-the model bench and the logic bench. A second run, on fddc169, gave the same figures and verdicts
-in 23 min 9 s (107 CPU minutes); the cause of the longer time was not looked into. On 2 cores it would take about 40 to 55 minutes, an estimate from
-the CPU time that was not run. No check of CI judges the two items still in `signoff/pending`: the
-trim's spread over the crossing corners, a goal of the project's own that is not met, and the later
-5 MHz mode, which is not built yet. The comparator row comes from `make comparator`, which CI does not run. The noise bench also checks that the poly
+CI is `.ci/run` on a clean clone of this repository. On 49c446d it took 22 min 35 s on 8 cores
+(109 CPU minutes, user plus sys) and ended SIGNOFF PASS for both the filter and the opamp. Of that,
+the filter's rows took 11.3 minutes and its three planted faults 10.6 minutes; the faults rerun the
+stability bench, the model bench and the logic bench. On 2 cores it would take about 55 minutes, an estimate from the CPU time that was not
+run. Earlier runs took 79 CPU minutes (23eb352) and 107 CPU minutes (fddc169). No check of CI
+judges the two items still in `signoff/pending`: the trim's spread over the crossing corners, a
+goal of the project's own that is met over the CI corners but not over the crossings, and the later
+5 MHz mode, which is not built yet. The comparator row comes from `make comparator` and the two
+trip rows from `make trip`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
 CI also plants four faults, each a patch under `tests/faults/` that signoff applies to a copy of the
