@@ -7,9 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import trim_branch  # noqa: E402
 from benches.trim import response  # noqa: E402
-from benches.trip import AZ_FALL, FIRST_RELEASE, TRIM_RISE, pwl  # noqa: E402
+from benches.trip import AZ_FALL, FIRST_RELEASE, pwl, replica_deck  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.scaling import offset_units, ramp_slope  # noqa: E402
@@ -22,22 +21,17 @@ RAMP_START = 20e-9
 RAMP_STOP = 70e-9
 
 
-def replica_deck(env, code):
+def ramp_deck(env, code):
     vdd = env.vdd
-    lines = trim_branch(env, code, "vrefp vrefn", trim=pwl([(TRIM_RISE, 1)], vdd),
-                        reset=pwl([(FIRST_RELEASE, 0)], vdd, 1),
-                        comparator=(pwl([(FIRST_RELEASE + AZ_FALL, 0)], vdd, 1), "0"))
-    signals = "v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)"
-    replica = f".include {env.root / 'circuits' / 'replica.spice'}"
-    return "\n".join([f"replica ramp, code {code}", replica, *lines, ".control", "set wr_singlescale",
-                      "set wr_vecnames", f"save {signals}", f"tran 0.1n {FIRST_RELEASE + 100e-9:g}",
-                      f"wrdata ramp{code}.dat {signals}", ".endc", ".end"])
+    return replica_deck(env, f"replica ramp, code {code}", code, pwl([(FIRST_RELEASE, 0)], vdd, 1),
+                        (pwl([(FIRST_RELEASE + AZ_FALL, 0)], vdd, 1), "0"), "v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)",
+                        FIRST_RELEASE + 100e-9, f"ramp{code}.dat")
 
 
 def replica_time_constant(env, code):
     """vref over the replica's ramp rate, before the comparator loads it."""
     name = f"ramp{code}"
-    ngspice.run(env.folder, name, replica_deck(env, code), expect=[f"{name}.dat"])
+    ngspice.run(env.folder, name, ramp_deck(env, code), expect=[f"{name}.dat"])
     wave = ngspice.read_table(env.folder / f"{name}.dat")
     time = wave["time"]
     output = wave["v(rep_outp)"] - wave["v(rep_outn)"]

@@ -51,13 +51,18 @@ def sweep_deck(env, code, offsets):
         reset += [(release, 0), (strobe_rise + STROBE_HIGH, 1)]
         az += [(release + AZ_FALL, 0), (strobe_rise + AZ_RISE, 1)]
         strobe += [(strobe_rise, 1), (strobe_rise + STROBE_HIGH, 0)]
-    lines = trim_branch(env, code, "vrefp vrefn", trim=pwl([(TRIM_RISE, 1)], vdd), reset=pwl(reset, vdd, 1),
-                        comparator=(pwl(az, vdd, 1), pwl(strobe, vdd)))
-    stop = FIRST_RELEASE + (len(offsets) + 1) * PERIOD
-    signals = "v(rep_reset) v(comp_strobe) v(comp_out) v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)"
+    return replica_deck(env, f"trip sweep, code {code}", code, pwl(reset, vdd, 1), (pwl(az, vdd, 1), pwl(strobe, vdd)),
+                        "v(rep_reset) v(comp_strobe) v(comp_out) v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)",
+                        FIRST_RELEASE + (len(offsets) + 1) * PERIOD, "sweep.dat")
+
+
+def replica_deck(env, title, code, reset, comparator, signals, stop, output):
+    """A transient of the replica and bias cell at the code, trim enabled after the supply."""
+    lines = trim_branch(env, code, "vrefp vrefn", trim=pwl([(TRIM_RISE, 1)], env.vdd), reset=reset,
+                        comparator=comparator)
     replica = f".include {env.root / 'circuits' / 'replica.spice'}"
-    return "\n".join([f"trip sweep, code {code}", replica, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
-                      f"save {signals}", f"tran 0.1n {stop:g}", f"wrdata sweep.dat {signals}", ".endc", ".end"])
+    return "\n".join([title, replica, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"save {signals}", f"tran 0.1n {stop:g}", f"wrdata {output} {signals}", ".endc", ".end"])
 
 
 def sweep(env, code, offsets, name):

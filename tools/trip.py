@@ -9,24 +9,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tools.crossings import CONFIG, parse_output, simulate, write_limits_copy  # noqa: E402
+from tools.crossings import CONFIG, EXTRA_CORNERS, parse_output, simulate, write_limits_copy  # noqa: E402
 
 BENCH = "trip"
 FIGURES = ["code", "bw_mhz", "trip_window_ns", "crossing_ns", "lag_pct", "release_mv", "trip_bw_mhz",
            "replica_trip_bw_mhz"]
 
-# name, corner, settings; the last four corners come from the crossings' copy of the limits
-CORNERS = [
-    ("tt", "tt", []),
-    ("ss_cold", "ss_cold", []),
-    ("ff_hot", "ff_hot", []),
-    ("ff_hot_1v7", "ff_hot", ["vdd=1.7"]),
-    ("ss_hot_high", "ss_hot_high", []),
-    ("ff_cold_low", "ff_cold_low", []),
-    ("ss_cold_low", "ss_cold_low", []),
-    ("ff_hot_high", "ff_hot_high", []),
-]
+# name, corner, settings; the crossings' own corners come from their copy of the limits
 CI_CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = [(name, name, []) for name in CI_CORNERS] + [("ff_hot_1v7", "ff_hot", ["vdd=1.7"])]
+CORNERS += [(name, name, []) for name in EXTRA_CORNERS]
 
 
 class TripError(ValueError):
