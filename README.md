@@ -30,7 +30,7 @@ layout key, so every bench of the filter simulates the drawn opamp (capacitance 
 and the replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`; `doc/layout.rst` compares the two netlists). The other blocks are schematics
 with estimated wire loads. The figures below are from CI, `signoff run signoff/lowpass.toml` on a
-clean clone of 49c446d, 2026-12-24.
+clean clone of f4a6856, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -60,11 +60,12 @@ clean clone of 49c446d, 2026-12-24.
 | Comparator lag on the replica's ramp | reported | -0.10 to +0.03 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
 | Spread of the search's trip (own goal) | at most 0.3 % | 0.13 % over the CI corners, 3.97 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
 
-CI is `.ci/run` on a clean clone of this repository. On 49c446d it took 22 min 35 s on 8 cores
-(109 CPU minutes, user plus sys) and ended SIGNOFF PASS for both the filter and the opamp. Of that,
-the filter's rows took 11.3 minutes and its three planted faults 10.6 minutes; the faults rerun the
-stability bench, the model bench and the logic bench. On 2 cores it would take about 55 minutes, an estimate from the CPU time that was not
-run. Earlier runs took 79 CPU minutes (23eb352) and 107 CPU minutes (fddc169). No check of CI
+CI is `.ci/run` on a clean clone of this repository. On f4a6856 it took 21 min 11 s on 8 cores
+(92 CPU minutes, user plus sys) and ended SIGNOFF PASS for both the filter and the opamp. Of that,
+the filter's rows took 8.8 minutes and its three planted faults 11.7 minutes; the faults rerun the
+stability bench, the model bench and the logic bench. On 2 cores it would take about 46 minutes,
+an estimate from the CPU time that was not run. Earlier runs took 109 CPU minutes (49c446d, the
+same figures), 79 (23eb352) and 107 (fddc169). No check of CI
 judges the two items still in `signoff/pending`: the trim's spread over the crossing corners, a
 goal of the project's own that is met over the CI corners but not over the crossings, and the later
 5 MHz mode, which is not built yet. The comparator row comes from `make comparator` and the two
