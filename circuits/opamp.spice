@@ -3,17 +3,17 @@
 
 * bias input
 * gm/ID 14 at L 0.5 (gmid table, tt): 0.63 uA/um, vdsat 0.11 V, so 16 um per 10 uA unit
-XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * NMOS bias line
 * 1 unit
-XMPN nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPN nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * gm/ID 15 at L 1 (gmid table, tt): 1.6 uA/um, vdsat 0.11 V so the sinks fit under 0.2 V
-XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * tail-voltage reference, 10 uA into 20 kOhm
 * 1 unit
-XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XRREF1_1 vref xrref1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF1_2 xrref1_1 xrref1_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF1_3 xrref1_2 xrref1_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -25,31 +25,31 @@ XRREF2_4 xrref2_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * first stage
 * 12 units, 120 uA
-XMT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=12 ad=27.84 as=32.48 pd=195.5 ps=228.1
+XMT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
 * gm/ID 17 at L 0.5 (gmid table, tt): 0.12 uA/um at 57 uA, gm 0.97 mS. The area (240 um2) is
 * for matching, 1.0 mV sigma across the pair from the kit's 10.9 mV um for this device.
-XM1A mid_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
-XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
+XM1A mid_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=32 ad=69.6 as=73.95 pd=489.3 ps=519.9
+XM1B mid_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=32 ad=69.6 as=73.95 pd=489.3 ps=519.9
 * fixed load, 7 uA from the bias line at L 2, well under the bleed below at every corner
-XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML1A mid_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+XML1B mid_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 * controlled load, 72 uA at gm/ID 11; L 3 and 288 um2 keep its share of the offset near 0.4 mV
-XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3
-XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3
+XMC1A mid_n cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
+XMC1B mid_p cm1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 * Source 22 uA into each first-stage output, three times what the fixed load sinks. With the input
 * pair cut off by a high input common mode, the outputs then rise and turn the second-stage pair
 * on, where the fixed load alone would hold them at ground and lock the opamp with its outputs high.
-XMBL1A mid_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
-XMBL1B mid_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
+XMBL1A mid_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMBL1B mid_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 
 * first-stage common-mode sense
 * followers at gm/ID 18 (L 0.35, 2.4 uA/um), so their outputs sit within 30 mV of the
 * second-stage tail node at every corner
-XMFA sense_n mid_n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB sense_p mid_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA sense_n mid_n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMFB sense_p mid_p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * 1 unit of the bias line each
-XMSA sense_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMSB sense_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSA sense_n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMSB sense_p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRS1A_1 sense_n xrs1a_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS1A_2 xrs1a_1 xrs1a_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS1A_3 xrs1a_2 xrs1a_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -61,31 +61,31 @@ XRS1B_4 xrs1b_3 sense1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * first-stage error amplifier, mirror load
 * 1 unit
-XMT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * gm/ID 15 at L 0.5 (gmid table, tt): 0.28 uA/um at 5 uA, low gm keeps the slow-path zero below crossover
-XME1A mirror1 sense1 tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XME1B cm1_out vref tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMD1A mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD1B cm1_out mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME1A mirror1 sense1 tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XME1B cm1_out vref tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XMD1A mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMD1B cm1_out mirror1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * fast path, 540 fF per side against the controlled loads' large gates
 XCC1A mid_n cm1_out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 XCC1B mid_p cm1_out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * second stage
 * 60 units, 600 uA, vdsat 0.11 V under the 0.16 V left at ss and 0.8 V input
-XMT2 tail_ff ibias vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.9 ps=1014
+XMT2 tail_ff ibias vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=60 ad=139.2 as=143.8 pd=977.4 ps=1010
 * feedforward pair in its own well, gm/ID 12 at L 0.5 (gmid table, tt): 0.81 uA/um, gm 3.6 mS
 * L 0.5 rather than 0.35 raises |Vth| at ff_hot from 0.12 to 0.21 V. The pair's drains swing above
 * its gates' common mode by up to |Vth| before it leaves saturation, and 0.12 V was less than the
 * two-tone peak.
-XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
-XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=16 ad=55.68 as=62.64 pd=388.6 ps=437.2
+XMFFA outn inp tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=32 ad=55.68 as=59.16 pd=393.3 ps=417.9
+XMFFB outp inn tail_ff tail_ff sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=32 ad=55.68 as=59.16 pd=393.3 ps=417.9
 * gm/ID 18 at L 0.7 (gmid table, tt): 1.1 uA/um, gm 5.2 mS. Its 174 um2 of gate hold the
 * slow path's doublet well under the 180 MHz crossover, which is where the loop margin comes from.
 XM2A outp mid_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=248 l=0.7 nf=16 ad=35.96 as=40.45 pd=252.6 ps=284.2
 XM2B outn mid_p tail_n vss sky130_fd_pr__nfet_01v8_lvt w=248 l=0.7 nf=16 ad=35.96 as=40.45 pd=252.6 ps=284.2
 * controlled tail, gm/ID 16 at L 0.5 (gmid table, tt): 2.5 uA/um, vdsat 0.1 V
-XMT4 tail_n cm2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
+XMT4 tail_n cm2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=32 ad=34.8 as=36.97 pd=249.3 ps=264.9
 
 * output common-mode sense, 40 kOhm per side
 XRS2A_1 outp xrs2a_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -123,13 +123,13 @@ XRS2H_4 xrs2h_3 sense2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * output error amplifier, mirror load
 * 2 units
-XMT5 tail5 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMT5 tail5 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * own well, gm/ID 15 at L 0.5 (gmid table, tt): 0.28 uA/um at 10 uA
-XME2A mirror2 sense2 tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-XME2B cm2_out vcm tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XME2A mirror2 sense2 tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+XME2B cm2_out vcm tail5 tail5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 * tail density, 1/60 of the controlled tail
-XMD2A mirror2 mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2B cm2_out mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2A mirror2 mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMD2B cm2_out mirror2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * fast path, 250 fF per side for margin with SUM's heavier load
 XCC2A outp cm2_out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCC2B outn cm2_out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
