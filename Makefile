@@ -77,12 +77,14 @@ scaling: all
 	  signoff sim $(CONFIG) scaling --corner $$corner --samples 0 -j 1 --out $(SCALING_RUN)/$$corner || exit 1; \
 	done
 
-# trimmed bandwidth and code over 30 mismatch samples at tt, outside CI
+# trimmed bandwidth and code over 30 mismatch samples at tt, or at MISMATCH_CORNER, outside CI
 # A sample that misses its row makes signoff exit 1, so its status is ignored here and the reader
 # fails instead when a sample gave no figure.
-MISMATCH_RUN ?= build/mismatch
+MISMATCH_CORNER ?= tt
+MISMATCH_JOBS ?= 2
+MISMATCH_RUN ?= build/mismatch$(if $(filter-out tt,$(MISMATCH_CORNER)),_$(MISMATCH_CORNER))
 mismatch: all
-	-signoff sim $(CONFIG) trim --corner tt --samples 30 -j 2 --out $(MISMATCH_RUN)
+	-signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNER) --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_RUN)
 	$(PYTHON) tools/mismatch.py $(MISMATCH_RUN) --samples 30
 
 # datasheet plots in doc/ from the trimmed response at every corner, IM3 and noise at tt, and the

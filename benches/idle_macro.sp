@@ -6,7 +6,7 @@
 
 * The including deck drives vdd, logic and vcm_drive.
 xdut inp inn outp outn vcm iref en trim_en rep_reset comp_az comp_strobe comp_out
-+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd 0 lowpass
++ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd 0 lowpass
 
 * reference current and enable from the logic level
 iref logic iref 10u
@@ -21,7 +21,8 @@ rinn in_drive inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* trim circuits powered down, code 12 on the filter
+* trim circuits powered down, code 12 on the filter, 10 MHz mode
+rhalf_bw half_bw 0 1k
 rtrim trim_en 0 1k
 rreset logic rep_reset 1k
 raz logic comp_az 1k

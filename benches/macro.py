@@ -16,19 +16,24 @@ def input_common_mode():
     return float(os.environ.get("SIGNOFF_VINCM", INPUT_COMMON_MODE))
 
 
-def macro(env, trim_on, fuse_code=None, source=None):
+def macro(env, trim_on, fuse_code=None, source=None, half_bw=0):
     """The macro with its supply, references, source and load.
 
     With fuse_code the filter's code pins are driven from the bench; otherwise the logic drives them.
-    source replaces the default AC source (1 V differential) behind the 50 Ohm resistors.
+    source replaces the default AC source (1 V differential) behind the 50 Ohm resistors. half_bw is
+    the mode pin's level (0 or 1, or a source value), held in the parameter halfbw.
     """
+    if half_bw in (0, 1):
+        mode = [f".param halfbw={half_bw}", "vhalf_bw half_drive 0 {halfbw*vdd}"]
+    else:
+        mode = [f"vhalf_bw half_drive 0 {half_bw}"]
     if source is None:
         vincm = input_common_mode()
         source = [f"vinp inp_drive 0 dc {vincm:g} ac 0.5", f"vinn inn_drive 0 dc {vincm:g} ac -0.5"]
     lines = [
         env.includes("resistors", "filter", "replica", "lowpass"),
         "xdut inp inn outp outn vcm iref en trim_en rep_reset comp_az comp_strobe comp_out",
-        "+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd 0 lowpass",
+        "+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd 0 lowpass",
         "* supply, references and 50 Ohm signal source",
         "vsupply vdd 0 {vdd}",
         "vcm_source vcm_drive 0 0.75",
@@ -42,6 +47,9 @@ def macro(env, trim_on, fuse_code=None, source=None):
         "rinn inn_drive inn 50",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
+        "* mode pin",
+        *mode,
+        "rhalf_bw half_drive half_bw 1k",
     ]
     if not trim_on:
         lines += ["* trim circuits powered down",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Noise bench: trim search, then .noise of the filter from 0.1 to 20 MHz."""
+"""Noise bench: trim search, then .noise of the filter from 0.1 to 20 MHz, or to 10 MHz with half_bw."""
+import argparse
 import math
 import os
 import re
@@ -17,12 +18,13 @@ TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum)\s*=\s*([-+0-9.eE]+)", re
 BOLTZMANN = 1.380649e-23
 
 
-def noise_deck(env, code):
+def noise_deck(env, code, half_bw=0):
+    stop = "10Meg" if half_bw else "20Meg"
     return "\n".join([
         "output noise",
-        macro(env, trim_on=False, fuse_code=code),
+        macro(env, trim_on=False, fuse_code=code, half_bw=half_bw),
         ".control",
-        "noise v(outp, outn) vinp dec 40 100k 20Meg",
+        f"noise v(outp, outn) vinp dec 40 100k {stop}",
         "set wr_singlescale", "set wr_vecnames",
         "setplot noise1",
         "wrdata density.dat onoise_spectrum",
@@ -61,11 +63,15 @@ def resistor_noise_ratio(env):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--half-bw", action="store_true", help="the 5 MHz mode, noise to 10 MHz")
+    args = parser.parse_args()
+
     env = ngspice.Environment()
     ngspice.progress(f"noise: search at {env.corner}")
     code = search(env)["code"]
-    ngspice.progress(f"noise: .noise at code {code}")
-    log = ngspice.run(env.folder, "noise", noise_deck(env, code), expect=["density.dat"])
+    ngspice.progress(f"noise: .noise at code {code}, half_bw {int(args.half_bw)}")
+    log = ngspice.run(env.folder, "noise", noise_deck(env, code, int(args.half_bw)), expect=["density.dat"])
     found = dict((name, float(value)) for name, value in TOTAL.findall(log))
     if "onoise_total" not in found:
         raise MeasurementError("ngspice printed no onoise_total")

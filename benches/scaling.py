@@ -45,8 +45,8 @@ def replica_time_constant(env, code):
 def main():
     env = ngspice.Environment()
     ngspice.progress(f"scaling: filter at codes {FILTER_CODES}")
-    figures = response(env, FILTER_CODES)
-    bandwidths = [figures[code][0] for code in FILTER_CODES]
+    figures = response(env, [(code, 0) for code in FILTER_CODES])
+    bandwidths = [figures[code, 0].bandwidth for code in FILTER_CODES]
     ngspice.progress(f"scaling: replica at codes {REPLICA_CODES}")
     constants = [replica_time_constant(env, code) for code in REPLICA_CODES]
 

@@ -108,12 +108,12 @@ def probe_node(parent_text, name, loop):
     raise MeasurementError(f"opamp {name} not found")
 
 
-def filter_bench(env, code):
+def filter_bench(env, code, half_bw=0):
     # the macro with trim off and the filter's code from the bench, inputs held at their common
     # mode so that the probe is the only AC source
     vincm = input_common_mode()
     quiet_inputs = [f"vinp inp_drive 0 dc {vincm:g}", f"vinn inn_drive 0 dc {vincm:g}"]
-    return [macro(env, trim_on=False, fuse_code=code, source=quiet_inputs).replace(
+    return [macro(env, trim_on=False, fuse_code=code, source=quiet_inputs, half_bw=half_bw).replace(
         f".include {env.root / 'circuits' / 'filter.spice'}\n", "")]
 
 
@@ -140,8 +140,9 @@ def margins(env, name, outputs):
 
 def main():
     env = ngspice.Environment()
-    worst = {loop: [] for loop in LOOPS}
+    worst = {(label, loop): [] for label in ("", "half_") for loop in LOOPS}
     cases = [("filter", "filter", "xdut.xfilter", code, filter_bench(env, code), False) for code in CODES]
+    cases += [("half", "filter", "xdut.xfilter", code, filter_bench(env, code, half_bw=1), False) for code in CODES]
     cases += [("held", "replica", "xdut", code, replica_bench(env, code), True) for code in CODES]
     cases += [("integrating", "replica", "xdut", code, integrating_bench(env, code), True) for code in CODES]
     for label, parent, prefix, code, bench_lines, power_up in cases:
@@ -154,10 +155,10 @@ def main():
         for key, (margin, crossover) in margins(env, name, outputs).items():
             ngspice.progress(f"stability: {key} margin {margin:.1f} deg at {crossover / 1e6:.0f} MHz")
             loop = next(loop for loop in LOOPS if f"_{loop}_c" in key)
-            worst[loop].append(margin)
-    for loop, figure in (("loop", "pm_loop_deg"), ("cm1", "pm_cm1_deg"), ("cm2", "pm_cm2_deg")):
-        for margin in worst[loop]:
-            ngspice.figure(figure, margin)
+            worst["half_" if label == "half" else "", loop].append(margin)
+    for (mode, loop), margins_found in worst.items():
+        for margin in margins_found:
+            ngspice.figure(f"{mode}pm_{loop}_deg", margin)
 
 
 if __name__ == "__main__":

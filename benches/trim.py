@@ -9,12 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.macro import CODE_BITS, bits, macro  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.response import MeasurementError, attenuation_db, bandwidth_3db  # noqa: E402
+from measure.response import (MeasurementError, attenuation_db, bandwidth_3db, group_delay_spread,  # noqa: E402
+                              passband_ripple_db)
 
 UNTRIMMED_CODE = 12
 NOMINAL_BANDWIDTH = 10e6
 CLOCK_PERIOD = 50e-9
 SEARCH_END = 3.4e-6
+# attenuation in each mode, at twice its bandwidth
+ATTENUATION_AT = {0: 20e6, 1: 10e6}
+RIPPLE_FROM, RIPPLE_TO = 0.1e6, 0.85
 
 
 def digital(names):
@@ -97,28 +101,39 @@ def search(env):
     return result
 
 
-def ac_deck(env, codes):
-    lines = ["filter response", macro(env, trim_on=False, fuse_code=codes[0]), ".control",
+def ac_deck(env, cases):
+    lines = ["filter response", macro(env, trim_on=False, fuse_code=cases[0][0]), ".control",
              "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
-    for code in codes:
+    for code, half_bw in cases:
         for k, bit in enumerate(bits(code)):
             lines.append(f"alterparam fbit{k}={bit}")
-        lines += ["reset", "ac dec 40 100k 100Meg", "let gain = vdb(outp, outn)",
-                  f"wrdata ac{code}.dat gain"]
+        lines += [f"alterparam halfbw={half_bw}", "reset", "ac dec 40 100k 100Meg",
+                  "let gain = vdb(outp, outn)", "let phase = cph(v(outp) - v(outn))",
+                  f"wrdata {response_name(code, half_bw)} gain phase"]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def response(env, codes, init=""):
-    """Bandwidth and attenuation at 20 MHz for each code."""
-    names = [f"ac{code}.dat" for code in codes]
-    ngspice.run(env.folder, "ac", ac_deck(env, codes), expect=names, init=init)
-    figures = {}
-    for code, name in zip(codes, names):
-        table = ngspice.read_table(env.folder / name)
-        freq, gain = table["frequency"], table["gain"]
-        figures[code] = (bandwidth_3db(freq, gain), attenuation_db(freq, gain, 20e6))
-    return figures
+def response_name(code, half_bw):
+    return f"ac{code}{'_half' if half_bw else ''}.dat"
+
+
+class Response:
+    """One AC sweep of the filter, gain in dB and phase in radians."""
+
+    def __init__(self, table, half_bw):
+        self.freq, self.gain, self.phase = table["frequency"], table["gain"], table["phase"]
+        self.bandwidth = bandwidth_3db(self.freq, self.gain)
+        self.attenuation = attenuation_db(self.freq, self.gain, ATTENUATION_AT[half_bw])
+        self.ripple = passband_ripple_db(self.freq, self.gain, self.bandwidth)
+        self.delay_spread = group_delay_spread(self.freq, self.phase, RIPPLE_FROM, RIPPLE_TO * self.bandwidth)
+
+
+def response(env, cases, init=""):
+    """The filter's response for each (code, half_bw) case."""
+    names = [response_name(code, half_bw) for code, half_bw in cases]
+    ngspice.run(env.folder, "ac", ac_deck(env, cases), expect=names, init=init)
+    return {case: Response(ngspice.read_table(env.folder / name), case[1]) for case, name in zip(cases, names)}
 
 
 def main():
@@ -126,15 +141,22 @@ def main():
     ngspice.progress(f"trim: search at {env.corner}")
     found = search(env)
     code = found["code"]
-    ngspice.progress(f"trim: code {code}; AC at codes {code} and {UNTRIMMED_CODE}")
-    figures = response(env, sorted({code, UNTRIMMED_CODE}))
-    bandwidth, attenuation = figures[code]
-    untrimmed, _ = figures[UNTRIMMED_CODE]
+    ngspice.progress(f"trim: code {code}; AC at codes {code} and {UNTRIMMED_CODE}, and at {code} with half_bw")
+    cases = [(code, 0), (code, 1)] + ([(UNTRIMMED_CODE, 0)] if code != UNTRIMMED_CODE else [])
+    figures = response(env, cases)
+    full, half, untrimmed = figures[code, 0], figures[code, 1], figures[UNTRIMMED_CODE, 0].bandwidth
     ngspice.figure("code", code)
-    ngspice.figure("bw_mhz", bandwidth / 1e6)
-    ngspice.figure("atten_db", attenuation)
+    ngspice.figure("bw_mhz", full.bandwidth / 1e6)
+    ngspice.figure("atten_db", full.attenuation)
+    ngspice.figure("ripple_db", full.ripple)
+    ngspice.figure("delay_spread_ns", full.delay_spread * 1e9)
     ngspice.figure("untrimmed_bw_mhz", untrimmed / 1e6)
     ngspice.figure("untrimmed_error_pct", (untrimmed / NOMINAL_BANDWIDTH - 1) * 100)
+    ngspice.figure("half_bw_mhz", half.bandwidth / 1e6)
+    ngspice.figure("half_ratio", half.bandwidth / full.bandwidth)
+    ngspice.figure("half_atten_db", half.attenuation)
+    ngspice.figure("half_ripple_db", half.ripple)
+    ngspice.figure("half_delay_spread_ns", half.delay_spread * 1e9)
     for name in ("window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"):
         ngspice.figure(name, found[name])
 

@@ -117,7 +117,7 @@ def main():
     env = ngspice.Environment()
     ngspice.progress(f"trip: search at {env.corner}")
     code = search(env)["code"]
-    bandwidth, _ = response(env, [code])[code]
+    bandwidth = response(env, [(code, 0)])[code, 0].bandwidth
 
     ngspice.progress(f"trip: code {code}; strobe swept around the window")
     window, (wave, releases) = trip_window(env, code)

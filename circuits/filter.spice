@@ -1,8 +1,23 @@
 * Elliptic filter core
-.subckt filter inp inn outp outn vcm ib1 ib2 ib3 ib4 c0 c1 c2 c3 c4 vdd vss
+.subckt filter inp inn outp outn vcm ib1 ib2 ib3 ib4 c0 c1 c2 c3 c4 half_bw vdd vss
 
 * Every resistor is built from one 2.5 kOhm unit segment, so ratios hold at every corner.
 * R0 is four segments.
+
+* array switch drivers
+* The first bank follows the code; the second follows the code and half_bw, and its fixed units
+* join on half_bw alone.
+xdrive0 c0 vdd gate0 tie0 vdd vss switch_driver
+xdrive1 c1 vdd gate1 tie1 vdd vss switch_driver
+xdrive2 c2 vdd gate2 tie2 vdd vss switch_driver
+xdrive3 c3 vdd gate3 tie3 vdd vss switch_driver
+xdrive4 c4 vdd gate4 tie4 vdd vss switch_driver
+xbank_drive0 c0 half_bw bank_gate0 bank_tie0 vdd vss switch_driver
+xbank_drive1 c1 half_bw bank_gate1 bank_tie1 vdd vss switch_driver
+xbank_drive2 c2 half_bw bank_gate2 bank_tie2 vdd vss switch_driver
+xbank_drive3 c3 half_bw bank_gate3 bank_tie3 vdd vss switch_driver
+xbank_drive4 c4 half_bw bank_gate4 bank_tie4 vdd vss switch_driver
+xmode_drive half_bw vdd mode_gate mode_tie vdd vss switch_driver
 
 * INT1, lossy, real pole at 6.03 MHz
 * input and feedback 1.558 R0, built as 6 segments plus 4 in parallel (1.5625 R0)
@@ -10,11 +25,21 @@ xint1 s1p s1n x1p x1n vcm ib1 int1_cm1 int1_cm1 int1_cm2 int1_cm2 vdd vss opamp
 * input, 1.5625 R0
 xrin1p inp s1p vss series6_parallel4
 xrin1n inn s1n vss series6_parallel4
+* phase lead, 70 fF per R0 of conductance (45 fF)
+* The zero at 1/(R C) cancels the opamp's excess phase, which raised the biquad's Q to 1.25 dB of
+* ripple. It is independent of the arrays, so it holds in both modes. 70 fF balances the ripple
+* between ss_cold (too much lead) and ff_hot (too little): 75 fF gave 0.70 and 0.56 dB there.
+xl1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
+xl1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
 * feedback, 1.5625 R0
 xrf1p x1p s1n vss series6_parallel4
 xrf1n x1n s1p vss series6_parallel4
-xc1p s1n x1p c0 c1 c2 c3 c4 vdd vss cap_array
-xc1n s1p x1n c0 c1 c2 c3 c4 vdd vss cap_array
+xc1p s1n x1p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb1p s1n x1p mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
+xc1n s1p x1n gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb1n s1p x1n mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
 * half unit turns the search's truncation into rounding
 xh1p s1n x1p sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 xh1n s1p x1n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
@@ -28,11 +53,20 @@ xra2n x1n s2n vss r0
 * from x3, R0
 xrb2p x3p s2n vss r0
 xrb2n x3n s2p vss r0
+* phase lead, 70 fF across each input
+xl2ap x1p s2p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xl2an x1n s2n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xl2bp x3p s2n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xl2bn x3n s2p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 * damping, 2 R0
 xrq2p x2p s2n vss series8
 xrq2n x2n s2p vss series8
-xc2p s2n x2p c0 c1 c2 c3 c4 vdd vss cap_array
-xc2n s2p x2n c0 c1 c2 c3 c4 vdd vss cap_array
+xc2p s2n x2p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb2p s2n x2p mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
+xc2n s2p x2n gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb2n s2p x2n mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
 xh2p s2n x2p sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 xh2n s2p x2n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 
@@ -41,8 +75,15 @@ xint3 s3p s3n x3p x3n vcm ib3 int3_cm1 int3_cm1 int3_cm2 int3_cm2 vdd vss opamp
 * from x2, R0
 xr3p x2p s3p vss r0
 xr3n x2n s3n vss r0
-xc3p s3n x3p c0 c1 c2 c3 c4 vdd vss cap_array
-xc3n s3p x3n c0 c1 c2 c3 c4 vdd vss cap_array
+* phase lead, 70 fF
+xl3p x2p s3p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xl3n x2n s3n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xc3p s3n x3p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb3p s3n x3p mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
+xc3n s3p x3n gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xb3n s3p x3n mode_gate mode_tie
++ bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
 xh3p s3n x3p sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 xh3n s3p x3n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 
@@ -76,19 +117,42 @@ xc43p x3p s4p sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 xc43n x3n s4n sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * estimated wire loads
-* Summing nodes are short; outputs run to the next stage and the SUM inputs.
-cw_s1p s1p vss 15f
-cw_s1n s1n vss 15f
-cw_s2p s2p vss 15f
-cw_s2n s2n vss 15f
-cw_s3p s3p vss 15f
-cw_s3n s3n vss 15f
+* Summing nodes run to both banks; outputs run to both banks, the next stage and the SUM inputs.
+cw_s1p s1p vss 25f
+cw_s1n s1n vss 25f
+cw_s2p s2p vss 25f
+cw_s2n s2n vss 25f
+cw_s3p s3p vss 25f
+cw_s3n s3n vss 25f
 cw_s4p s4p vss 20f
 cw_s4n s4n vss 20f
-cw_x1p x1p vss 40f
-cw_x1n x1n vss 40f
-cw_x2p x2p vss 40f
-cw_x2n x2n vss 40f
-cw_x3p x3p vss 40f
-cw_x3n x3n vss 40f
+cw_x1p x1p vss 60f
+cw_x1n x1n vss 60f
+cw_x2p x2p vss 60f
+cw_x2n x2n vss 60f
+cw_x3p x3p vss 60f
+cw_x3n x3n vss 60f
+* Gate and tie lines run from the drivers to all six arrays of their bank.
+cw_gate0 gate0 vss 80f
+cw_gate1 gate1 vss 80f
+cw_gate2 gate2 vss 80f
+cw_gate3 gate3 vss 80f
+cw_gate4 gate4 vss 80f
+cw_bank_gate0 bank_gate0 vss 80f
+cw_bank_gate1 bank_gate1 vss 80f
+cw_bank_gate2 bank_gate2 vss 80f
+cw_bank_gate3 bank_gate3 vss 80f
+cw_bank_gate4 bank_gate4 vss 80f
+cw_mode_gate mode_gate vss 80f
+cw_tie0 tie0 vss 80f
+cw_tie1 tie1 vss 80f
+cw_tie2 tie2 vss 80f
+cw_tie3 tie3 vss 80f
+cw_tie4 tie4 vss 80f
+cw_bank_tie0 bank_tie0 vss 80f
+cw_bank_tie1 bank_tie1 vss 80f
+cw_bank_tie2 bank_tie2 vss 80f
+cw_bank_tie3 bank_tie3 vss 80f
+cw_bank_tie4 bank_tie4 vss 80f
+cw_mode_tie mode_tie vss 80f
 .ends filter

@@ -1,12 +1,13 @@
 * Lowpass macro analog top
 .subckt lowpass inp inn outp outn vcm iref en trim_en rep_reset comp_az comp_strobe comp_out
-+ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd vss
++ code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd vss
 
 * bias, vref string and trim branch
 xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd vss bias
 
-* filter on the fuse multiplexer's code
-xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 fcode0 fcode1 fcode2 fcode3 fcode4 vdd vss filter
+* filter on the fuse multiplexer's code, halved bandwidth on half_bw
+xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd vss
++ filter
 
 * replica and comparator on the search register
 xreplica vrefp vrefn rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd vss replica

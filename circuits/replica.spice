@@ -1,15 +1,22 @@
 * Replica integrator
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
-* input resistor 5.75 R0, on vref in every phase
-* An exact match of the 100 ns window to the biquad's f0 needs 5.875 R0. The filter and the
-* replica scale differently with the array's code (scaling bench), so the trip moves with the
-* corner's RC product. This value centres the trip over the CI corners near 10.0 MHz (trip bench).
+* input resistor 5.96875 R0, on vref in every phase
+* The filter's lead capacitors lower its f3 at a given code by about 4 % and more at ss_cold than
+* at ff_hot, so this value centres the trip between those corners (trip bench: 6 R0 gave 9.90,
+* 10.06 and 10.22 MHz at ss_cold, tt and ff_hot).
 xrep sp sn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
-xrrepp vrefp sp vss series23
-xrrepn vrefn sn vss series23
-xcap_p sn outp c0 c1 c2 c3 c4 vdd vss cap_array
-xcap_n sp outn c0 c1 c2 c3 c4 vdd vss cap_array
+xrrepp vrefp sp vss series23_parallel7
+xrrepn vrefn sn vss series23_parallel7
+xcap_p sn outp gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+xcap_n sp outn gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+
+* array switch drivers
+xdrive0 c0 vdd gate0 tie0 vdd vss switch_driver
+xdrive1 c1 vdd gate1 tie1 vdd vss switch_driver
+xdrive2 c2 vdd gate2 tie2 vdd vss switch_driver
+xdrive3 c3 vdd gate3 tie3 vdd vss switch_driver
+xdrive4 c4 vdd gate4 tie4 vdd vss switch_driver
 
 * reset switch drivers
 * Four times the minimum, because the low-threshold switches add about 0.2 pF of gate. Minimum
@@ -43,4 +50,14 @@ cw_sp sp vss 15f
 cw_sn sn vss 15f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
+cw_gate0 gate0 vss 30f
+cw_gate1 gate1 vss 30f
+cw_gate2 gate2 vss 30f
+cw_gate3 gate3 vss 30f
+cw_gate4 gate4 vss 30f
+cw_tie0 tie0 vss 30f
+cw_tie1 tie1 vss 30f
+cw_tie2 tie2 vss 30f
+cw_tie3 tie3 vss 30f
+cw_tie4 tie4 vss 30f
 .ends replica

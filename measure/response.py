@@ -43,3 +43,32 @@ def attenuation_db(freq, magnitude_db, at):
     """Attenuation at one frequency relative to the lowest frequency of the sweep."""
     freq, magnitude_db = _check(freq, magnitude_db)
     return magnitude_db[0] - interpolate_db(freq, magnitude_db, at)
+
+
+def passband_ripple_db(freq, magnitude_db, f3, low=0.1e6, fraction=0.85):
+    """Peak-to-peak magnitude from low to fraction x f3, every sweep point in the band."""
+    freq, magnitude_db = _check(freq, magnitude_db)
+    high = fraction * f3
+    if not freq[0] <= low < high <= freq[-1]:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq > low) & (freq < high)
+    band = np.concatenate(([interpolate_db(freq, magnitude_db, low)], magnitude_db[inside],
+                           [interpolate_db(freq, magnitude_db, high)]))
+    return float(band.max() - band.min())
+
+
+def group_delay(freq, phase_rad):
+    """Group delay in seconds at the midpoints of the sweep, from the unwrapped phase."""
+    freq, phase_rad = _check(freq, phase_rad)
+    phase = np.unwrap(phase_rad)
+    midpoints = np.sqrt(freq[1:] * freq[:-1])
+    return midpoints, -np.diff(phase) / (2 * np.pi * np.diff(freq))
+
+
+def group_delay_spread(freq, phase_rad, low, high):
+    """Largest minus smallest group delay between low and high, in seconds."""
+    midpoints, delay = group_delay(freq, phase_rad)
+    inside = (midpoints >= low) & (midpoints <= high)
+    if inside.sum() < 2:
+        raise MeasurementError(f"fewer than two sweep points between {low:g} and {high:g} Hz")
+    return float(delay[inside].max() - delay[inside].min())

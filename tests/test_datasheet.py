@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from measure.response import MeasurementError, attenuation_db, bandwidth_3db
+from measure.response import MeasurementError, attenuation_db, bandwidth_3db, group_delay_spread
 from measure.spectrum import im3_dbc
-from tools.datasheet import (DatasheetError, bench_folder, density_nv, footnote, integrated_uv, main,
+from tools.datasheet import (DatasheetError, bench_folder, density_nv, footnote, integrated_uv, load_response, main,
                              read_figures, read_limits, relative_db, spectrum_dbc)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,10 +35,31 @@ def third_order(corner_hz, dc_db=2.0):
     return dc_db - 10 * np.log10(1 + (FREQ / corner_hz) ** 6)
 
 
+def third_order_phase(corner_hz):
+    normal = FREQ / corner_hz
+    return -(np.arctan(normal) + np.arctan2(normal, 1 - normal ** 2))
+
+
+def third_order_delay(corner_hz, freq):
+    """Group delay of the Butterworth response of third_order."""
+    normal = np.asarray(freq) / corner_hz
+    return (1 / (1 + normal ** 2) + (1 + normal ** 2) / (1 - normal ** 2 + normal ** 4)) / (2 * np.pi * corner_hz)
+
+
+def mode_response(corner_hz, stopband_hz, prefix):
+    gain, phase = third_order(corner_hz), third_order_phase(corner_hz)
+    bandwidth = bandwidth_3db(FREQ, gain)
+    figures = {f"{prefix}bw_mhz": bandwidth / 1e6, f"{prefix}atten_db": attenuation_db(FREQ, gain, stopband_hz),
+               f"{prefix}delay_spread_ns": group_delay_spread(FREQ, phase, 0.1e6, 0.85 * bandwidth) * 1e9}
+    return {"frequency": FREQ, "gain": gain, "phase": phase}, figures
+
+
 def trim_run(folder, corner, corner_hz=10e6, code=12):
-    gain = third_order(corner_hz)
-    figures = {"code": code, "bw_mhz": bandwidth_3db(FREQ, gain) / 1e6, "atten_db": attenuation_db(FREQ, gain, 20e6)}
-    write_table(bench_run(folder, "trim", corner, figures) / f"ac{code}.dat", {"frequency": FREQ, "gain": gain})
+    full, full_figures = mode_response(corner_hz, 20e6, "")
+    half, half_figures = mode_response(corner_hz / 2, 10e6, "half_")
+    run = bench_run(folder, "trim", corner, {"code": code, **full_figures, **half_figures})
+    write_table(run / f"ac{code}.dat", full)
+    write_table(run / f"ac{code}_half.dat", half)
     return folder
 
 
@@ -175,6 +196,8 @@ def test_limits_come_from_the_configuration(tmp_path):
     limits = read_limits("signoff/lowpass.toml")
     assert (limits["bandwidth_min"], limits["bandwidth_max"]) == (9.4, 10.6)
     assert limits["attenuation_min"] == 28
+    assert (limits["half_bandwidth_min"], limits["half_bandwidth_max"]) == (4.7, 5.3)
+    assert limits["half_attenuation_min"] == 28
     assert limits["im3_max"] == -50
     config = tmp_path / "lowpass.toml"
     config.write_text(f'include = "{ROOT / "signoff/opamp.limits.toml"}"\n')
@@ -198,7 +221,8 @@ def test_plots_are_small_and_say_who_made_them(tmp_path):
     out.mkdir()
     main(arguments(all_runs(tmp_path), out))
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["datasheet_im3.png", "datasheet_mismatch.png", "datasheet_noise.png", "datasheet_response.png"]
+    assert names == ["datasheet_group_delay.png", "datasheet_im3.png", "datasheet_mismatch.png", "datasheet_noise.png",
+                     "datasheet_response.png"]
     for name in names:
         path = out / name
         print(f"checking {name}: {path.stat().st_size} bytes")
@@ -209,6 +233,65 @@ def test_plots_are_small_and_say_who_made_them(tmp_path):
             assert "signoff sim signoff/lowpass.toml" in image.text["Source"]
             samples = "--samples 30" if name == "datasheet_mismatch.png" else "--samples 0"
             assert samples in image.text["Source"]
+
+
+def test_both_modes_and_their_group_delay(tmp_path):
+    entry, = load_response([trim_run(tmp_path / "trim_tt", "tt")])
+    assert entry["code"] == 12
+    for sweep, corner_hz, stopband_hz in zip(entry["modes"], (10e6, 5e6), (20e6, 10e6)):
+        print(f"checking the {corner_hz / 1e6:g} MHz mode")
+        assert sweep["bandwidth"] == pytest.approx(0.99914 * corner_hz, rel=1e-3)
+        assert sweep["stopband"] == stopband_hz
+        assert sweep["attenuation"] == pytest.approx(18.1, abs=0.1)
+
+        # check the flat delay of 2 / (2 pi fc) at low frequency and the spread up to 0.85 f3
+        assert sweep["delay"][0] == pytest.approx(2 / (2 * np.pi * corner_hz), rel=1e-3)
+        assert sweep["delay_freq"][0] >= 0.1e6
+        assert sweep["delay_freq"][-1] <= 0.85 * sweep["bandwidth"]
+        band = np.linspace(0.1e6, 0.85 * sweep["bandwidth"], 10_000)
+        expected = np.ptp(third_order_delay(corner_hz, band))
+        assert sweep["spread"] == pytest.approx(expected, rel=0.01)
+        assert sweep["delay"].max() - sweep["delay"].min() == sweep["spread"]
+
+
+def test_missing_half_bandwidth_response_fails(tmp_path):
+    runs = all_runs(tmp_path)
+    folder = runs["trim_ss_cold"] / "spec" / "trim" / "ss_cold"
+    (folder / "ac12_half.dat").unlink()
+    with pytest.raises(SystemExit, match="ac12_half.dat is missing"):
+        main(arguments(runs, tmp_path))
+
+    # try a sweep from before the phase column
+    write_table(folder / "ac12_half.dat", {"frequency": FREQ, "gain": third_order(4.95e6)})
+    with pytest.raises(SystemExit, match="ac12_half.dat holds no phase column"):
+        main(arguments(runs, tmp_path))
+
+
+def test_missing_delay_figure_fails(tmp_path):
+    runs = all_runs(tmp_path)
+    log = runs["trim_ff_hot"] / "spec" / "trim" / "ff_hot" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith("half_delay_spread_ns")))
+    with pytest.raises(SystemExit, match="holds no half_delay_spread_ns"):
+        main(arguments(runs, tmp_path))
+
+
+@pytest.mark.parametrize("name, scale", [("half_bw_mhz", 1.0), ("half_delay_spread_ns", 1.05),
+                                         ("delay_spread_ns", 0.97)])
+def test_disagreeing_mode_figure_fails(tmp_path, name, scale):
+    runs = all_runs(tmp_path)
+    folder = runs["trim_tt"] / "spec" / "trim" / "tt"
+    if name == "half_bw_mhz":
+        table, _ = mode_response(5.2e6, 10e6, "half_")
+        write_table(folder / "ac12_half.dat", table)
+    else:
+        # scale the phase only, so that the bandwidth and attenuation still agree
+        path = folder / ("ac12_half.dat" if name.startswith("half_") else "ac12.dat")
+        corner_hz = 4.9e6 if name.startswith("half_") else 9.8e6
+        write_table(path, {"frequency": FREQ, "gain": third_order(corner_hz),
+                           "phase": scale * third_order_phase(corner_hz)})
+    with pytest.raises(SystemExit, match=f"ac12(_half)?.dat: {name} is .* not one run"):
+        main(arguments(runs, tmp_path))
 
 
 def test_missing_run_writes_nothing(tmp_path):

@@ -4,7 +4,8 @@ import pytest
 
 from measure import ngspice
 from measure.loop import phase_margin, tian_loop_gain
-from measure.response import MeasurementError, attenuation_db, bandwidth_3db
+from measure.response import (MeasurementError, attenuation_db, bandwidth_3db, group_delay_spread,
+                              passband_ripple_db)
 from measure.spectrum import im3_dbc, tone_amplitudes
 
 FREQ = np.logspace(5, 8, 601)
@@ -34,6 +35,51 @@ def test_attenuation_of_a_single_pole():
 def test_attenuation_sign_follows_a_gain():
     rising = 10 * np.log10(1 + (FREQ / 10e6) ** 2)
     assert attenuation_db(FREQ, rising, 20e6) == pytest.approx(-6.99, abs=0.02)
+
+
+def test_ripple_of_a_known_wave():
+    # 0.3 dB sine in log frequency, four whole periods between 0.1 and 10 MHz
+    wave = 0.3 * np.sin(4 * np.pi * np.log10(FREQ / 1e5))
+    assert passband_ripple_db(FREQ, wave, 10e6 / 0.85) == pytest.approx(0.6, abs=0.01)
+
+
+def test_ripple_ends_at_the_band_edge():
+    # A second-order low-pass with Q 1 peaks at +1.249 dB (0.707 f0), and f3 is 1.272 f0. At the
+    # band edge, 1.081 f0, it reads -0.781 dB, so the ripple is 2.030 dB.
+    f0 = 10e6
+    s = 1j * FREQ / f0
+    gain = 20 * np.log10(abs(1 / (s * s + s + 1)))
+    assert passband_ripple_db(FREQ, gain, 1.272 * f0) == pytest.approx(2.030, abs=0.01)
+    # below the peak only the rise counts: +0.627 dB at 0.4 f0
+    assert passband_ripple_db(FREQ, gain, 0.4 * f0 / 0.85) == pytest.approx(0.627, abs=0.005)
+
+
+def test_ripple_rejects_a_band_outside_the_sweep():
+    with pytest.raises(MeasurementError):
+        passband_ripple_db(FREQ, first_order(10e6), 200e6)
+    with pytest.raises(MeasurementError):
+        passband_ripple_db(FREQ, first_order(10e6), 10e6, low=20e6)
+    garbled = first_order(10e6)
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        passband_ripple_db(FREQ, garbled, 10e6)
+
+
+def test_group_delay_of_a_single_pole():
+    pole = 10e6
+    lag = -np.arctan(FREQ / pole)
+    delay = lambda f: 1 / (2 * np.pi * pole) / (1 + (f / pole) ** 2)
+    assert group_delay_spread(FREQ, lag, 0.1e6, 10e6) == pytest.approx(delay(0.1e6) - delay(10e6), rel=0.02)
+    # a lead gives a negative delay of the same spread, and a delay is never read as its half
+    assert group_delay_spread(FREQ, -lag, 0.1e6, 10e6) == pytest.approx(delay(0.1e6) - delay(10e6), rel=0.02)
+    assert group_delay_spread(FREQ, 2 * lag, 0.1e6, 10e6) == pytest.approx(2 * (delay(0.1e6) - delay(10e6)), rel=0.02)
+
+
+def test_group_delay_rejects_a_narrow_band_and_garbled_phase():
+    with pytest.raises(MeasurementError):
+        group_delay_spread(FREQ, -np.arctan(FREQ / 10e6), 5e6, 5.001e6)
+    with pytest.raises(MeasurementError):
+        group_delay_spread(FREQ[:-1], -np.arctan(FREQ / 10e6), 0.1e6, 10e6)
 
 
 def test_response_rejects_garbled_input():

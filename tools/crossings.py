@@ -14,17 +14,20 @@ CONFIG = Path("signoff/lowpass.toml")
 LIMITS = Path("signoff/lowpass.limits.toml")
 CORES = 2
 
-SHORTEST = ["opamp_loops", "comparator", "startup", "trim"]
+SHORTEST = ["opamp_loops", "comparator", "startup", "trim", "mode_change"]
 OPAMPS = ["int1", "int2", "int3", "sum"]
 TAILS = ["mt1", "mt2", "mt4", "mt3", "mt5"]
 EXPECTED = {
     "opamp_loops": ["idd_ma", "pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg", "gain_db", "fc_loop_mhz"],
     "comparator": ["flip_mv", "delay_ns"],
     "startup": ["cm_error_mv"],
-    "trim": ["code", "bw_mhz", "atten_db", "untrimmed_bw_mhz", "untrimmed_error_pct", "window_ns",
-             "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"],
+    "trim": ["code", "bw_mhz", "atten_db", "ripple_db", "delay_spread_ns", "untrimmed_bw_mhz",
+             "untrimmed_error_pct", "half_bw_mhz", "half_ratio", "half_atten_db", "half_ripple_db",
+             "half_delay_spread_ns", "window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"],
+    "mode_change": ["diff_settle_mv", "cm_settle_mv"],
     "im3": ["code", "im3_dbc"],
-    "stability": ["pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg"],
+    "stability": ["pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg", "half_pm_loop_deg", "half_pm_cm1_deg",
+                  "half_pm_cm2_deg"],
     "headroom": [f"headroom_{opamp}_{tail}_mv" for opamp in OPAMPS for tail in TAILS],
 }
 LAST_CODE = 31

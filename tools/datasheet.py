@@ -4,7 +4,9 @@ import argparse
 import io
 import re
 import sys
+import textwrap
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import matplotlib
@@ -19,8 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.im3 import RECORD, SETTLE, TONES  # noqa: E402
+from benches.trim import ATTENUATION_AT, RIPPLE_FROM, RIPPLE_TO, response_name  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.response import MeasurementError, bandwidth_3db, interpolate_db  # noqa: E402
+from measure.response import (MeasurementError, attenuation_db, bandwidth_3db, group_delay,  # noqa: E402
+                              group_delay_spread, interpolate_db)
 from measure.spectrum import im3_dbc, resample, tone_amplitudes  # noqa: E402
 from tools.mismatch import MismatchError, read_bandwidths, read_codes, report  # noqa: E402
 
@@ -28,11 +32,19 @@ GENERATOR = "tools/datasheet.py"
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 MAX_BYTES = 80_000
-STOPBAND_MHZ = 20.0
 SPECTRUM_POINTS = 4096
 SPECTRUM_FLOOR_DBC = -140.0
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
+
+# half_bw low and high, each with its own figures, limit rows and line style
+Mode = namedtuple("Mode", "half_bw prefix style")
+MODES = (Mode(0, "", "-"), Mode(1, "half_", "--"))
+RESPONSE_COLUMNS = ("frequency", "gain", "phase")
+REFERENCE_PAPER = ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient Feedforward-Compensated Opamps, "
+                   "Section VI")
+# bandwidth in MHz and measured largest deviation of the in-band delay from its average in ns
+REFERENCE_DELAY = ((17, 45), (8.5, 62))
 
 
 class DatasheetError(Exception):
@@ -71,7 +83,8 @@ def read_figures(folder, names):
     for name in names:
         values = printed.get(name, [])
         if not values:
-            raise DatasheetError(f"{path} holds no {name}; the run stopped before it printed its figures")
+            raise DatasheetError(f"{path} holds no {name}; the run stopped before it printed its figures, "
+                                 "or its bench predates that figure")
         if len(values) > 1:
             raise DatasheetError(f"{path}: {len(values)} lines of {name}, not 1")
         try:
@@ -105,7 +118,9 @@ def read_limits(config):
         pending += [include] if isinstance(include, str) else include
         rows.update((row.get("name"), row) for row in data.get("spec", []))
     limits = {}
-    for name, bound in (("bandwidth", "min"), ("bandwidth", "max"), ("attenuation", "min"), ("im3", "max")):
+    marked = [(f"{mode.prefix}{name}", bound) for mode in MODES
+              for name, bound in (("bandwidth", "min"), ("bandwidth", "max"), ("attenuation", "min"))]
+    for name, bound in marked + [("im3", "max")]:
         value = rows.get(name, {}).get(bound)
         if not isinstance(value, (int, float)):
             raise DatasheetError(f"{config} gives the row {name} no {bound}")
@@ -167,19 +182,46 @@ def integrated_uv(freq, density):
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freq)))) * 1e6
 
 
+def load_mode(folder, code, mode, figures):
+    """One mode's sweep at the searched code, checked against the figures that the run printed."""
+    path = folder / response_name(code, mode.half_bw)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the trim bench writes it after its search")
+    table = ngspice.read_table(path)
+    missing = [name for name in RESPONSE_COLUMNS if name not in table]
+    if missing:
+        raise DatasheetError(f"{path} holds no {' or '.join(missing)} column")
+    freq, gain, phase = (table[name] for name in RESPONSE_COLUMNS)
+
+    # recompute the printed figures
+    bandwidth = bandwidth_3db(freq, gain)
+    stopband = ATTENUATION_AT[mode.half_bw]
+    band = (RIPPLE_FROM, RIPPLE_TO * bandwidth)
+    spread = group_delay_spread(freq, phase, *band)
+    check_agrees(f"{mode.prefix}bw_mhz", bandwidth / 1e6, figures[f"{mode.prefix}bw_mhz"], 1e-3, path)
+    check_agrees(f"{mode.prefix}atten_db", attenuation_db(freq, gain, stopband),
+                 figures[f"{mode.prefix}atten_db"], 0.01, path)
+    check_agrees(f"{mode.prefix}delay_spread_ns", spread * 1e9, figures[f"{mode.prefix}delay_spread_ns"], 0.01, path)
+
+    # keep the delay over the band of the spread
+    midpoints, delay = group_delay(freq, phase)
+    inside = (midpoints >= band[0]) & (midpoints <= band[1])
+    return {"mode": mode, "freq": freq, "gain": relative_db(freq, gain), "bandwidth": bandwidth,
+            "stopband": stopband, "attenuation": figures[f"{mode.prefix}atten_db"], "delay_freq": midpoints[inside],
+            "delay": delay[inside], "spread": spread}
+
+
 def load_response(runs):
     loaded = []
+    names = ["code"] + [f"{mode.prefix}{name}" for mode in MODES
+                        for name in ("bw_mhz", "atten_db", "delay_spread_ns")]
     for run in runs:
         corner, folder = bench_folder(run, "trim")
-        ngspice.progress(f"datasheet: reading the response at {corner} from {run}")
-        figures = read_figures(folder, ["code", "bw_mhz", "atten_db"])
+        ngspice.progress(f"datasheet: reading the response in both modes at {corner} from {run}")
+        figures = read_figures(folder, names)
         code = int(figures["code"])
-        table = ngspice.read_table(folder / f"ac{code}.dat")
-        freq, gain = table["frequency"], table["gain"]
-        check_agrees("the bandwidth in MHz", bandwidth_3db(freq, gain) / 1e6, figures["bw_mhz"], 1e-3,
-                     folder / f"ac{code}.dat")
-        loaded.append({"corner": corner, "run": run, "samples": sample_count(folder), "freq": freq,
-                       "gain": relative_db(freq, gain), **figures})
+        modes = [load_mode(folder, code, mode, figures) for mode in MODES]
+        loaded.append({"corner": corner, "run": run, "samples": sample_count(folder), "modes": modes, **figures})
     corners = [entry["corner"] for entry in loaded]
     if len(set(corners)) != len(corners):
         raise DatasheetError(f"the response runs repeat a corner: {', '.join(corners)}")
@@ -263,25 +305,73 @@ def render(figure, title, note, runs):
 
 def plot_response(loaded, config, limits):
     figure, axes = new_figure()
-
-    # mark the passband edge and the stopband point
-    band = (limits["bandwidth_min"], limits["bandwidth_max"])
-    axes.axvspan(*band, color="0.85", zorder=0, label=f"{band[0]:g} to {band[1]:g} MHz")
     axes.axhline(-3, color="0.4", linewidth=0.7, linestyle=":")
+    legend = {mode: [] for mode in MODES}
+
+    # shade each mode's band limits
+    for mode, shade in zip(MODES, ("0.80", "0.90")):
+        band = (limits[f"{mode.prefix}bandwidth_min"], limits[f"{mode.prefix}bandwidth_max"])
+        span = axes.axvspan(*band, color=shade, zorder=0)
+        legend[mode].append((span, f"{band[0]:g} to {band[1]:g} MHz"))
+
+    # draw both modes of each corner in one colour, with the stopband point
     for colour, entry in zip(COLOURS, loaded):
-        axes.plot(entry["freq"] / 1e6, entry["gain"], color=colour, linewidth=1.2,
-                  label=f"{entry['corner']}, code {entry['code']:.0f}: {entry['bw_mhz']:.2f} MHz, "
-                        f"{entry['atten_db']:.1f} dB at {STOPBAND_MHZ:g} MHz")
-    stopband = limits["attenuation_min"]
-    axes.plot([STOPBAND_MHZ], [-stopband], marker="v", color="tab:red", markersize=7, linestyle="none",
-              label=f"at least {stopband:g} dB at {STOPBAND_MHZ:g} MHz")
-    log_frequency_axis(axes, [1, 2, 5, 10, 20, 50, 100])
-    axes.set_ylim(-50, 5)
+        for sweep in entry["modes"]:
+            mode = sweep["mode"]
+            (line,) = axes.plot(sweep["freq"] / 1e6, sweep["gain"], color=colour, linewidth=1.1,
+                                linestyle=mode.style)
+            axes.plot([sweep["stopband"] / 1e6], [-sweep["attenuation"]], marker="o", color=colour, markersize=3.5,
+                      linestyle="none")
+            legend[mode].append((line, f"{entry['corner']}, code {entry['code']:.0f}: "
+                                       f"{sweep['bandwidth'] / 1e6:.2f} MHz, {sweep['attenuation']:.1f} dB"))
+
+    # mark the attenuation limits
+    for mode in MODES:
+        stopband = ATTENUATION_AT[mode.half_bw] / 1e6
+        minimum = limits[f"{mode.prefix}attenuation_min"]
+        (mark,) = axes.plot([stopband], [-minimum], marker="v", color="tab:red", markersize=7, linestyle="none")
+        legend[mode].append((mark, f"at least {minimum:g} dB at {stopband:g} MHz"))
+
+    log_frequency_axis(axes, [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100])
+    axes.set_ylim(-70, 5)
     axes.set_ylabel("Gain relative to DC (dB)", fontsize=9)
-    axes.legend(fontsize=7, loc="lower left")
+    handles, labels = zip(*(item for mode in MODES for item in legend[mode]))
+    axes.legend(handles, labels, fontsize=6.5, loc="lower left", handlelength=2.5)
     runs = [(entry["corner"], entry["run"]) for entry in loaded]
-    return render(figure, "Filter response after trim", footnote(config, "trim", runs, loaded[0]["samples"]),
-                  [run for _, run in runs])
+    return render(figure, "Filter response after trim, 10 MHz mode solid, 5 MHz mode dashed",
+                  footnote(config, "trim", runs, loaded[0]["samples"]), [run for _, run in runs])
+
+
+def plot_group_delay(loaded, config):
+    figure, axes = new_figure()
+    figure.subplots_adjust(bottom=0.27)
+    legend = {mode: [] for mode in MODES}
+
+    # draw each mode over its own band
+    for colour, entry in zip(COLOURS, loaded):
+        for sweep in entry["modes"]:
+            mode = sweep["mode"]
+            (line,) = axes.plot(sweep["delay_freq"] / 1e6, sweep["delay"] * 1e9, color=colour, linewidth=1.1,
+                                linestyle=mode.style)
+            legend[mode].append((line, f"{entry['corner']}, code {entry['code']:.0f}: spread "
+                                       f"{sweep['spread'] * 1e9:.1f} ns"))
+
+    log_frequency_axis(axes, [0.1, 0.2, 0.5, 1, 2, 5, 10])
+    highest = max(sweep["delay"].max() for entry in loaded for sweep in entry["modes"]) * 1e9
+    axes.set_ylim(0, 20 * np.ceil(highest / 20) + 40)
+    axes.set_ylabel("Group delay (ns)", fontsize=9)
+    handles, labels = zip(*(item for mode in MODES for item in legend[mode]))
+    axes.legend(handles, labels, fontsize=6.5, loc="upper left", ncol=len(MODES), handlelength=2.5)
+
+    # compare with the reference filter, whose figure is a deviation from the average
+    reference = " and ".join(f"{delay:g} ns at {bandwidth:g} MHz" for bandwidth, delay in REFERENCE_DELAY)
+    note = (f"Each spread is the largest minus the smallest delay from {RIPPLE_FROM / 1e6:g} MHz to "
+            f"{RIPPLE_TO:g} f3 of its mode. The reference filter's measured largest deviation of the in-band delay "
+            f"from its average is {reference} ({REFERENCE_PAPER}).")
+    figure.text(0.01, 0.06, textwrap.fill(note, 125), fontsize=6.5, ha="left", va="bottom")
+    runs = [(entry["corner"], entry["run"]) for entry in loaded]
+    return render(figure, "Group delay after trim, 10 MHz mode solid, 5 MHz mode dashed",
+                  footnote(config, "trim", runs, loaded[0]["samples"]), [run for _, run in runs])
 
 
 def plot_im3(loaded, config, limits):
@@ -371,8 +461,10 @@ def main(argv=None):
     # read every run before a file is written
     try:
         limits = read_limits(args.config)
+        response = load_response(args.response)
         plots = {
-            "response": plot_response(load_response(args.response), args.config, limits),
+            "response": plot_response(response, args.config, limits),
+            "group_delay": plot_group_delay(response, args.config),
             "im3": plot_im3(load_im3(args.im3), args.config, limits),
             "noise": plot_noise(load_noise(args.noise), args.config),
             "mismatch": plot_mismatch(load_mismatch(args.mismatch, args.samples), args.config, limits),

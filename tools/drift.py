@@ -40,8 +40,8 @@ def main():
         celsius = temperature(run)
         own = searched_code(run)
         env = ngspice.Environment.from_run(run, Path(args.out) / f"temp{celsius:g}")
-        figures = response(env, sorted({code, own}), init=init)
-        held, retrimmed = figures[code][0], figures[own][0]
+        figures = response(env, [(each, 0) for each in sorted({code, own})], init=init)
+        held, retrimmed = figures[code, 0].bandwidth, figures[own, 0].bandwidth
         if reference is None:
             reference = held
         print(f"| {celsius:g} | {held / 1e6:.2f} | {(held / reference - 1) * 100:+.1f} % | {own} | "
