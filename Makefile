@@ -131,6 +131,21 @@ im3-amplitude: all
 	    --out $(RECORDS)/im3_$$corner || exit 1; \
 	done
 
+# worst in-band IIP3 of each mode at tt and ff_hot, and the figure of merit with the same corner's
+# noise, supply power and bandwidth
+# Each run folder is emptied first so that a bench that stops early leaves no old figures. The
+# benches' status is ignored, and the tool fails instead when a run printed no figures.
+.PHONY: iip3-sweep
+iip3-sweep: all
+	@for corner in tt ff_hot; do \
+	  for bench in model trim noise noise_half supply; do \
+	    rm -rf $(RECORDS)/iip3/$$corner/$$bench; \
+	    echo "iip3-sweep: $$bench at $$corner"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out $(RECORDS)/iip3/$$corner/$$bench; \
+	  done; \
+	done
+	$(PYTHON) tools/iip3_sweep.py $(RECORDS)/iip3 --corners tt ff_hot --out $(RECORDS)/iip3/sweep
+
 # single trim searched at 27 C and held at -40 and 85 C, at tt
 drift: all
 	-signoff sim $(CONFIG) model --corner tt -j 1 --out $(RECORDS)/drift_27

@@ -168,6 +168,238 @@ The in-band IIP3 is 12.6 V peak differential per tone (22.0 dBV) at tt, with IM3
 specification's -50 dBc between 200 and 250 mV per tone, because the feedforward pair's drain
 factor bends harder there. The codes are 12 at tt and 25 at ff_hot.
 
+In-band IIP3 and figure of merit
+--------------------------------
+
+``make iip3-sweep`` finds the worst in-band IIP3 of each mode at tt and ff_hot as the reference
+paper measures it ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient
+Feedforward-Compensated Opamps", Section VI), with two tones 1 MHz apart moved across the passband,
+and gives the paper's figure of merit from it. At each corner it first runs the model bench (for the
+fit and the searched code) and the trim, noise, noise_half and supply benches on transistors, each
+into its own folder under ``build/records/iip3``. ``tools/iip3_sweep.py`` then runs the tones with
+model opamps and writes the record to ``build/records/iip3/sweep/record.md``.
+
+Each tone is 100 mV peak differential. The tones lie on a 0.5 MHz grid, so a 2 us record after the
+2 us settle holds whole periods of both. The lower tone starts at 1.5 MHz, because below that its
+lower product falls on DC or on a tone, and the upper tone ends at the mode's nominal bandwidth
+(10 or 5 MHz). Each pair gives ``IIP3 = A 10^(-IM3 / 40)``, with ``A`` the tone amplitude and IM3
+the larger of the two products in dBc. The worst pair is run again at 50 mV, and the tool fails when
+the two intercepts differ by more than 1 dB, because the sweep's amplitude would then lie past the
+region where IM3 rises at 2 dB per dB. IIP3 is given in dBm of the rms tone across 50 Ohm, as in the
+paper's Table III, so a tone of 1 V peak is 10 dBm.
+
+The figure of merit is the paper's equation (1), ``FOM = P_d / (n f_B 10^(2/3 (IIP3 - N) / 10))``,
+with ``n = 3`` and every figure taken at the same corner and mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - IIP3
+     - Worst pair of the sweep, model opamps
+   * - N
+     - Integrated differential output noise in dBm across 50 Ohm, from the noise bench (0.1 to
+       20 MHz) in the 10 MHz mode and the noise_half bench (0.1 to 10 MHz) in the 5 MHz mode
+   * - P_d
+     - Supply bench current with the trim circuits powered down, times the corner's supply. For the
+       5 MHz mode the tool runs the bench's own deck again with half_bw high.
+   * - f_B
+     - Trim bench's -3 dB bandwidth of the mode (``bw_mhz``, ``half_bw_mhz``)
+
+The paper's power also leaves out its tuning circuit. The tool fails when a bench printed no figure
+or an unparsed one, and when a bench searched a different code from the model bench. The paper's
+17 MHz column (1.8 mW, 28.2 dBm and 790 uV) gives 0.25 fJ, which ``tests/test_merit.py`` checks.
+Its 8.5 MHz column gives 0.275 fJ by the same equation, which the paper rounds to 0.3 fJ.
+
+The record below was made on 2026-12-24 with ``make iip3-sweep``. The codes were 11 at tt and 23 at
+ff_hot. IIP3 in dBm for each pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tones (MHz)
+     - tt, 10 MHz mode
+     - ff_hot, 10 MHz mode
+     - tt, 5 MHz mode
+     - ff_hot, 5 MHz mode
+   * - 1.5 and 2.5
+     - 33.5
+     - 25.6
+     - 33.0
+     - 25.2
+   * - 2 and 3
+     - 33.3
+     - 25.5
+     - 31.8
+     - 24.1
+   * - 2.5 and 3.5
+     - 33.1
+     - 25.4
+     - 30.3
+     - 22.8
+   * - 3 and 4
+     - 32.9
+     - 25.3
+     - 29.1
+     - 21.6
+   * - 3.5 and 4.5
+     - 32.6
+     - 25.0
+     - 28.6
+     - 21.1
+   * - 4 and 5
+     - 32.1
+     - 24.7
+     - 28.8
+     - 21.3
+   * - 4.5 and 5.5
+     - 31.5
+     - 24.1
+     - (outside the band)
+     - (outside the band)
+   * - 5 and 6
+     - 30.7
+     - 23.4
+     - (outside the band)
+     - (outside the band)
+   * - 5.5 and 6.5
+     - 29.7
+     - 22.5
+     - (outside the band)
+     - (outside the band)
+   * - 6 and 7
+     - 28.6
+     - 21.5
+     - (outside the band)
+     - (outside the band)
+   * - 6.5 and 7.5
+     - 27.6
+     - 20.4
+     - (outside the band)
+     - (outside the band)
+   * - 7 and 8
+     - 26.6
+     - 19.4
+     - (outside the band)
+     - (outside the band)
+   * - 7.5 and 8.5
+     - 25.8
+     - 18.6
+     - (outside the band)
+     - (outside the band)
+   * - 8 and 9
+     - 25.4
+     - 18.2
+     - (outside the band)
+     - (outside the band)
+   * - 8.5 and 9.5
+     - 25.3
+     - 18.1
+     - (outside the band)
+     - (outside the band)
+   * - 9 and 10
+     - 25.5
+     - 18.4
+     - (outside the band)
+     - (outside the band)
+
+The worst pair of each corner and mode, with its intercept at 50 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Worst tones (MHz)
+     - IM3 at 100 mV (dBc)
+     - IIP3 (dBm)
+     - IIP3 at 50 mV (dBm)
+   * - tt
+     - 10 MHz mode
+     - 8.5 and 9.5
+     - -70.5
+     - 25.3
+     - 25.5
+   * - tt
+     - 5 MHz mode
+     - 3.5 and 4.5
+     - -77.2
+     - 28.6
+     - 28.8
+   * - ff_hot
+     - 10 MHz mode
+     - 8.5 and 9.5
+     - -56.2
+     - 18.1
+     - 18.9
+   * - ff_hot
+     - 5 MHz mode
+     - 3.5 and 4.5
+     - -62.2
+     - 21.1
+     - 21.7
+
+The figure of merit at each corner and mode, beside the paper's for the matching mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - N (uV)
+     - N (dBm)
+     - P_d (mW)
+     - f_B (MHz)
+     - 2/3 (IIP3 - N) (dB)
+     - FOM (fJ)
+     - Paper's FOM (fJ)
+   * - tt
+     - 10 MHz mode
+     - 286
+     - -57.9
+     - 5.61
+     - 9.91
+     - 55.4
+     - 0.54
+     - 0.25
+   * - tt
+     - 5 MHz mode
+     - 196
+     - -61.1
+     - 5.61
+     - 4.99
+     - 59.8
+     - 0.39
+     - 0.3
+   * - ff_hot
+     - 10 MHz mode
+     - 314
+     - -57.1
+     - 6.13
+     - 10.08
+     - 50.1
+     - 1.98
+     - 0.25
+   * - ff_hot
+     - 5 MHz mode
+     - 211
+     - -60.5
+     - 6.13
+     - 5.04
+     - 54.4
+     - 1.47
+     - 0.3
+
+In both modes the worst pair sits at the upper band edge, where the internal nodes peak, as the
+paper found. At ff_hot the intercept is 7 to 8 dB below tt across the band, because the feedforward
+pair's drain factor bends harder there, and IM3 rises a little faster than 2 dB per dB below 100 mV,
+so the 100 mV figure is the lower of the two. At tt the figure of merit is 2.2 times the paper's in
+the 10 MHz mode and 1.3 times in the 5 MHz mode. The macro draws 3.1 times the paper's 1.8 mW for
+0.58 times its bandwidth in the 10 MHz mode, and its 3.9 dB higher ``2/3 (IIP3 - N)`` makes up only
+part of that. Note that IIP3 comes from the model while N, P_d and f_B come
+from transistors, and that the paper integrates the noise to 20 MHz in both modes.
+
 Drift after a single trim
 -------------------------
 
