@@ -1,14 +1,23 @@
 * Replica integrator
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
-* input resistor 5.96875 R0, on vref in every phase
-* The filter's lead capacitors lower its f3 at a given code by about 4 % and more at ss_cold than
-* at ff_hot, so this value centres the trip between those corners (trip bench: 6 R0 gave 9.90,
-* 10.06 and 10.22 MHz at ss_cold, tt and ff_hot).
+* input resistor 5.625 R0, on vref in every phase
 xrep sp sn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
-xrrepp vrefp sp vss series23_parallel7
-xrrepn vrefn sn vss series23_parallel7
+xrrepp vrefp sp vss series22_parallel2
+xrrepn vrefn sn vss series22_parallel2
 xcap_p sn outp gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
+
+* 2.5 fixed units beside each array
+* With the lead capacitors the filter acts as if its arrays held about 2.5 units more than the
+* replica's, so the trip fell with the code: 9.85, 10.00 and 10.17 MHz at ss_cold (code 2), tt and
+* ff_hot (code 23) with 5.96875 R0 and no extra units. The same units here and the resistor scaled
+* to keep tt give 10.05, 10.02 and 10.03 MHz (trip bench).
+xfix_p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
+xfix_p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
+xfix_p3 sn outp sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
+xfix_n1 sp outn sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
+xfix_n2 sp outn sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
+xfix_n3 sp outn sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 xcap_n sp outn gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
 
 * array switch drivers

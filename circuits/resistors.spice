@@ -74,15 +74,15 @@ x2 n6 n7 body segment
 x3 n7 b body segment
 .ends series23
 
-* 5.96875 R0, 23 segments then seven in series beside one
-.subckt series23_parallel7 a b body
-xs a m body series23
-x1 m b body segment
-x2 m n1 body segment
-x3 n1 n2 body segment
-x4 n2 n3 body segment
-x5 n3 n4 body segment
-x6 n4 n5 body segment
-x7 n5 n6 body segment
-x8 n6 b body segment
-.ends series23_parallel7
+* 5.625 R0
+.subckt series22_parallel2 a b body
+xr0_1 a n1 body r0
+xr0_2 n1 n2 body r0
+xr0_3 n2 n3 body r0
+xr0_4 n3 n4 body r0
+xr0_5 n4 n5 body r0
+x1 n5 n6 body segment
+x2 n6 m body segment
+x3 m b body segment
+x4 m b body segment
+.ends series22_parallel2
