@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Stability bench: Tian probes in copies of the filter and replica parents."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -15,11 +16,9 @@ CODES = (0, 31)
 OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 3, 4, 7, 8, 9, 10
 LOOPS = ("loop", "cm1", "cm2")
 TRIM_AFTER_SUPPLY = "vtrim trim_drive 0 pwl(0 0 1u 0 1.01u {vdd})"
-# Every crossover lies between 30 and 220 MHz. Against 20 points a decade from 100 kHz to 5 GHz,
-# this grid moved no margin by more than 0.4 degrees at tt and halves the bench's time.
-POINTS_PER_DECADE = 10
-START = "1Meg"
-STOP = "2G"
+POINTS_PER_DECADE = 20
+START = "100k"
+STOP = "5G"
 
 
 def probed_parent(text, parent):
@@ -141,12 +140,19 @@ def margins(env, name, outputs):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--half-bw", action="store_true", help="the filter alone in the 5 MHz mode")
+    args = parser.parse_args()
+
     env = ngspice.Environment()
     worst = {(label, loop): [] for label in ("", "half_") for loop in LOOPS}
-    cases = [("filter", "filter", "xdut.xfilter", code, filter_bench(env, code), False) for code in CODES]
-    cases += [("half", "filter", "xdut.xfilter", code, filter_bench(env, code, half_bw=1), False) for code in CODES]
-    cases += [("held", "replica", "xdut", code, replica_bench(env, code), True) for code in CODES]
-    cases += [("integrating", "replica", "xdut", code, integrating_bench(env, code), True) for code in CODES]
+    if args.half_bw:
+        cases = [("half", "filter", "xdut.xfilter", code, filter_bench(env, code, half_bw=1), False)
+                 for code in CODES]
+    else:
+        cases = [("filter", "filter", "xdut.xfilter", code, filter_bench(env, code), False) for code in CODES]
+        cases += [("held", "replica", "xdut", code, replica_bench(env, code), True) for code in CODES]
+        cases += [("integrating", "replica", "xdut", code, integrating_bench(env, code), True) for code in CODES]
     for label, parent, prefix, code, bench_lines, power_up in cases:
         source = (env.root / "circuits" / f"{parent}.spice").read_text()
         text, probes = probed_parent(source, parent)
@@ -161,6 +167,8 @@ def main():
     for (mode, loop), margins_found in worst.items():
         for margin in margins_found:
             ngspice.figure(f"{mode}pm_{loop}_deg", margin)
+        if not margins_found and (mode == "half_") == args.half_bw:
+            raise MeasurementError(f"no {loop} loop was measured")
 
 
 if __name__ == "__main__":

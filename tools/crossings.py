@@ -26,8 +26,8 @@ EXPECTED = {
              "half_delay_spread_ns", "window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"],
     "mode_change": ["diff_settle_mv", "cm_settle_mv"],
     "im3": ["code", "im3_dbc"],
-    "stability": ["pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg", "half_pm_loop_deg", "half_pm_cm1_deg",
-                  "half_pm_cm2_deg"],
+    "stability": ["pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg"],
+    "stability_half": ["half_pm_loop_deg", "half_pm_cm1_deg", "half_pm_cm2_deg"],
     "headroom": [f"headroom_{opamp}_{tail}_mv" for opamp in OPAMPS for tail in TAILS],
 }
 LAST_CODE = 31
@@ -67,7 +67,7 @@ class Crossing:
 
 # The comparator sees the replica, never the macro's inputs, so its deck has no vincm and signoff
 # refuses to set one there. Its ss_cold figures come from the plain ss_cold crossing.
-INPUT_BENCHES = ["opamp_loops", "startup", "trim", "im3", "stability"]
+INPUT_BENCHES = ["opamp_loops", "startup", "trim", "im3", "stability", "stability_half"]
 
 CROSSINGS = [
     Crossing("ss_cold", "ss_cold"),
