@@ -8,10 +8,11 @@ xrrepn vrefn sn vss series22_parallel2
 xcap_p sn outp gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
 
 * 2.5 fixed units beside each array
-* With the lead capacitors the filter acts as if its arrays held about 2.5 units more than the
-* replica's, so the trip fell with the code: 9.85, 10.00 and 10.17 MHz at ss_cold (code 2), tt and
-* ff_hot (code 23) with 5.96875 R0 and no extra units. The same units here and the resistor scaled
-* to keep tt give 10.05, 10.02 and 10.03 MHz (trip bench).
+* The filter's lead capacitors cancel too much phase at ss_cold and too little at ff_hot, and the
+* CI corners pair ss_cold with the low codes, so with 5.96875 R0 and no extra units the trip read
+* 9.85, 10.00 and 10.17 MHz at ss_cold (code 2), tt and ff_hot (code 23). These units make the
+* replica's trip fall with the code by as much, and give 10.05, 10.02 and 10.03 MHz (trip bench).
+* Within one transistor corner the trip then rises with the code instead (scaling bench).
 xfix_p1 sn outp sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
 xfix_p2 sn outp sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41
 xfix_p3 sn outp sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07

@@ -4,9 +4,10 @@ Crossings
 The CI corners pair slow transistors with high passives at -40 C and fast transistors with low
 passives at 85 C. The crossings below run the other combinations that the supply, temperature and
 process ranges allow, once, outside CI. Each block's shortest bench runs at each crossing: the trim
-bench for the filter, replica and logic, ``startup`` for the bias cell, ``opamp_loops`` for the opamp
-and ``comparator`` for the comparator. The two input common-mode cases add ``im3``, ``stability`` and
-``headroom``.
+bench for the filter, replica and logic in both modes (it takes the 5 MHz AC at the searched code),
+``mode_change`` for the second capacitor bank, ``startup`` for the bias cell, ``opamp_loops`` for
+the opamp and ``comparator`` for the comparator. The two input common-mode cases add ``im3``,
+``stability``, ``stability_half`` and ``headroom``.
 
 You run them with ``make crossings``, which writes a copy of the configuration and of the limits
 under ``build/crossings/`` with the extra corners, never touching the locked file, and collects every
@@ -14,12 +15,11 @@ figure into ``build/crossings/results.csv``. Each run's exact ``signoff sim`` li
 its log in ``build/crossings/logs/``. The script exits non-zero only when a run crashed. A figure
 that a bench could not make is listed as a failure.
 
-The pass recorded here ran on the present design, after the comparator and the replica's reset
-gates were mended and the replica's resistor re-centred (``doc/matching.rst``, section "Decision
-lag"). The drawn opamp is simulated through its merged extracted netlist (``doc/layout.rst``) in
-every bench except ``headroom``, which reads the schematic's device names and runs with
-``--schematic``. ``make crossings`` took 27.2 minutes (46 CPU minutes) on 2026-12-24, beside other
-runs on the same machine.
+The pass recorded here ran on fafe36a, whose circuits are those of 3888695: the 5 MHz mode's second
+bank, the lead capacitors and the replica's 2.5 fixed units. The drawn opamp is simulated through
+its merged extracted netlist (``doc/layout.rst``) in every bench except ``headroom``, which reads the
+schematic's device names and runs with ``--schematic``. ``make crossings`` took 36.8 minutes on
+2026-12-24 at 2 cores a run, beside other runs on the same machine.
 
 Corners
 -------
@@ -84,89 +84,151 @@ common-mode loop), and the comparator's flip point and delay from ``comparator``
      - Margins (deg)
      - Flip (mV) / delay (ns)
    * - ss_cold
-     - 3
-     - 10.15
-     - 38.1
-     - -21.7 %
+     - 2
+     - 9.91
+     - 37.6
+     - -24.9 %
      - 1.39
      - 68.2 / 70.6 / 91.5
      - 0 / 1.35
    * - ff_hot at 1.7 V
-     - 25
-     - 9.98
-     - 37.7
-     - +33.7 %
-     - 1.22
+     - 23
+     - 10.10
+     - 41.4
+     - +29.1 %
+     - 1.25
      - 66.1 / 76.3 / 76.6
      - 0 / 1.07
    * - ss_hot_high
-     - 1
-     - 10.31
-     - 34.5
-     - -26.1 %
-     - 1.60
+     - 0, end of range
+     - 10.08
+     - 37.2
+     - -29.0 %
+     - 1.65
      - 64.0 / 70.9 / 92.0
      - 0 / 1.53
    * - ss_hot_high, 8 samples
-     - 1 to 2
-     - 10.00 to 10.35
-     - 34.1 to 35.2
+     - 0
+     - 10.05 to 10.13
+     - 36.8 to 37.2
      - -
      - -
      - -
      - -
    * - ff_cold_low
-     - 29
-     - 9.83
-     - 41.4
-     - +41.6 %
+     - 27
+     - 9.93
+     - 44.4
+     - +36.2 %
      - 1.02
      - 69.3 / 68.5 / 87.5
      - 0 / 0.89
    * - ff_cold_low, 8 samples
-     - 28 to 29
-     - 9.83 to 10.06
-     - 40.4 to 42.0
+     - 27 to 28
+     - 9.72 to 9.97
+     - 44.0 to 48.9
      - -
      - -
      - -
      - -
    * - ss_cold_low
-     - 30
-     - 9.83
-     - 41.8
-     - +44.1 %
+     - 28
+     - 9.93
+     - 44.3
+     - +38.8 %
      - 1.32
      - 71.1 / 68.3 / 84.2
      - 0 / 1.29
    * - ff_hot_high
      - 0, end of range
-     - 10.21
-     - 34.1
-     - -29.0 %
-     - 1.58
+     - 9.62
+     - 44.4
+     - -32.1 %
+     - 1.60
      - 64.2 / 73.1 / 94.1
      - 0 / 0.97
 
-Every locked row holds at every crossing. One result misses the project's own goals:
+The 5 MHz mode, at the code of the same search:
 
-- At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
-  missed. The filter reads 10.21 MHz there. By the replica's own time constant in its last window
-  (``replica_tau_ns``, 102.2 ns at code 1) the trip lies at code 0.4, so code 0 is the right answer
-  and not a clipped one, but no margin is left below it. The needed codes run from about 0.4
-  (ff_hot_high) to 30.0 (ss_cold_low, 101.7 ns at code 31), nearly the whole array, so centring
-  alone cannot give a step of margin at both ends, and the array's span is fixed by the half-step
-  limit. The two extremes that the CI corners miss, ss_hot_high and ff_cold_low, keep every sample
-  off codes 0 and 31. Every locked row holds there, so nothing of the specification is unmet. A
-  part that ends at code 0 or 31 is instead checked with a tone before its fuses are blown (tester
-  procedure, section "Codes at the ends of the range"), and the datasheet gives the needed codes
-  over the crossings.
+.. list-table::
+   :header-rows: 1
 
-The comparator's flip point reads 0 mV at every crossing, where the first comparator read 1.5 mV
-at ff_cold_low and ss_cold_low and dropped a bit on the moving ramp there. Its lag on the ramp is
-now under 0.11 % of the window at every corner (``make trip``, ``doc/matching.rst``). The trip's
-remaining spread over the crossings, 3.97 %, stands in ``signoff/pending`` as
-``trim_corner_spread``.
+   * - Crossing
+     - Bandwidth (MHz)
+     - Ratio to the 10 MHz mode
+     - Attenuation at 10 MHz (dB)
+     - Ripple, 10 / 5 MHz mode (dB)
+     - Outputs 2 us after half_bw changes (mV)
+   * - ss_cold
+     - 5.03
+     - 0.507
+     - 39.1
+     - 0.61 / 0.58
+     - under 0.001
+   * - ff_hot at 1.7 V
+     - 5.05
+     - 0.500
+     - 42.3
+     - 0.63 / 0.44
+     - under 0.001
+   * - ss_hot_high
+     - 5.06
+     - 0.502
+     - 38.2
+     - 0.48 / 0.56
+     - under 0.001
+   * - ss_hot_high, 8 samples
+     - 5.05 to 5.08
+     - 0.502 to 0.503
+     - 37.9 to 38.3
+     - 0.45 to 0.54 / 0.54 to 0.59
+     - -
+   * - ff_cold_low
+     - 5.00
+     - 0.503
+     - 44.6
+     - 0.49 / 0.47
+     - under 0.001
+   * - ff_cold_low, 8 samples
+     - 4.90 to 5.02
+     - 0.503 to 0.504
+     - 44.1 to 49.4
+     - 0.46 to 0.53 / 0.46 to 0.49
+     - -
+   * - ss_cold_low
+     - 4.99
+     - 0.503
+     - 44.6
+     - 0.50 / 0.47
+     - under 0.001
+   * - ff_hot_high
+     - 4.86
+     - 0.505
+     - 43.7
+     - 0.60 / 0.68
+     - under 0.001
+
+Every row that these benches judge holds at every crossing, in both modes. Two results miss the
+project's own goals:
+
+- At ss_hot_high and at ff_hot_high the search ends at code 0, the end of the range, and the
+  crossing table marks both missed. ss_hot_high reads 10.08 MHz (every sample at code 0, 10.05 to
+  10.13 MHz). At ff_hot_high the array runs out: the replica's time constant at code 0 is 4.9 %
+  longer than the window (``trip_window_ns`` 104.9, ``make trip``), so the filter reads 9.62 MHz,
+  inside the bandwidth limit by 2.3 %, and 4.86 MHz in the 5 MHz mode. The needed codes now run
+  from about -2 (ff_hot_high) to 28 (ss_cold_low and ff_cold_low), so the array's 32 codes would
+  cover them only if they were centred about 2 codes higher. The replica's 2.5 fixed units, which
+  hold the trip over the CI corners ("Matching and the trim's error budget", section "Decision lag"), moved the
+  needed codes down by about that much at the slow end. Before them ff_hot_high ended at code 0
+  with its trip at code 0.4 and 10.21 MHz.
+- The trip's spread over the crossings, 4.05 % (``make trip``), is above the goal of 0.3 %.
+
+Both stand in ``signoff/pending`` as ``trim_corner_spread``. A part that ends at code 0 or 31 is
+checked with a tone before its fuses are blown (tester procedure, section "Codes at the ends of the
+range").
+
+The comparator's flip point reads 0 mV at every crossing. Its lag on the ramp is under 0.1 % of the
+window at every corner (``make trip``, ``doc/matching.rst``).
 
 Input common mode
 -----------------
@@ -179,15 +241,21 @@ At ss_cold, with the input common mode moved from 0.75 V, the figures read:
    * - Input common mode
      - Code / bandwidth (MHz)
      - IM3 (dBc)
-     - Loop / first / second common-mode margin (deg)
+     - Loop / first / second common-mode margin (deg), 10 MHz mode
+     - The same, 5 MHz mode
    * - 0.70 V
-     - 3 / 10.15
-     - -81.0
-     - 62.5 / 70.0 / 72.7 at worst
+     - 2 / 9.91
+     - -81.6
+     - 63.0 / 70.7 / 80.6 at worst
+     - 62.4 / 70.5 / 85.0 at worst
    * - 0.80 V
-     - 3 / 10.15
-     - -81.0
-     - 62.5 / 70.0 / 72.7 at worst
+     - 2 / 9.91
+     - -81.7
+     - 63.0 / 70.3 / 80.6 at worst
+     - 62.4 / 70.5 / 85.0 at worst
+
+The margins are the least of ``stability`` and ``stability_half`` (codes 0 and 31) and
+``opamp_loops``.
 
 The headroom of every tail, V_DS - V_DSAT from ``headroom`` with ``--schematic``, is in mV:
 
@@ -199,21 +267,21 @@ The headroom of every tail, V_DS - V_DSAT from ``headroom`` with ``--schematic``
      - INT1 at 0.80 V
      - INT2, INT3 and SUM
    * - XMT1 (first stage)
-     - 276
-     - 230
+     - 275
+     - 229
      - 253
    * - XMT2 (feedforward pair)
-     - 185
-     - 137
-     - 161
+     - 189
+     - 142
+     - 166
    * - XMT4 (second-stage pair)
-     - 176
-     - 176
-     - 176
+     - 199
+     - 199
+     - 199
    * - XMT3 (first common-mode amplifier)
-     - 595
-     - 595
-     - 595
+     - 605
+     - 605
+     - 605
    * - XMT5 (output common-mode amplifier)
      - 223
      - 223

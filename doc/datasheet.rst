@@ -7,7 +7,9 @@ pair of transmission zeros near 20 MHz. Its four opamps are feedforward-compensa
 their two stages has its own common-mode loop. The RC time constant is trimmed once at test by a
 5-bit capacitor code, which a replica integrator, an auto-zeroed comparator and a
 successive-approximation search (trim_sar) find from the tester's clock. The code is then blown
-into fuses and selected with fuse_valid.
+into fuses and selected with fuse_valid. The static pin half_bw switches a second capacitor bank
+into every integrator, which halves the bandwidth to 5 MHz with the same code and the same passband
+noise density.
 
 Pins
 ----
@@ -51,12 +53,16 @@ Pins
    * - fuse_code[4:0], fuse_valid
      - in
      - fused code; the filter takes it while fuse_valid is high
+   * - half_bw
+     - in
+     - static mode pin; high selects the 5 MHz bandwidth, low the 10 MHz bandwidth
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
 
 The operating range is 1.7 to 1.9 V and -40 to 85 C. The filter draws 3.1 mA at 1.8 V (tt) with
-the trim circuits off.
+the trim circuits off, measured in the 10 MHz mode. half_bw switches only capacitors and changes
+no bias current.
 
 Performance
 -----------
@@ -79,49 +85,49 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - Run
    * - Bandwidth after trim, -3 dB
      - 9.4 to 10.6 MHz
-     - 9.96 to 10.15 MHz
-     - ff_hot, ss_cold
+     - 9.91 to 10.08 MHz
+     - tt and ss_cold, ff_hot
      - extracted opamp
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
-     - 9.85 to 10.10 MHz
+     - 9.88 to 10.21 MHz
      - tt
      - extracted opamp
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.87 to 10.20 MHz
+     - 9.88 to 10.33 MHz
      - ss_cold, ff_hot
      - extracted opamp
      - CI
    * - Attenuation at 20 MHz, relative to DC
      - at least 28 dB
-     - 37.9 dB
-     - ff_hot
+     - 37.6 dB
+     - ss_cold
      - extracted opamp
      - CI
    * - Bandwidth error before trim (code 12)
      - reported
-     - -21.7 to +33.5 %
+     - -24.9 to +28.8 %
      - ss_cold, ff_hot
      - extracted opamp
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 59.0 deg
+     - 59.2 deg
      - ff_hot
      - extracted opamp
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 68.7 deg
+     - 69.6 deg
      - tt
      - extracted opamp
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 56.2 deg
+     - 58.2 deg
      - ff_hot
      - extracted opamp
      - CI
@@ -133,19 +139,19 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - CI
    * - IM3, tones at 4 and 5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -57.7 dBc
+     - -58.2 dBc
      - ff_hot
      - extracted opamp
      - CI
    * - IM3 at tt (stretch)
      - at most -60 dBc
-     - -76.7 dBc
+     - -77.2 dBc
      - tt
      - extracted opamp
      - CI
    * - Output noise, 0.1 to 20 MHz
      - at most 500 uV rms
-     - 299 uV
+     - 286 uV
      - tt
      - extracted opamp
      - CI
@@ -157,13 +163,13 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - CI
    * - Output offset, sigma of 30 samples (stretch)
      - at most 5 mV
-     - 3.83 mV
+     - 3.11 mV
      - tt
      - extracted opamp
      - CI
    * - Model IM3 against the transistors
      - within 3 dB
-     - 2.36 dB
+     - 2.33 dB
      - ff_hot
      - model and extracted opamp
      - CI
@@ -203,20 +209,133 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - tt
      - extracted opamp
      - CI
+   * - Passband ripple, 0.1 MHz to 0.85·f3 (project's own row)
+     - at most 0.7 dB
+     - 0.61 dB
+     - ss_cold
+     - extracted opamp
+     - CI
+   * - Group delay, largest minus smallest over the same band
+     - reported
+     - 30.7 to 37.3 ns
+     - ss_cold, ff_hot
+     - extracted opamp
+     - CI
+
+The 5 MHz mode is held by the project's own rows, at the code that the search found for the
+10 MHz mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, half_bw high
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Bandwidth, -3 dB
+     - 4.7 to 5.3 MHz
+     - 4.99 to 5.04 MHz
+     - tt, ff_hot
+     - extracted opamp
+     - CI
+   * - Bandwidth, 8 mismatch samples
+     - 4.7 to 5.3 MHz
+     - 4.98 to 5.13 MHz
+     - tt
+     - extracted opamp
+     - CI
+   * - Bandwidth over the 10 MHz mode's, same code
+     - 0.49 to 0.51
+     - 0.500 to 0.507
+     - ff_hot, ss_cold
+     - extracted opamp
+     - CI
+   * - Attenuation at 10 MHz, relative to DC
+     - at least 28 dB
+     - 39.1 dB
+     - ss_cold
+     - extracted opamp
+     - CI
+   * - Passband ripple, 0.1 MHz to 0.85·f3
+     - at most 0.7 dB
+     - 0.58 dB
+     - ss_cold
+     - extracted opamp
+     - CI
+   * - Group delay, largest minus smallest over the same band
+     - reported
+     - 61.1 to 67.7 ns
+     - ss_cold, tt
+     - extracted opamp
+     - CI
+   * - Differential loop phase margin, codes 0 and 31
+     - at least 45 deg
+     - 58.6 deg
+     - ff_hot
+     - extracted opamp
+     - CI
+   * - First-stage common-mode loop margin
+     - at least 45 deg
+     - 69.1 deg
+     - tt
+     - extracted opamp
+     - CI
+   * - Second-stage common-mode loop margin
+     - at least 45 deg
+     - 58.2 deg
+     - ff_hot
+     - extracted opamp
+     - CI
+   * - IM3, tones at 2 and 2.5 MHz, 150 mV peak differential each
+     - at most -50 dBc
+     - -61.1 dBc (-80.9 dBc at tt)
+     - ff_hot
+     - extracted opamp
+     - CI (tt and ff_hot only)
+   * - Output noise, 0.1 to 10 MHz
+     - at most 500 uV rms
+     - 196 uV
+     - tt
+     - extracted opamp
+     - CI (tt only)
+   * - Differential and common-mode output 2 us after half_bw changes, inputs quiet
+     - within 10 mV of final
+     - under 0.001 mV
+     - every corner, codes 0 and 31
+     - extracted opamp
+     - CI
 
 Frequency response
 ------------------
 
 .. image:: datasheet_response.png
 
-The passband is flat to within 1 dB up to 8 MHz and the response falls through -3 dB between 9.96
-and 10.15 MHz at the three corners after trim. The zeros near 20 MHz hold the attenuation at 20 MHz
-above 37.9 dB. Beyond them the response rises again to about -30 dB relative to DC.
+After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.45 dB peak to peak at tt and 0.61 dB
+at ss_cold and ff_hot in the 10 MHz mode, and within 0.44 to 0.58 dB in the 5 MHz mode. The
+response falls through -3 dB at 9.91 to 10.08 MHz at the three corners, and at 4.99 to 5.04 MHz with
+half_bw high. The zeros near twice the bandwidth hold the attenuation above 37.6 dB at 20 MHz in the
+10 MHz mode and above 39.1 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
+about -30 dB relative to DC.
+
+A MIM capacitor across each integrator's input resistors cancels the opamps' excess phase, which
+alone left 1.25 dB of ripple with a peak near 8 MHz. Its zero does not depend on the array, so it
+serves both modes. It cancels best at tt: the passives' corners move the zero, while the opamp's
+crossover follows the transistors, so the lead is a little too large at ss_cold (droop near the
+band edge) and a little too small at ff_hot.
+
+.. image:: datasheet_group_delay.png
+
+The group delay varies by 30.7 to 37.3 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 61.1 to
+67.7 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
+deviation from its in-band average is 45 ns at 17 MHz and 62 ns at 8.5 MHz ("A High-IIP3
+Third-Order Elliptic Filter With Current-Efficient Feedforward-Compensated Opamps", Section VI).
 
 Trim
 ----
 
-Before trim, at the power-up code 12, the bandwidth is 21.7 % low at ss_cold and 33.5 % high at
+Before trim, at the power-up code 12, the bandwidth is 24.9 % low at ss_cold and 28.8 % high at
 ff_hot (CI). The search then settles at these codes:
 
 .. list-table::
@@ -229,59 +348,117 @@ ff_hot (CI). The search then settles at these codes:
      - Codes of 8 mismatch samples
      - Bandwidth of the samples
    * - tt
-     - +0.6 %
-     - 12
-     - 10.06 MHz
-     - 12 (7), 13 (1)
-     - 9.85 to 10.10 MHz
+     - -3.4 %
+     - 11
+     - 9.91 MHz
+     - 11 (7), 10 (1)
+     - 9.88 to 10.20 MHz
    * - ss_cold
-     - -21.7 %
-     - 3
-     - 10.15 MHz
-     - 3 (7), 4 (1)
-     - 9.87 to 10.19 MHz
+     - -24.9 %
+     - 2
+     - 9.91 MHz
+     - 2 (8)
+     - 9.88 to 9.96 MHz
    * - ff_hot
-     - +33.5 %
-     - 25
-     - 9.96 MHz
-     - 25 (4), 24 (4)
-     - 9.96 to 10.20 MHz
+     - +28.8 %
+     - 23
+     - 10.08 MHz
+     - 23 (6), 22 (2)
+     - 10.04 to 10.33 MHz
 
 All from CI, on the extracted opamp. The counts of samples at each code are in parentheses. A
-sample whose search ends one code above the nominal part's reads 1.6 to 2.1 % lower, and one code
-below it 3.3 to 3.9 % higher, because a step of the array is one unit in 28.5 plus the code.
+sample whose search ends one code below the nominal part's reads 2.4 to 3.0 % higher, because a step
+of the array is one unit in 28.5 plus the code. In the 5 MHz mode the same samples read 4.98 to
+5.16 MHz.
 
 .. image:: datasheet_mismatch.png
 
-Over 30 mismatch samples at tt (``make mismatch``) the trimmed bandwidth has a mean of 10.04 MHz
-and a sigma of 76 kHz, so the mean plus or minus three sigma is 9.81 to 10.27 MHz. The three
-samples near 9.8 MHz are the ones whose search ended at code 13. Most of the spread comes from the
-replica opamp's offset, which shifts the replica's trip.
+Over 30 mismatch samples at tt (``make mismatch`` on fafe36a, whose circuits are those of
+3888695) the trimmed bandwidth has a mean of 10.03 MHz and a sigma of 134 kHz, so the mean plus or
+minus three sigma is 9.63 to 10.43 MHz (-3.7 % and +4.3 %). The samples split between code 10
+(14 samples, 10.12 to 10.20 MHz) and code 11 (16 samples, 9.86 to 9.97 MHz), because the nominal
+part's trip lies close to the boundary of the two codes, and the replica opamp's offset moves it
+across. At one code the samples spread by a sigma of only 0.27 %, so the sigma is that of a step
+of the array shared between two codes. The same runs at ss_cold give -4.7 % and +5.6 %, and at
+ff_hot -1.9 % and +2.8 % ("Matching and the trim's error budget", section "Trim error budget"). The project's goal
+of 4 % for the mean and three sigma is open in the pending list; every sample lies within
+-1.4 % and +2.9 %, inside the bandwidth limit.
 
-A part trimmed at 27 C drifts by +2.5 % at -40 C and -3.2 % at 85 C at tt (``make drift``, on the
-model). The tester procedure gives the table and the alternative of a search at power-up.
+A part trimmed at 27 C drifts by +2.3 % at -40 C and -3.3 % at 85 C at tt (``make drift`` on
+fafe36a, code 11, on the model). The tester procedure gives the table and the alternative of a search at power-up.
 
 The array covers 70 % to 146 % of the nominal RC product. Over the crossing corners the searched
-codes run from 0 (ff, 1.9 V, 85 C, resistors and capacitors high, 10.21 MHz) to 30 (ss, 1.7 V,
--40 C, resistors and capacitors low, 9.83 MHz; ``make crossings``), so a part at either end of the
-process and temperature range can end at the end of the array and still be within its bandwidth limit. The tester procedure
-checks such a part with a tone before its fuses are blown.
+codes run from 0 to 28 (``make crossings`` on the circuits of 3888695). Two crossings end at code 0:
+ss, 1.7 V, 85 C with resistors and capacitors high at 10.08 MHz, and ff, 1.9 V, 85 C with resistors
+and capacitors high, where the array runs out and the filter reads 9.62 MHz, inside its limit by
+2.3 %. The lowest codes needed lie about 2 codes below the array's end, so a part at the slow end of
+the passives and the hot end of temperature can end at code 0 with a bandwidth below 10 MHz. The
+tester procedure checks such a part with a tone before its fuses are blown.
 
-Without the code's steps, the search trips where the filter reads 10.03 to 10.04 MHz over the three
-corners and 9.89 to 10.29 MHz over the crossings (``make trip``, extracted opamp). The comparator
-decides within 0.11 % of the window of the replica's crossing at every one of them.
+Without the code's steps, the search trips where the filter reads 10.02 to 10.05 MHz over the three
+corners and 9.86 to 10.27 MHz over the crossings (``make trip`` on 3888695, extracted opamp). The
+comparator lags the replica's crossing by -0.09 % to +0.06 % of the window at every one of them.
 
 Linearity
 ---------
 
 .. image:: datasheet_im3.png
 
-With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -76.7 dBc at tt and
--57.7 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
+With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -77.2 dBc at tt and
+-58.2 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
 above the output common mode, so the device on the rising side nears triode at the signal peaks,
-which makes that corner the worst. On the model, the in-band
-IIP3 is 12.6 V peak differential per tone at tt and 5.4 V at ff_hot, and IM3 at ff_hot reaches
--50 dBc between 200 and 250 mV per tone (``make im3-amplitude``; the table is in the opamp model
+which makes that corner the worst. In the 5 MHz mode, with tones at 2 and 2.5 MHz of the same
+amplitude, IM3 is -80.9 dBc at tt and -61.1 dBc at ff_hot (CI).
+
+``make iip3-sweep`` moves two tones 1 MHz apart across each mode's passband on the fitted model, as
+the reference design was measured ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient
+Feedforward-Compensated Opamps", Section VI), and takes the worst in-band IIP3. It is worst at the
+band edge in both modes. With the noise and the supply power of the same corner and mode from the
+transistor benches, the paper's figure of merit, its equation (1), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Worst IIP3 (tones)
+     - Noise
+     - Power
+     - f3
+     - FOM
+   * - tt, 10 MHz
+     - 25.3 dBm (8.5 and 9.5 MHz)
+     - 286 uV (0.1 to 20 MHz)
+     - 5.61 mW
+     - 9.91 MHz
+     - 0.54 fJ
+   * - tt, 5 MHz
+     - 28.6 dBm (3.5 and 4.5 MHz)
+     - 196 uV (0.1 to 10 MHz)
+     - 5.61 mW
+     - 4.99 MHz
+     - 0.39 fJ
+   * - ff_hot, 10 MHz
+     - 18.1 dBm (8.5 and 9.5 MHz)
+     - 314 uV
+     - 6.13 mW
+     - 10.08 MHz
+     - 1.98 fJ
+   * - ff_hot, 5 MHz
+     - 21.1 dBm (3.5 and 4.5 MHz)
+     - 211 uV
+     - 6.13 mW
+     - 5.04 MHz
+     - 1.47 fJ
+
+IIP3 is in dBm of the rms tone across 50 Ohm, as in the paper's comparison table, which gives
+0.25 fJ at 17 MHz and 0.3 fJ at 8.5 MHz for the reference design. The IIP3 comes from the model, and
+the noise, power and bandwidth from the extracted-opamp benches. Our noise in the 5 MHz mode is
+integrated to 10 MHz, where the paper integrates to 20 MHz in both modes, which favours our 5 MHz
+figure a little. The power is the filter's own with the trim circuits off. The opamp model document
+gives the sweep.
+
+On the model, IM3 with the 4 and 5 MHz tones reaches -50 dBc at ff_hot between 200 and 250 mV per
+tone (``make im3-amplitude`` on fafe36a, codes 11 and 23; the table is in the opamp model
 document).
 
 Noise
@@ -289,8 +466,9 @@ Noise
 
 .. image:: datasheet_noise.png
 
-The differential output noise integrated from 0.1 to 20 MHz is 299 uV rms at tt after trim (CI,
-``.noise``). The density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 108 nV/sqrt(Hz)
+The differential output noise integrated from 0.1 to 20 MHz is 286 uV rms at tt after trim (CI,
+``.noise``). In the 5 MHz mode it is 196 uV rms from 0.1 to 10 MHz, because the passband's density
+stays and the band halves. The density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 95 nV/sqrt(Hz)
 near 9 MHz, at the complex pole pair, before the response rolls off.
 
 Opamp layout

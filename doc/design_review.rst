@@ -6,6 +6,12 @@ fixed where a case failed. A second set of cases was raised later against the sa
 keeps each case that held, what was changed, and what covers it now. A cover marked "not built yet"
 names a part that stands in ``signoff/pending``.
 
+Cases 17 to 19 came from a review of the drawn opamp and the datasheet, measured on the landed
+design. Cases 20 to 23 came from the review of the plan's change for the response shape and the
+5 MHz mode (the architecture's design review, section "Review of the plan change for the response
+shape, the 5 MHz mode and the next drawn blocks", its cases 9 to 12), which was made by reading,
+arithmetic and a first-order model before the change was built.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -61,14 +67,16 @@ names a part that stands in ``signoff/pending``.
      - serious
      - The replica's arrays take the search register only and stay single size in every mode. The
        fuse multiplexer drives the filter's arrays only.
-     - Logic bench case with ``fuse_valid`` high during a search. The 5 MHz mode is not built yet.
+     - Logic bench case with ``fuse_valid`` high during a search. In the 5 MHz mode the replica keeps
+       its single arrays, and the trim bench takes both modes' AC at the one searched code (rows
+       ``half_bandwidth`` and ``half_bw_ratio``).
    * - 7
      - A code fused at 27 C drifts with res_high_po's temperature coefficient by +3.5 % at -40 C and
        -2.8 % at 85 C. The bandwidth row trims at each corner and so does not see it.
      - serious for the product
      - Drift stated in the tester procedure and the datasheet, from a make target that searches at
        27 C and holds the code at both ends. The search can also run in the system at power-up.
-     - Not built yet (make target, tester procedure, datasheet).
+     - ``make drift`` on the fitted model, recorded in the tester procedure and the datasheet.
    * - 8
      - INT1's summing node sits between the input and output common modes, so an input common mode
        of 0.80 V leaves the feedforward tail 0.155 V at ss_cold, and body effect would take 40 mV
@@ -146,3 +154,73 @@ names a part that stands in ``signoff/pending``.
        the macro's pin ties in ``benches/idle_macro.sp``.
      - Every bench, unchanged figures before and after the change (trim, startup, supply,
        stability at tt).
+   * - 17
+     - The passband after trim was 1.25 dB peak to peak from 0.1 MHz to 0.85·f3 at tt (1.22 at
+       ss_cold, 1.24 at ff_hot) against the prototype's 0.5 dB, with a peak of +0.89 dB near 8 MHz.
+       The opamp crosses over near 150 MHz in the integrators, and their excess phase raises the
+       biquad's Q.
+     - serious
+     - A MIM capacitor across each integrator's input resistors, 70 fF per R0 of conductance (45 fF
+       across INT1's input, 70 fF across each input of INT2 and INT3). Its zero at 1/(R·C) does not
+       depend on the array, so it holds in both modes. The damping and feedback resistors get none,
+       because a capacitor there only adds to the integrating capacitance. 75 fF per R0 gave 0.70 dB
+       at ss_cold, where the lead is too much, and 65 fF gave 0.66 dB at ff_hot, where it is too
+       little (AC at fixed codes, scratch decks).
+     - Own rows ``passband_ripple`` and ``half_passband_ripple`` (at most 0.7 dB, every corner),
+       measured by ``measure.response.passband_ripple_db``.
+   * - 18
+     - An open bit's bottom plates were held at vss while its top plates face the integrator's
+       output, so at code 0 each output carried 31 idle units (1.29 pF) and the loaded crossover
+       moved with the code.
+     - serious
+     - Every switched-out plate is tied to the output that its top plate faces, through a minimum
+       low-threshold nfet. One ``switch_driver`` per code line drives the bit switches and the ties
+       of all six arrays from a cross-coupled nor pair, so a bit switch and its tie are never on
+       together.
+     - Rows ``passband_ripple``, ``loop_phase_margin`` and ``half_loop_phase_margin`` at codes 0
+       and 31, and the mode-change rows.
+   * - 19
+     - The opamp's schematic gave several arrays another finger count than the layout draws (the
+       input pair nf=24 against 32 drawn, the second-stage tail 12 against 32, the controlled loads 6
+       against 4). LVS passed because it compares merged widths.
+     - minor
+     - The schematic states the drawn W, L and nf of every array, with junctions for those fingers.
+     - ``signoff/opamp.toml`` (LVS, DRC and its row) passed on the new schematic. The filter's benches
+       simulate the extracted opamp and do not see the schematic. ``make offset-budget`` moved in
+       its third digit (budget 1.144 to 1.142 mV).
+   * - 20
+     - The second bank hangs from every integrator output in the 10 MHz mode. With its plates held at
+       vss it would put all 59.5 units (2.48 pF) on each output, cut the crossover to about 0.4 of
+       today's and bring back 1.3 to 1.6 dB of ripple. Raising half_bw would dump up to 1.9 pC into
+       each summing node.
+     - serious
+     - The second bank's plates are tied to the output like the first bank's (case 18), so an idle
+       unit holds no charge and leaves only junctions.
+     - Own rows ``passband_ripple`` (10 MHz mode, with the idle bank), ``half_passband_ripple``,
+       ``mode_change_differential`` and ``mode_change_common_mode``.
+   * - 21
+     - Removing the passband peak lowers f3 at a fixed code by about 3 %, while the replica's input
+       resistor had been shortened to absorb the peak. The lowest mismatch sample at ff_hot would fall
+       to about 9.5 MHz.
+     - serious
+     - The lead lowers f3 at a fixed code by about 4 % at tt, more at ss_cold and less at ff_hot.
+       Each of the replica's arrays gets 2.5 fixed units beside it and its input resistor is
+       5.625 R0, which holds the trip at 10.02 to 10.05 MHz over the CI corners. The measured shift
+       replaces the shape term of the trim budget (``doc/matching.rst``).
+     - Rows ``bandwidth``, ``bandwidth_mismatch`` and ``bandwidth_mismatch_corners``, ``make trip``,
+       ``make mismatch`` at tt, ss_cold and ff_hot, ``make crossings``.
+   * - 22
+     - A Q resistor predistorted for the excess phase fits one f0. In the 5 MHz mode it would
+       overcorrect, and f3 would land 1.2 to 2.0 % below half the trimmed 10 MHz figure.
+     - serious
+     - The lead capacitors of case 17 cancel the excess phase where it arises, and the prototype's
+       resistors stay.
+     - Own rows ``half_bw_ratio`` (0.49 to 0.51 at the searched code, every corner) and
+       ``half_passband_ripple``.
+   * - 23
+     - The 5 MHz rows add about 65 CPU minutes to CI, which at 2 cores would pass CI's limit.
+     - minor
+     - The 5 MHz AC comes from the trim bench's own deck after its one search. Its IM3 runs at tt
+       and ff_hot only and its noise at tt only, each as a bench of its own so that signoff runs it
+       only at those corners. CI is held to 160 CPU minutes.
+     - README, CI's time and CPU minutes.

@@ -316,3 +316,63 @@ Fix: the bench starts every sweep with a window 20 ns short of the window, which
 so every window that counts follows a low decision. The present comparator's memory is about
 0.075 mV at ff_hot. The bench can still stop this way if a later comparator's memory reaches the
 bracket's edge, and it then fails rather than reading a wrong trip.
+
+Passband peak from the integrators' excess phase
+------------------------------------------------
+
+After trim the gain dipped to -0.35 dB at 4 MHz and rose to +0.89 dB at 8 MHz, 1.25 dB peak to peak
+from 0.1 MHz to 0.85·f3 at tt, against the prototype's 0.5 dB.
+
+Cause: the drawn opamp crosses over near 150 MHz in the integrators, and an integrator's excess
+phase raises the biquad's Q. The open bits' vss ties also loaded every output with up to 1.29 pF.
+
+Fix: a MIM capacitor across each integrator's input resistors (70 fF per R0 of conductance), and
+every idle plate tied to the output that it faces. The trim bench gives 0.45, 0.61 and 0.61 dB at
+tt, ss_cold and ff_hot.
+
+Lead capacitors of 75 fF per R0 drooped at ss_cold
+--------------------------------------------------
+
+With 75 fF per R0 the 10 MHz mode read 0.70 dB of ripple at ss_cold, all of it droop between 7 and
+8.5 MHz, while ff_hot still peaked by +0.12 dB near 7 MHz.
+
+Cause: the lead's zero follows the passives (res and cap high at ss_cold), while the excess phase
+that it cancels follows the opamp's crossover. After trim the lead is relatively larger at ss_cold.
+
+Fix: 70 fF per R0, which balances ss_cold (0.61 dB) against ff_hot (0.61 dB). 65 fF gave 0.66 dB at
+ff_hot.
+
+Lead capacitors widened the trip's spread over the corners
+----------------------------------------------------------
+
+Before the lead capacitors the search tripped at 10.03 to 10.04 MHz over the CI corners. With them,
+and the replica's resistor re-centred to 5.96875 R0, the trip bench read 9.85 MHz at ss_cold
+(code 2), 10.00 at tt and 10.17 at ff_hot (code 23). ``make mismatch`` then gave -3.1 % at ss_cold
+and +5.1 % at ff_hot at three sigma, outside the goal of 4 %.
+
+Cause: the lead's zero follows the passives while the excess phase that it cancels follows the
+transistors, so it lowers f3 at a fixed code by more at ss_cold than at ff_hot. The replica, which
+integrates a DC reference, does not see it, and the CI corners pair ss_cold with the low codes.
+
+Fix: 2.5 fixed units (two units and a half unit) beside each of the replica's arrays, and the
+replica's resistor cut to 5.625 R0 to keep tt in place. They make the replica's trip fall with the
+code by about as much as the lead's residual falls from ff_hot to ss_cold. The trip bench then
+reads 10.05, 10.02 and 10.03 MHz at ss_cold, tt and ff_hot, with the same codes. Within one
+transistor corner the trip now rises with the code (``tracking_pct`` 5.0 % at tt, ``make scaling``),
+so the crossings that pair ss with low passives or ff with high passives keep a spread of 4.05 %
+(``make trip``). The item stays open in ``signoff/pending``.
+
+Mismatch goal missed at tt and ss_cold after the replica's fixed units
+---------------------------------------------------------------------
+
+With the 2.5 fixed units ``make mismatch`` read -3.7 % and +4.3 % at tt and -4.7 % and +5.6 % at
+ss_cold for the mean and three sigma of 30 samples, outside the goal of 4 %, while every sample lay
+within -1.4 % and +2.9 %.
+
+Cause: the nominal trip lies within a tenth of a code of a code boundary at tt (codes 10 and 11) and
+at ss_cold (codes 1 and 2), and the replica opamp's offset moves about half the samples across it.
+Two codes a step apart give a sigma of half the step; within one code the sigma is 0.27 %.
+
+Fix: none yet. By an estimate from the same runs, no single centring of the replica keeps all three
+corners far enough from a boundary with a step of 2 to 3.3 % and a trip sigma of about 0.3 code.
+The goal stays open in ``signoff/pending`` as ``trim_mismatch_corners``.

@@ -4,7 +4,10 @@ Opamp layout
 The opamp is drawn by one gdstk script, ``layout/opamp.py``, which ``make layout`` runs to write
 ``build/layout/opamp.gds``. The kit's Magic device generators write the transistor, resistor and MIM
 cells into ``build/layout/cells/`` at build time, and the script places and wires them. Every size is
-in one table at the top of the script, which must agree with ``circuits/opamp.spice``. The cell is
+in one table at the top of the script, which must agree with ``circuits/opamp.spice``. The script
+chooses each row's finger width, and the schematic states the drawn W, L and nf of every array with
+junctions for those fingers, because LVS merges parallel devices and would not see a schematic whose
+finger count differs. The cell is
 99.6 um by 280.2 um (27,915 um2).
 
 .. image:: opamp_layout.png

@@ -97,7 +97,7 @@ with a high input common mode.
 Trim error budget
 -----------------
 
-The trimmed bandwidth's error has four parts. The table gives each with the figure measured for
+The trimmed bandwidth's error has five parts. The table gives each with the figure measured for
 it and the run that made it.
 
 .. list-table::
@@ -109,29 +109,57 @@ it and the run that made it.
    * - Half step of the code
      - 1.75 % at code 0, 1.23 % at code 12, 0.84 % at code 31
      - arithmetic, 0.5 unit over 28.5 + code units
+   * - Shift of the lead compensation (replaces the shape term)
+     - f3 at a fixed code -4.0 % at tt (code 12), -5.4 % at ss_cold (code 3), -2.7 % at ff_hot
+       (code 25), taken up by the replica's resistor and fixed units
+     - ``make scaling`` on 3888695 against CI on f4a6856 at the same codes
    * - Spread over corners, searched at each corner
-     - 10.15 MHz at ss_cold, 10.06 at tt, 9.96 at ff_hot, so +1.5 % to -0.4 %
-     - trim bench, CI, extracted opamp
+     - 9.91 MHz at ss_cold (code 2), 9.91 at tt (code 11), 10.08 at ff_hot (code 23), so -0.9 % to
+       +0.8 %; the trip itself 10.02 to 10.05 MHz
+     - trim bench, CI; ``make trip``
    * - The same at the crossings
-     - 9.83 MHz (ff_cold_low and ss_cold_low) to 10.31 MHz (ss_hot_high)
-     - ``make crossings`` (``doc/crossings.rst``)
+     - 9.91 to 10.10 MHz (codes 0 to 28), except ff_hot_high, where the array runs out at code 0
+       and the filter reads 9.62 MHz (-3.8 %); the trip itself 9.86 to 10.27 MHz (4.05 %)
+     - ``make crossings`` (``doc/crossings.rst``) and ``make trip``, both on the circuits of 3888695
    * - Mismatch at tt
-     - sigma 0.76 %; mean 10.04 MHz, mean - 3 sigma 9.81 MHz (-1.9 %), mean + 3 sigma
-       10.27 MHz (+2.7 %); codes 12 and 13
-     - ``make mismatch``, 30 samples, extracted opamp, 18.0 minutes on 2 cores (35 CPU minutes)
-   * - Mismatch at tt, 8 samples
-     - 9.85 to 10.10 MHz
-     - row ``bandwidth_mismatch``, CI
-   * - Mismatch at ss_cold and ff_hot, 8 samples each
-     - 9.87 to 10.19 MHz (ss_cold, codes 3 and 4), 9.96 to 10.20 MHz (ff_hot, codes 24 and 25)
-     - row ``bandwidth_mismatch_corners``, CI
+     - sigma 1.34 %; mean 10.03 MHz, mean - 3 sigma 9.63 MHz (-3.7 %), mean + 3 sigma 10.43 MHz
+       (+4.3 %); codes 10 (14 samples) and 11 (16), samples 9.86 to 10.20 MHz
+     - ``make mismatch``, 30 samples, extracted opamp
+   * - Mismatch at ss_cold
+     - sigma 1.70 %; mean 10.05 MHz, mean - 3 sigma 9.53 MHz (-4.7 %), mean + 3 sigma 10.56 MHz
+       (+5.6 %); codes 1 (12 samples) and 2 (18), samples 9.87 to 10.29 MHz
+     - ``make mismatch MISMATCH_CORNER=ss_cold``, 30 samples, extracted opamp
+   * - Mismatch at ff_hot
+     - sigma 0.78 %; mean 10.04 MHz, mean - 3 sigma 9.81 MHz (-1.9 %), mean + 3 sigma 10.28 MHz
+       (+2.8 %); codes 23 and 24, samples 9.82 to 10.13 MHz
+     - ``make mismatch MISMATCH_CORNER=ff_hot``, 30 samples, extracted opamp
+   * - Mismatch, 8 samples each (CI)
+     - 9.88 to 10.21 MHz at tt, 9.88 to 10.33 MHz at ss_cold and ff_hot
+     - rows ``bandwidth_mismatch`` and ``bandwidth_mismatch_corners``
    * - Drift after one trim at 27 C
-     - +2.5 % at -40 C and -3.2 % at 85 C, at tt
+     - +2.3 % at -40 C and -3.3 % at 85 C at tt, code 11 held (fafe36a)
      - ``make drift``, code searched on transistors, bandwidth on the fitted model
 
-The 30 samples at tt lie within -1.9 % and +2.7 % at 3 sigma, inside the goal of 4 %. The spread
-over corners includes the half step, because each corner lands on a different code: ss_cold needs
-code 3, where the step is largest, and its sample that lands on code 4 reads 9.87 MHz.
+At ss_cold the nominal part's trip lies just above the boundary of codes 1 and 2 (``trip_window_ns``
+99.67), so mismatch splits the samples between the two codes, 3.3 % apart, and the sigma is half a
+step rather than the sigma of a uniform rounding error. The samples themselves lie within -1.3 % and
++2.9 %, but mean and three sigma reach -4.7 % and +5.6 %, outside the goal of 4 %. At tt the same
+happens at the boundary of codes 10 and 11, 2.6 % apart: -3.7 % and +4.3 %, with the samples within
+-1.4 % and +2.1 %. Within one code the tt samples spread by a sigma of only 0.27 % (14 at code 10,
+16 at code 11), so nearly all of the sigma is the step shared between two codes. With the
+replica's resistor at 5.96875 R0 and no fixed units (attempt 4 in "Decision lag") the same runs gave
+-3.1 % / +1.2 % at ss_cold and -2.0 % / +5.1 % at ff_hot, where the nominal trip lay 1.7 % high.
+
+Why centring cannot meet the goal at all three corners (an estimate from the runs above, not
+simulated): by the trip bench and the filter's step at each code, the nominal trip lies 0.07 of a
+code above a code boundary at tt, 0.08 at ss_cold and 0.76 at ff_hot. A change of the replica's
+resistor moves all three by about the same fraction, and the best one (about 0.4 code) leaves each
+of them 0.34 code from its nearest boundary. The split at ss_cold, 12 of 30 samples across a
+boundary 0.08 code away, puts the trip's sigma from the replica opamp's offset at about 0.3 code, so
+about one sample in six would still cross, a sigma of about 0.37 step (1.2 % at ss_cold) on a mean
+moved 1.9 % high: about +5.5 %. The goal needs a finer step (a sixth bit) or a smaller trip sigma
+(a larger input pair in the replica opamp), both changes of a block's design for a later issue. The
+goal is open in ``signoff/pending`` as ``trim_mismatch_corners``.
 
 Trip over corners
 -----------------
@@ -165,8 +193,8 @@ counts follows a low decision. The bench prints:
 
 ``make trip`` runs the bench at the three CI corners and the five crossings of ``doc/crossings.rst``
 and prints the spread of each trip figure, (highest - lowest) over the mean. The table is from
-``make trip TRIP_JOBS=6`` on the present design, 11.1 minutes on 6 cores (46 CPU minutes), extracted
-opamp:
+``make trip TRIP_JOBS=3`` on the present design (3888695), 24.9 minutes beside other runs,
+extracted opamp:
 
 .. list-table::
    :header-rows: 1
@@ -178,96 +206,120 @@ opamp:
      - ``release_mv``
      - ``trip_bw_mhz``
    * - tt
-     - 12
-     - 10.06
-     - 0.034
-     - 0.46
-     - 10.03
-   * - ss_cold
-     - 3
-     - 10.15
-     - 0.009
-     - 0.79
-     - 10.04
-   * - ff_hot
-     - 25
-     - 9.96
-     - 0.013
-     - 0.33
-     - 10.04
-   * - ff_hot at 1.7 V
-     - 25
-     - 9.98
-     - -0.013
-     - 0.55
-     - 10.04
-   * - ss_hot_high
-     - 1
-     - 10.31
-     - -0.100
-     - 0.94
-     - 10.17
-   * - ff_cold_low
-     - 29
-     - 9.83
-     - 0.013
-     - 0.39
+     - 11
      - 9.91
+     - 0.030
+     - 0.47
+     - 10.02
+   * - ss_cold
+     - 2
+     - 9.91
+     - 0.004
+     - 0.80
+     - 10.05
+   * - ff_hot
+     - 23
+     - 10.08
+     - 0.009
+     - 0.33
+     - 10.03
+   * - ff_hot at 1.7 V
+     - 23
+     - 10.10
+     - -0.020
+     - 0.56
+     - 10.03
+   * - ss_hot_high
+     - 0
+     - 10.08
+     - -0.092
+     - 0.96
+     - 10.22
+   * - ff_cold_low
+     - 27
+     - 9.93
+     - 0.058
+     - 0.40
+     - 9.88
    * - ss_cold_low
-     - 30
-     - 9.83
-     - -0.013
-     - 0.79
-     - 9.89
+     - 28
+     - 9.93
+     - -0.008
+     - 0.81
+     - 9.86
    * - ff_hot_high
      - 0
-     - 10.21
-     - 0.000
+     - 9.62
+     - -0.029
      - 0.22
-     - 10.29
+     - 10.27
 
-Over the CI corners the trip spreads by 0.13 % (10.03 to 10.04 MHz), and over every corner by
-3.97 % (9.89 MHz at ss_cold_low to 10.29 MHz at ff_hot_high). The comparator's lag is under 0.11 %
-at every corner, so nearly all of the spread is the replica against the filter. It rises with the RC
-product, because the filter and the replica do not scale with the array alike.
+Over the CI corners the trip spreads by 0.29 % (10.02 MHz at tt to 10.05 MHz at ss_cold), and over
+every corner by 4.05 % (9.86 MHz at ss_cold_low to 10.27 MHz at ff_hot_high). The comparator's lag
+is under 0.1 % at every corner, so nearly all of the spread is the replica against the filter.
 
-The scaling bench (``benches/scaling.py``, ``make scaling``) shows why. It takes the filter's
-bandwidth at nine codes and the replica's time constant (vref over its ramp rate, before the
-comparator joins) at five, and fits each to the array's units. The filter acts as if its array held
-fewer units than it does, and the replica as if it held more. The filter's share fits the opamps'
-excess phase, which peaks the response more at low codes, where the open bits load the integrator
-outputs, and the replica's share fits a fixed capacitance across its array, such as the feedforward
-pair's gate-drain capacitance. Neither cause was separated by a run of its own.
-``tracking_pct`` is the trip's change from code 0 to code 31 that the two fits predict at one
-corner. The figures are from ``make scaling`` with the replica's resistor at 5.6875 R0, before it
-was re-centred, extracted opamp. A resistor scales every time constant alike, so it leaves the
-fitted units as they are.
+At ff_hot_high and ss_hot_high the search ends at code 0. At ff_hot_high the replica is still slower
+than the window at code 0 (``trip_window_ns`` 104.9), so the array has run out there and the filter
+reads 9.62 MHz against a trip of 10.27 MHz. The replica's 2.5 fixed units (below) raised its
+shortest time constant by 2.7 % and moved every code down by one to two steps.
+
+The scaling bench (``benches/scaling.py``, ``make scaling``) shows how the two scale with the code.
+It takes the filter's bandwidth at nine codes and the replica's time constant (vref over its ramp
+rate, before the comparator joins) at five, and fits each to the array's units (28.5 plus the code
+for the filter, 28 plus the code for the replica). ``tracking_pct`` is the trip's change from code 0
+to code 31 that the two fits predict at one corner. A resistor scales every time constant alike, so
+it leaves the fitted units as they are. The present design's rows are from the three commands of
+``make scaling``, run side by side, extracted opamp.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Design
+     - Corner
      - Filter (units)
      - Replica (units)
      - ``tracking_pct``
-   * - tt
+   * - before the lead capacitors, replica 5.6875 R0
+     - tt
      - -1.62
      - +0.88
      - 3.84
-   * - ss_cold
+   * -
+     - ss_cold
      - -0.86
      - +0.66
      - 1.93
-   * - ff_hot
+   * -
+     - ff_hot
      - -2.34
      - +2.33
      - 8.06
-
-The replica's resistor is 5.75 R0, which centres the trip over the CI corners at 10.04 MHz. The
-lead
-compensation of the integrators, which is the next change of the filter, cancels the excess phase
-that sets the filter's share, and the trip's spread is measured again after it. Until then
-``trim_corner_spread`` stands in ``signoff/pending``.
+   * - present design (3888695), replica 5.625 R0 with 2.5 fixed units
+     - tt
+     - -0.02
+     - +3.35
+     - 5.02
+   * -
+     - ss_cold
+     - +0.79
+     - +3.16
+     - 3.18
+   * -
+     - ff_hot
+     - -1.21
+     - +4.64
+     - 9.56
+Before the lead capacitors the filter acted as if its arrays held fewer units than they do, because
+the opamps' excess phase peaked the response more at low codes, where the open bits loaded the
+integrator outputs. The replica acts as if it held more, which fits a fixed capacitance across its
+array such as the opamp's input capacitance. The lead capacitors and the ties of the idle plates
+brought the filter's share close to zero within each corner, but the lead's residual now depends
+on the transistor corner: it lowers f3 at ss_cold and raises it at ff_hot. Because the CI corners
+pair ss_cold with low codes and ff_hot with high ones, the replica now carries 2.5 fixed units beside
+each array (its fit reads them with its own share), with its resistor cut to 5.625 R0 to keep tt in
+place. This centres the CI corners at the cost of the tracking within one corner, which rises from
+3.84 to 5.02 % at tt, and it is why the crossings that pair ss with low passives (ss_cold_low) or ff
+with high passives (ff_hot_high) still spread by 4.05 %.
 
 Decision lag
 ------------
@@ -280,10 +332,11 @@ the replica was held. The lag came from the comparator's outer plate switches, m
 standard-threshold gates that are nearly off at ss, 1.7 V and -40 C with the plates at 0.55 to
 0.95 V, and from the two preamplifier stages.
 
-The three attempts on this item are below. Attempts 1 and 2 changed the comparator alone, in copies
+The attempts on this item are below. Attempts 1 and 2 changed the comparator alone, in copies
 of the project, measured with a ramp deck outside the project's benches at ss_cold_low and
-ff_cold_low. Attempt 3 changed the comparator and the replica together and is the present design.
-The last three columns are from the trip bench.
+ff_cold_low. Attempt 3 changed the comparator and the replica together. Attempts 4 and 5 followed
+the filter's lead compensation, and attempt 5 is the present design. The last three columns are
+from the trip bench (attempt 4 from its runs at the CI corners only).
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +381,16 @@ The last three columns are from the trip bench.
      - -0.10 to 0.03
      - 0.22 to 0.94
      - 10.03 to 10.04 MHz (0.13 %) / 9.89 to 10.29 MHz (3.97 %)
+   * - attempt 4, resistor 5.96875 R0
+     - the filter's lead capacitors and idle-plate ties, the replica's resistor re-centred
+     - -0.003 to 0.04 (CI corners)
+     - 0.32 to 0.76 (CI corners)
+     - 9.85 to 10.17 MHz (3.2 %) / crossings not run
+   * - attempt 5, resistor 5.625 R0
+     - as attempt 4, with 2.5 fixed units beside each of the replica's arrays
+     - -0.09 to 0.06
+     - 0.22 to 0.96
+     - 10.02 to 10.05 MHz (0.29 %) / 9.86 to 10.27 MHz (4.05 %)
 
 In attempt 3 the comparator's outer plate switches are native nfets (nfet_03v3_nvt, about
 0.6 kOhm over the plates' range at every corner) beside low-threshold pfets, both preamplifier
@@ -336,10 +399,16 @@ repeat its last decision. Its sizes and their reasons are in ``circuits/comparat
 replica's reset gates are low-threshold devices of 126 Ohm at ss, 1.7 V and -40 C, so the held
 output stays under 1 mV at every corner.
 
-Attempt 3 meets the goal of 0.3 % over the CI corners (0.13 %) and misses it over the crossings
-(3.97 % over every corner).
-The replica-alone design read a smaller spread over every corner only because its
-comparator's lag, largest at the cold corners where the trip is lowest, happened to offset part
-of the tracking error. The comparator's lag is now under 0.11 % and the replica's held output under
-1 mV (0.25 % of the reference) at every corner, and what is left is how the filter and the replica
-scale with the array.
+Attempt 3 met the goal of 0.3 % over the CI corners (0.13 %) and missed it over the crossings
+(3.97 % over every corner). The replica-alone design read a smaller spread over every corner only
+because its comparator's lag, largest at the cold corners where the trip is lowest, happened to
+offset part of the tracking error.
+
+Attempts 4 and 5 belong to the lead compensation of the integrators (``doc/design_review.rst``,
+case 17). The lead lowered the filter's f3 at a fixed code by more at low codes than at high ones,
+which attempt 4 left as a 3.2 % spread over the CI corners. Attempt 5 adds fixed capacitance to the
+replica so that both scale alike with the code, and meets the goal over the CI corners (0.29 %). It
+misses it over the crossings (4.05 %), where the trip still rises with the RC product and the array
+runs out at ff_hot_high. The comparator's lag is under 0.1 % and the replica's held output under
+1 mV (0.25 % of the reference) at every corner, so what is left is how the filter and the replica
+scale with the array between corners of unlike RC products.

@@ -118,11 +118,12 @@ corner.
 
 These are from CI's ``signoff run signoff/lowpass.toml``, and the same figures came from
 ``signoff sim signoff/lowpass.toml model --corner C`` at each corner. The model bench also ran at
-tt with the temperature at -40 and 85 C for the drift record below: 2.64 and 1.55 dB.
+tt with the temperature at -40 and 85 C for the drift record below (``make drift`` on fafe36a):
+2.69 and 1.49 dB.
 
 The model's small-signal response is close but not exact. At tt the filter with model opamps reads
-10.21 MHz at code 12, 1.5 % above the transistor filter's 10.06 MHz, so records that use the model
-give bandwidths as changes from the model's own figure at the trim temperature.
+10.03 MHz at code 11, 1.2 % above the transistor filter's 9.91 MHz (``make drift`` and CI), so
+records that use the model give bandwidths as changes from the model's own figure at the trim temperature.
 
 The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
 delivers another current leaves the model behind, and the planted fault ``sum_bias_one_finger``
@@ -142,31 +143,32 @@ in-band IIP3 is extrapolated from the amplitudes up to 100 mV, where IM3 rises a
      - IM3 at tt (dBc)
      - IM3 at ff_hot (dBc)
    * - 50
-     - -96.2
-     - -82.0
+     - -96.9
+     - -82.8
    * - 75
-     - -89.0
-     - -74.5
+     - -89.5
+     - -75.0
    * - 100
-     - -83.8
-     - -68.9
+     - -84.3
+     - -69.3
    * - 150
-     - -76.3
-     - -60.1
+     - -76.7
+     - -60.5
    * - 200
-     - -70.4
-     - -52.6
+     - -70.8
+     - -53.1
    * - 250
-     - -65.4
-     - -45.4
+     - -65.8
+     - -46.0
    * - 300
-     - -60.6
-     - -37.9
+     - -61.1
+     - -38.7
 
-The in-band IIP3 is 12.6 V peak differential per tone (22.0 dBV) at tt, with IM3 rising at
-2.05 dB per dB, and 5.44 V (14.7 dBV) at ff_hot, at 2.17 dB per dB. At ff_hot IM3 passes the
+The in-band IIP3 is 13.0 V peak differential per tone (22.3 dBV) at tt, with IM3 rising at
+2.10 dB per dB, and 5.64 V (15.0 dBV) at ff_hot, at 2.23 dB per dB. At ff_hot IM3 passes the
 specification's -50 dBc between 200 and 250 mV per tone, because the feedforward pair's drain
-factor bends harder there. The codes are 12 at tt and 25 at ff_hot.
+factor bends harder there. The codes are 11 at tt and 23 at ff_hot. The record is from
+``make im3-amplitude`` on fafe36a (circuits of 3888695).
 
 In-band IIP3 and figure of merit
 --------------------------------
@@ -406,7 +408,7 @@ Drift after a single trim
 ``make drift`` runs the model bench at tt at 27, -40 and 85 C, then takes the bandwidth by AC
 with the model fitted at each temperature, at the code that the transistor search found at 27 C
 (``tools/drift.py``). The results are in the tester procedure
-(section "Drift after a single trim") and the datasheet: +2.5 % at -40 C and -3.2 % at 85 C.
+(section "Drift after a single trim") and the datasheet: +2.3 % at -40 C and -3.3 % at 85 C (on fafe36a, code 11).
 
 What the model leaves out
 -------------------------

@@ -33,6 +33,8 @@ Apply these before you release reset, and keep them for the whole procedure.
      - low (an unfused part), so that the filter takes the search register
    * - rst_n
      - low, then high (below)
+   * - half_bw
+     - either level; the search does not use it
 
 The integration window is two clock periods, so the clock's accuracy enters the trim one for one:
 a clock 1 % slow leaves the filter 1 % high in bandwidth. A tester clock within 100 ppm adds nothing
@@ -71,6 +73,19 @@ Fuses
 
 A part that fails step 3 or step 4 is rejected.
 
+5 MHz mode
+----------
+
+The same fused code serves both modes. half_bw doubles the integrating capacitors of the filter
+only, and the replica keeps its single arrays, so there is no second search and no second fuse bank.
+half_bw is a static pin. After it changes, allow 2 us before you measure (own rows
+``mode_change_differential`` and ``mode_change_common_mode``).
+
+With the fuses selected, raise half_bw and repeat the tone check. The gain at 4.7 MHz must lie
+within 3 dB of the gain at 100 kHz, and the gain at 5.3 MHz must be more than 3 dB below it. A part
+that passes the 10 MHz check and fails this one has a fault in its second capacitor bank and is
+rejected.
+
 Codes at the ends of the range
 ------------------------------
 
@@ -80,10 +95,12 @@ capacitors are at the slow end of the process. Code 31 means the opposite. A par
 code 0 or code 31 may still be inside its bandwidth limit, but the search cannot tell by how much.
 Run the tone check of step 4 on it before you blow its fuses, and reject it if the check fails.
 
-In simulation over the crossing corners, one part ended at code 0: ff transistors with the
-resistors and capacitors high, at 1.9 V and 85 C, read 10.21 MHz, inside its limit, with the replica
-tripping at code 0.4 (``make crossings``, recorded in the crossings record of the documentation).
-No simulated part ended at code 31.
+In simulation over the crossing corners (``make crossings`` on the circuits of 3888695, recorded in
+the crossings record of the documentation), two corners ended at code 0. Slow transistors with the
+resistors and capacitors high, at 1.7 V and 85 C, read 10.08 MHz, and every one of 8 mismatch
+samples there ended at code 0 too, at 10.05 to 10.13 MHz. Fast transistors with the resistors and
+capacitors high, at 1.9 V and 85 C, read 9.62 MHz: the array ran out there, and the part is inside
+its limit by only 2.3 %. No simulated part ended at code 31; the highest code was 28.
 
 Drift after a single trim
 -------------------------
@@ -98,30 +115,28 @@ model fitted at each temperature.
    :header-rows: 1
 
    * - Temperature
-     - Bandwidth at code 12
+     - Bandwidth at code 11
      - Drift
      - Code that a search there would give
      - Bandwidth at that code
    * - 27 C (trimmed)
-     - 10.21 MHz
+     - 10.03 MHz
      -
-     - 12
-     - 10.21 MHz
-   * - -40 C
-     - 10.46 MHz
-     - +2.5 %
-     - 13
-     - 10.20 MHz
-   * - 85 C
-     - 9.88 MHz
-     - -3.2 %
      - 11
-     - 10.15 MHz
+     - 10.03 MHz
+   * - -40 C
+     - 10.26 MHz
+     - +2.3 %
+     - 12
+     - 10.02 MHz
+   * - 85 C
+     - 9.71 MHz
+     - -3.3 %
+     - 9
+     - 10.24 MHz
 
-The model opamps read the bandwidth about 1.5 % higher than the transistor filter does at the
-same code (10.21 against 10.06 MHz at tt, code 12), so read the drift from the third column. Both
+The model opamps read the bandwidth about 1.2 % higher than the transistor filter does at the
+same code (10.03 against 9.91 MHz at tt, code 11), so read the drift from the third column. Both
 ends stay inside the bandwidth limit at tt, but together with a part's own trim error the
-margin at the ends of the temperature range is smaller than after a trim at temperature.
-
-If your system needs the bandwidth held over temperature, run the same search in the system at
-power-up from a 20 MHz reference instead of using the fuses.
+margin at the ends of the temperature range is smaller than after a trim at temperature. The
+figures are from ``make drift`` on commit fafe36a, whose circuits are those of 3888695.

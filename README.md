@@ -6,7 +6,8 @@ SKY130 at 1.8 V. Each integrator uses a feedforward-compensated opamp whose PMOS
 shares its bias current with the NMOS second-stage pair, and each of the opamp's two stages has its
 own common-mode loop. The RC time constant is trimmed at test: a replica integrator, an auto-zeroed
 comparator and a successive-approximation search in SystemVerilog, clocked by the tester, set a 5-bit
-code on the capacitor arrays, and the code is read out to fuse pins.
+code on the capacitor arrays, and the code is read out to fuse pins. A static pin, half_bw, adds a
+second capacitor bank to every integrator and halves the bandwidth to 5 MHz with the same code.
 
 ```
  inp/inn --[INT1 lossy]--x1--[INT2]--x2--[INT3]--x3--+
@@ -16,8 +17,9 @@ code on the capacitor arrays, and the code is read out to fuse pins.
                            v
                      [SUM] --> outp/outn
 
- fuse_valid ? fuse_code : search register --> the filter's six cap_arrays
- search register --> the replica's two cap_arrays
+ fuse_valid ? fuse_code : search register --> switch_drivers --> the filter's six cap_arrays
+ (fuse_valid ? fuse_code : search register) and half_bw --> switch_drivers --> six cap_banks
+ search register --> switch_drivers --> the replica's two cap_arrays
  iref --> [bias] --> four opamps, replica opamp, comparator, vref string
  clk, trim_start --> [trim_sar] --reset, auto-zero, strobe--> [replica] --> [comparator] --> trim_sar
 ```
@@ -34,31 +36,52 @@ clean clone of f4a6856, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.06 MHz (code 12) | tt | extracted opamp | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.96 to 10.15 MHz | all corners | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.85 to 10.10 MHz | tt | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.87 to 10.19 MHz (ss_cold), 9.96 to 10.20 MHz (ff_hot) | ss_cold, ff_hot | extracted opamp | CI |
-| Attenuation at 20 MHz | at least 28 dB | 37.9 dB worst | ff_hot | extracted opamp | CI |
-| Bandwidth error before trim (code 12) | reported | -21.7 to +33.5 % | ss_cold, ff_hot | extracted opamp | CI |
-| Differential loop phase margin | at least 45 deg | 59.0 deg worst | ff_hot | extracted opamp | CI |
-| First-stage common-mode loop margin | at least 45 deg | 68.7 deg worst | tt | extracted opamp | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 56.2 deg worst | ff_hot | extracted opamp | CI |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.91 MHz (code 11) | tt | extracted opamp | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.91 to 10.08 MHz | all corners | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.88 to 10.21 MHz | tt | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.88 to 10.33 MHz | ss_cold, ff_hot | extracted opamp | CI |
+| Attenuation at 20 MHz | at least 28 dB | 37.6 dB worst | ss_cold | extracted opamp | CI |
+| Bandwidth error before trim (code 12) | reported | -24.9 to +28.8 % | ss_cold, ff_hot | extracted opamp | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.61 dB worst (0.45 at tt) | ss_cold | extracted opamp | CI |
+| Group delay spread over the same band | reported | 30.7 to 37.3 ns | all corners | extracted opamp | CI |
+| Differential loop phase margin | at least 45 deg | 59.2 deg worst | ff_hot | extracted opamp | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.6 deg worst | tt | extracted opamp | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.2 deg worst | ff_hot | extracted opamp | CI |
 | Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
 | Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.46 mV worst | tt | extracted opamp | CI |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -57.7 dBc worst | ff_hot | extracted opamp | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted opamp | CI |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 299 uV | tt | extracted opamp | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.2 dBc worst | ff_hot | extracted opamp | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -77.2 dBc | tt | extracted opamp | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 286 uV | tt | extracted opamp | CI |
 | Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.83 mV | tt | extracted opamp | CI |
-| Model IM3 against transistors | within 3 dB | 2.36 dB worst (-60.1 against -57.7 dBc) | ff_hot | model against extracted opamp | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.11 mV | tt | extracted opamp | CI |
+| Model IM3 against transistors | within 3 dB | 2.33 dB worst (-60.5 against -58.2 dBc) | ff_hot | model against extracted opamp | CI |
 | trim_sar testbench failures, around a replica that ramps with its time constant | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
 | trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.088 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
 | trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | schematic | `make comparator` |
-| Comparator lag on the replica's ramp | reported | -0.10 to +0.03 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
-| Spread of the search's trip (own goal) | at most 0.3 % | 0.13 % over the CI corners, 3.97 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
+| Comparator lag on the replica's ramp | reported | -0.09 to +0.06 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
+| Spread of the search's trip (own goal) | at most 0.3 % | 0.29 % over the CI corners, 4.05 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
+| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -3.7 / +4.3 %, ss_cold -4.7 / +5.6 % (open); ff_hot -1.9 / +2.8 % | tt, ss_cold, ff_hot | extracted opamp | `make mismatch` |
+
+The 5 MHz mode (half_bw high) is judged by the project's own rows in `signoff/lowpass.toml`, at the
+code that the one search found for the 10 MHz mode, in the same CI run:
+
+| Row (5 MHz mode) | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Bandwidth | 4.7 to 5.3 MHz | 4.99 to 5.04 MHz | all corners | extracted opamp | CI |
+| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.98 to 5.13 MHz | tt | extracted opamp | CI |
+| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.500 to 0.507 | all corners | extracted opamp | CI |
+| Attenuation at 10 MHz | at least 28 dB | 39.1 dB worst | ss_cold | extracted opamp | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.58 dB worst | ss_cold | extracted opamp | CI |
+| Group delay spread over the same band | reported | 61.1 to 67.7 ns | all corners | extracted opamp | CI |
+| Differential loop phase margin, codes 0 and 31 | at least 45 deg | 58.6 deg worst | ff_hot | extracted opamp | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.1 deg worst | tt | extracted opamp | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.2 deg worst | ff_hot | extracted opamp | CI |
+| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.1 dBc worst (-80.9 at tt) | tt and ff_hot | extracted opamp | CI |
+| Output noise, 0.1 to 10 MHz | at most 500 uV | 196 uV | tt | extracted opamp | CI |
+| Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted opamp | CI |
 
 CI is `.ci/run` on a clean clone of this repository. On f4a6856 it took 21 min 11 s on 8 cores
 (92 CPU minutes, user plus sys) and ended SIGNOFF PASS for both the filter and the opamp. Of that,
@@ -72,12 +95,13 @@ goal of the project's own that is met over the CI corners but not over the cross
 trip rows from `make trip`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
-CI also plants four faults, each a patch under `tests/faults/` that signoff applies to a copy of the
+CI also plants five faults, each a patch under `tests/faults/` that signoff applies to a copy of the
 project, and each must make its row fail:
 
 | Fault | Where | What goes wrong | Row that catches it |
 |---|---|---|---|
 | `no_sum_phase_lead` | circuit (filter) | SUM loses the phase-lead capacitors beside its resistors | `loop_phase_margin` |
+| `bank_tie_on_mode_gate` | circuit (cap_bank) | the second bank's mode tie is driven from the mode switch's gate line, so in the 5 MHz mode a resistor sits across each integrator | `half_bw_ratio` |
 | `sum_bias_one_finger` | circuit (bias) | SUM's bias mirror is drawn with one finger of three, so the filter leaves the opamp model fitted at 10 uA | `model_agreement` |
 | `ff_well_on_vdd` | layout (opamp) | the feedforward pair's n-well and guard ring are tied to vdd instead of its source | LVS (`signoff/opamp.toml`) |
 | `late_strobe` | logic (trim_sar) | the comparator is strobed one cycle late, after 150 ns of integration | `logic_bench` |
@@ -89,11 +113,12 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make crossings` | each block's shortest bench at the crossing corners and input common modes | `doc/crossings.rst` |
 | `make trip` | the trip bench at the CI corners and the crossings: the window at which the search's decision turns, the comparator's lag and the replica's held output | `doc/matching.rst` |
 | `make scaling` | the filter's bandwidth and the replica's time constant against the code, fitted to the array's units, at the CI corners | `doc/matching.rst` |
-| `make mismatch` | the trim bench at tt with 30 mismatch samples, mean and 3 sigma | `doc/matching.rst` |
+| `make mismatch` | the trim bench with 30 mismatch samples at tt, or at `MISMATCH_CORNER`, mean and 3 sigma | `doc/matching.rst` |
 | `make offset-budget` | the opamp's offset by device pair, against 40 samples | `doc/matching.rst` |
 | `make comparator` | the comparator's flip point at every corner | this table |
 | `make flow` | trim_sar through the kit's OpenROAD flow into `build/flow` | the flow bench's rows above |
 | `make im3-amplitude` | two tones at seven amplitudes on the fitted opamp model, tt and ff_hot, and the in-band IIP3 | `doc/model.rst` |
+| `make iip3-sweep` | two tones 1 MHz apart across each mode's passband on the fitted model, tt and ff_hot, the worst in-band IIP3 and the reference paper's figure of merit | `doc/model.rst` |
 | `make drift` | a search at 27 C, the code held at -40 and 85 C, on the fitted model | `doc/tester_procedure.rst` |
 | `make datasheet` | the trim bench at every corner, IM3 and noise at tt, and the mismatch run's bandwidths | `doc/datasheet_*.png`, `doc/datasheet.rst` |
 
@@ -131,6 +156,7 @@ every configuration in `signoff/`, then the pending list):
 | comp_out | out | comparator decision to trim_sar |
 | code0 to code4 | in | search register to the replica's arrays |
 | fcode0 to fcode4 | in | fuse multiplexer output to the filter's arrays |
+| half_bw | in | static mode pin: high doubles the filter's integrating capacitors for a 5 MHz bandwidth |
 | vdd, vss | supply | 1.7 to 1.9 V, -40 to 85 C |
 
 trim_sar takes `clk`, `rst_n`, `trim_start`, `comp_out`, `fuse_code[4:0]` and `fuse_valid`, and
@@ -144,7 +170,7 @@ replica's output is above the reference.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block: opamp, cap_array, comparator, bias (leaf cells), filter, replica, lowpass (parents) |
+| circuits/ | one SPICE subcircuit per block: opamp, cap_array, cap_bank, switch_driver, comparator, bias (leaf cells), filter, replica, lowpass (parents) |
 | rtl/ | trim_sar in SystemVerilog |
 | model/ | the opamp's Verilog-A model (`make` compiles it with OpenVAF) |
 | flow/ | trim_sar's configuration and constraints for the kit's OpenROAD flow |
