@@ -72,7 +72,8 @@ tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and 
 85 C, resistors and capacitors low). "Extracted opamp" means the filter with the drawn opamp's
 extraction (capacitance only) in all five opamps and the other blocks as schematics with
 estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamps. A run named
-"CI" is ``signoff run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it.
+"CI" is ``signoff run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a
+clean clone of e1499b4 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +92,13 @@ estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamp
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
-     - 9.88 to 10.21 MHz
+     - 9.88 to 10.20 MHz
      - tt
      - extracted opamp
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.88 to 10.33 MHz
+     - 9.88 to 10.29 MHz
      - ss_cold, ff_hot
      - extracted opamp
      - CI
@@ -351,25 +352,25 @@ ff_hot (CI). The search then settles at these codes:
      - -3.4 %
      - 11
      - 9.91 MHz
-     - 11 (7), 10 (1)
+     - 11 (5), 10 (3)
      - 9.88 to 10.20 MHz
    * - ss_cold
      - -24.9 %
      - 2
      - 9.91 MHz
-     - 2 (8)
-     - 9.88 to 9.96 MHz
+     - 2 (5), 1 (3)
+     - 9.88 to 10.29 MHz
    * - ff_hot
      - +28.8 %
      - 23
      - 10.08 MHz
-     - 23 (6), 22 (2)
-     - 10.04 to 10.33 MHz
+     - 23 (6), 24 (2)
+     - 9.88 to 10.13 MHz
 
 All from CI, on the extracted opamp. The counts of samples at each code are in parentheses. A
-sample whose search ends one code below the nominal part's reads 2.4 to 3.0 % higher, because a step
-of the array is one unit in 28.5 plus the code. In the 5 MHz mode the same samples read 4.98 to
-5.16 MHz.
+sample whose search ends one code below the nominal part's reads 2.8 to 3.7 % higher, and one that
+ends one code above reads 2.0 % lower, because a step of the array is one unit in 28.5 plus the
+code. In the 5 MHz mode the same samples read 4.95 to 5.21 MHz.
 
 .. image:: datasheet_mismatch.png
 

@@ -134,7 +134,7 @@ it and the run that made it.
        (+2.8 %); codes 23 and 24, samples 9.82 to 10.13 MHz
      - ``make mismatch MISMATCH_CORNER=ff_hot``, 30 samples, extracted opamp
    * - Mismatch, 8 samples each (CI)
-     - 9.88 to 10.21 MHz at tt, 9.88 to 10.33 MHz at ss_cold and ff_hot
+     - 9.88 to 10.20 MHz at tt, 9.88 to 10.29 MHz at ss_cold and ff_hot (CI on e1499b4)
      - rows ``bandwidth_mismatch`` and ``bandwidth_mismatch_corners``
    * - Drift after one trim at 27 C
      - +2.3 % at -40 C and -3.3 % at 85 C at tt, code 11 held (fafe36a)

@@ -82,7 +82,8 @@ and even-order terms drop out. For each knee voltage the peak current is a linea
 answer, so the search runs over the knee alone. The drain factor keeps the sweep's slope within
 20 mV of zero exactly and fits only the bend. The bench writes the parameters and the fits' rms
 errors to ``model_parameters.json`` in its run folder. At every corner each tanh fits within 0.8 %
-of its peak, and the output sweep within 0.6 %.
+of its peak, and the output sweep within 0.6 % (CI on e1499b4: at most 0.74 % and 0.55 %, both
+at ff_hot).
 
 Agreement
 ---------
@@ -101,23 +102,22 @@ corner.
      - IM3, model (dBc)
      - Difference (dB)
    * - tt
-     - 12
+     - 11
+     - -77.2
      - -76.7
-     - -76.3
-     - 0.48
+     - 0.52
    * - ss_cold
-     - 3
-     - -81.0
-     - -78.9
-     - 2.14
+     - 2
+     - -81.6
+     - -79.4
+     - 2.21
    * - ff_hot
-     - 25
-     - -57.7
-     - -60.1
-     - 2.36
+     - 23
+     - -58.2
+     - -60.5
+     - 2.33
 
-These are from CI's ``signoff run signoff/lowpass.toml``, and the same figures came from
-``signoff sim signoff/lowpass.toml model --corner C`` at each corner. The model bench also ran at
+These are from CI's ``signoff run signoff/lowpass.toml`` on a clean clone of e1499b4. The model bench also ran at
 tt with the temperature at -40 and 85 C for the drift record below (``make drift`` on fafe36a):
 2.69 and 1.49 dB.
 

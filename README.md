@@ -32,14 +32,14 @@ layout key, so every bench of the filter simulates the drawn opamp (capacitance 
 and the replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`; `doc/layout.rst` compares the two netlists). The other blocks are schematics
 with estimated wire loads. The figures below are from CI, `signoff run signoff/lowpass.toml` on a
-clean clone of f4a6856, 2026-12-24.
+clean clone of e1499b4, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.91 MHz (code 11) | tt | extracted opamp | CI |
 | Bandwidth after trim | 9.4 to 10.6 MHz | 9.91 to 10.08 MHz | all corners | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.88 to 10.21 MHz | tt | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.88 to 10.33 MHz | ss_cold, ff_hot | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.88 to 10.20 MHz | tt | extracted opamp | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.88 to 10.29 MHz | ss_cold, ff_hot | extracted opamp | CI |
 | Attenuation at 20 MHz | at least 28 dB | 37.6 dB worst | ss_cold | extracted opamp | CI |
 | Bandwidth error before trim (code 12) | reported | -24.9 to +28.8 % | ss_cold, ff_hot | extracted opamp | CI |
 | Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.61 dB worst (0.45 at tt) | ss_cold | extracted opamp | CI |
@@ -83,15 +83,16 @@ code that the one search found for the 10 MHz mode, in the same CI run:
 | Output noise, 0.1 to 10 MHz | at most 500 uV | 196 uV | tt | extracted opamp | CI |
 | Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted opamp | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On f4a6856 it took 21 min 11 s on 8 cores
-(92 CPU minutes, user plus sys) and ended SIGNOFF PASS for both the filter and the opamp. Of that,
-the filter's rows took 8.8 minutes and its three planted faults 11.7 minutes; the faults rerun the
-stability bench, the model bench and the logic bench. On 2 cores it would take about 46 minutes,
-an estimate from the CPU time that was not run. Earlier runs took 109 CPU minutes (49c446d, the
-same figures), 79 (23eb352) and 107 (fddc169). No check of CI
-judges the two items still in `signoff/pending`: the trim's spread over the crossing corners, a
-goal of the project's own that is met over the CI corners but not over the crossings, and the later
-5 MHz mode, which is not built yet. The comparator row comes from `make comparator` and the two
+CI is `.ci/run` on a clean clone of this repository. On e1499b4 (2026-12-24, `time .ci/run` with
+an empty HOME) it took 25 min 19 s on 8 cores (117.5 CPU minutes, user plus sys: 115 min 15 s and
+2 min 14 s) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's rows
+took 11.7 minutes and its four planted faults 13.0 minutes; the faults rerun the stability bench,
+the trim bench, the model bench and the logic bench. On 2 cores it would take about 59 minutes, an
+estimate from the CPU time that was not run. Earlier runs took 92 CPU minutes (f4a6856), 109
+(49c446d), 79 (23eb352) and 107 (fddc169). No check of CI judges the two items still in
+`signoff/pending`, both goals of the project's own: the trim's spread over the crossing corners,
+met over the CI corners but not over the crossings, and the mean and three sigma of 30 mismatch
+samples, met at ff_hot but not at tt and ss_cold. The comparator row comes from `make comparator` and the two
 trip rows from `make trip`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
