@@ -6,15 +6,23 @@ class MeasurementError(ValueError):
     pass
 
 
+def rising_samples(x, y, what, x_name, y_name):
+    """x and y as float vectors of equal length, 3 points or more, all finite, with x rising."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise MeasurementError(f"{what} needs equal-length {x_name} and {y_name} vectors of 3 points or more")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasurementError(f"{what} holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{x_name} must rise")
+    return x, y
+
+
 def _check(freq, magnitude_db):
-    freq = np.asarray(freq, dtype=float)
-    magnitude_db = np.asarray(magnitude_db, dtype=float)
-    if freq.ndim != 1 or freq.shape != magnitude_db.shape or len(freq) < 3:
-        raise MeasurementError("response needs equal-length frequency and magnitude vectors of 3 points or more")
-    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(magnitude_db)):
-        raise MeasurementError("response holds a value that is not finite")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasurementError("frequencies must be positive and rising")
+    freq, magnitude_db = rising_samples(freq, magnitude_db, "response", "frequency", "magnitude")
+    if freq[0] <= 0:
+        raise MeasurementError("frequencies must be positive")
     return freq, magnitude_db
 
 
