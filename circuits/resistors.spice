@@ -62,19 +62,7 @@ xr0_9 n8 n9 body r0
 x1 n9 b body segment
 .ends series37
 
-* 5.75 R0
-.subckt series23 a b body
-xr0_1 a n1 body r0
-xr0_2 n1 n2 body r0
-xr0_3 n2 n3 body r0
-xr0_4 n3 n4 body r0
-xr0_5 n4 n5 body r0
-x1 n5 n6 body segment
-x2 n6 n7 body segment
-x3 n7 b body segment
-.ends series23
-
-* 5.625 R0
+* 5.625 R0, 22 segments in series then two in parallel
 .subckt series22_parallel2 a b body
 xr0_1 a n1 body r0
 xr0_2 n1 n2 body r0
