@@ -12,7 +12,7 @@ finger count differs. The cell is
 
 .. image:: opamp_layout.png
 
-The picture is made by ``make layout-png`` (``klayout -zz`` with ``layout/opamp_png.py``) and is
+The picture is made by ``make layout-png`` (``klayout -zz`` with ``layout/png.py``) and is
 committed with that generator.
 
 Matching

@@ -1,4 +1,4 @@
-"""The drawn opamp's netlist for the filter's simulations: Magic's devices and wiring capacitance,
+"""A drawn block's netlist for the filter's simulations: Magic's devices and wiring capacitance,
 each array of parallel fingers merged into one device.
 
 Magic extracts every finger and dummy as a transistor of its own: 438 in the drawn opamp against the
@@ -10,7 +10,8 @@ four terminals on one net carries no current and no charge, and is left out. Res
 capacitors and wiring capacitances are kept as Magic writes them; nets keep Magic's names without
 its '#' (ngspice's mark of a device's inner node), and the ports take the schematic's order.
 
-    python3 layout/extract.py [--gds build/layout/opamp.gds] [--out build/layout/opamp_extracted.spice]
+    python3 layout/extract.py [--cell opamp] [--gds build/layout/CELL.gds] [--schematic circuits/CELL.spice]
+                              [--out build/layout/CELL_extracted.spice]
 """
 import argparse
 import os
@@ -167,27 +168,27 @@ def merge(text, ports, cell=CELL):
     return "\n".join(out) + "\n", count, shorted, len(order)
 
 
-def flatten(gds, flat):
+def flatten(gds, flat, cell=CELL):
     import gdstk
 
     library = gdstk.read_gds(str(gds))
     tops = library.top_level()
-    if [cell.name for cell in tops] != [CELL]:
-        raise ExtractionError(f"{gds}: top cells {[cell.name for cell in tops]}, expected only {CELL}")
-    out = gdstk.Library(CELL)
-    out.add(tops[0].copy(CELL).flatten())
+    if [top.name for top in tops] != [cell]:
+        raise ExtractionError(f"{gds}: top cells {[top.name for top in tops]}, expected only {cell}")
+    out = gdstk.Library(cell)
+    out.add(tops[0].copy(cell).flatten())
     out.write_gds(str(flat))
 
 
-def magic_extract(gds, folder):
+def magic_extract(gds, folder, cell=CELL):
     if "PDK_ROOT" not in os.environ:
         raise ExtractionError("PDK_ROOT is not set")
     magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     folder.mkdir(parents=True, exist_ok=True)
-    flat, raw = folder / f"{CELL}_flat.gds", folder / f"{CELL}_magic.spice"
+    flat, raw = folder / f"{cell}_flat.gds", folder / f"{cell}_magic.spice"
     raw.unlink(missing_ok=True)
-    flatten(gds, flat)
-    (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=flat.name, cell=CELL, raw=raw.name))
+    flatten(gds, flat, cell)
+    (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=flat.name, cell=cell, raw=raw.name))
     with open(folder / "magic.log", "w") as log:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"],
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -198,23 +199,28 @@ def magic_extract(gds, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--gds", type=Path, default=ROOT / "build/layout/opamp.gds")
-    parser.add_argument("--schematic", type=Path, default=ROOT / "circuits/opamp.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/opamp_extracted.spice")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--gds", type=Path)
+    parser.add_argument("--schematic", type=Path)
+    parser.add_argument("--out", type=Path)
     args = parser.parse_args()
+    cell = args.cell
+    gds = args.gds or ROOT / f"build/layout/{cell}.gds"
+    schematic = args.schematic or ROOT / f"circuits/{cell}.spice"
+    out = args.out or ROOT / f"build/layout/{cell}_extracted.spice"
     try:
-        if not args.gds.is_file():
-            raise ExtractionError(f"{args.gds} is missing: run make layout")
-        ports = schematic_ports(args.schematic)
-        raw = magic_extract(args.gds, args.out.parent / "extract")
-        text, fingers, shorted, devices = merge(raw, ports)
+        if not gds.is_file():
+            raise ExtractionError(f"{gds} is missing: run make layout")
+        ports = schematic_ports(schematic, cell)
+        raw = magic_extract(gds, out.parent / "extract" / cell, cell)
+        text, fingers, shorted, devices = merge(raw, ports, cell)
     except ExtractionError as error:
         sys.exit(f"extract: {error}")
-    header = (f"* {CELL} extracted by Magic from {args.gds.name} (capacitance only), written by layout/extract.py;\n"
+    header = (f"* {cell} extracted by Magic from {gds.name} (capacitance only), written by layout/extract.py;\n"
               f"* {fingers} transistor fingers and dummies: {shorted} dummies with all four terminals on one net\n"
               f"* left out, the rest merged into {devices} devices\n")
-    args.out.write_text(header + text)
-    print(f"extract: wrote {args.out}, {fingers} fingers: {shorted} shorted dummies left out, {devices} devices")
+    out.write_text(header + text)
+    print(f"extract: wrote {out}, {fingers} fingers: {shorted} shorted dummies left out, {devices} devices")
 
 
 if __name__ == "__main__":

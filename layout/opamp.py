@@ -1,12 +1,11 @@
 """Opamp layout"""
 
 import math
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import gdstk
+
+from common import M1, M2, M3, M4, Drawing, guarded, magic_cells, shapes, snap, write
 
 # Device sizes as in circuits/opamp.spice: model, total w and l (um), terminals d g s b
 MOS = {
@@ -87,16 +86,7 @@ SIDES = {
 MIRRORED = {"inp": "inn", "mid_n": "mid_p", "outp": "outn", "sense_n": "sense_p", "sa2": "sb2"}
 POWER = {"vdd", "vss"}
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "layout"
-
-# GDS layers
-M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-M3_LABEL = (70, 5)
-BOUNDARY = (235, 4)
-
 # Wiring, um
-GRID = 0.005
 LINE = 0.4
 LEVEL = 0.8
 ROW_GAP = 2.0
@@ -104,61 +94,6 @@ BESIDE_GAP = 3.0
 TRUNK = 0.5
 POWER_TRUNK = 2.0
 TRUNK_GAP = 0.45
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-class Drawing:
-    """Shapes of the top cell, and the second-metal lines that are later stretched to the trunks."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.lines = []
-        self.shift, self.side = 0.0, None
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0 + self.shift), snap(x1 + self.shift)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, width, height):
-        x, y = snap(x), snap(y)
-        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via1(self, x, y, across=False):
-        self.box(M1, x, y, *((0.32, 0.26) if across else (0.26, 0.32)))
-        self.box(VIA1, x, y, 0.15, 0.15)
-        self.box(M2, x, y, 0.32, 0.32)
-
-    def via2(self, x, y):
-        self.box(M2, x, y, 0.37, 0.28)
-        self.box(VIA2, x, y, 0.2, 0.2)
-        self.box(M3, x, y, 0.37, 0.37)
-
-    def via3(self, x, y):
-        self.box(M3, x, y, 0.38, 0.38)
-        self.box(VIA3, x, y, 0.2, 0.2)
-        self.box(M4, x, y, 0.38, 0.38)
-
-    def line(self, net, y, xs, height=LINE):
-        self.lines.append((net, y, min(xs) + self.shift, max(xs) + self.shift, height, self.side))
-
-    def riser(self, x, y0, level_y):
-        self.via1(x, y0)
-        self.via2(x, y0)
-        self.via2(x, level_y)
-        self.rect(M3, x - 0.185, min(y0, level_y) - 0.185, x + 0.185, max(y0, level_y) + 0.185)
-
-
-def shapes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return found
 
 
 def fingers(spec):
@@ -204,41 +139,6 @@ def wired():
     return nets | {net for row in rows for net in row if sum(net in other for other in rows) > 1}
 
 
-def magic_cells(specs):
-    """Have Magic's device generators write one GDS file for each spec, and read them in."""
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("layout: PDK_ROOT is not set")
-    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    folder = BUILD / "cells"
-    folder.mkdir(parents=True, exist_ok=True)
-    script = ["proc generate {name device params} {",
-              "    load $name -silent",
-              "    box values 0 0 0 0",
-              "    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]",
-              "    gds write $name.gds",
-              "}"]
-    for name, device, params in specs:
-        values = " ".join(f"{key} {value}" for key, value in params.items())
-        script.append(f"generate {name} {device} {{{values}}}")
-        (folder / f"{name}.gds").unlink(missing_ok=True)
-    script.append("quit -noprompt")
-    (folder / "generate.tcl").write_text("\n".join(script) + "\n")
-
-    print(f"layout: generating {len(specs)} device cells with Magic")
-    with open(folder / "magic.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "generate.tcl"],
-                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
-    cells = {}
-    for name, _, _ in specs:
-        path = folder / f"{name}.gds"
-        if not path.exists():
-            sys.exit(f"layout: Magic wrote no {path.name}, see {folder / 'magic.log'}")
-        cell = gdstk.read_gds(str(path)).top_level()[0]
-        # drop the generator's boundary, which Magic reports as redefined once the cells are flattened
-        cells[name] = cell.filter([BOUNDARY])
-    return cells
-
-
 class Row:
     """One generated multi-finger device in its guard ring. Every unit is two fingers with an outer
     stripe on each side and an inner one between them."""
@@ -248,10 +148,7 @@ class Row:
         self.finger, self.units, (self.model, self.length) = fingers(spec)
         self.order = pattern(self.pairs, self.singles, self.units)
         self.cell_name = f"opamp_{self.name}"
-        # ring contacts on the top and bottom sides only: with the side arrays too, the arrays'
-        # corner contacts come closer than the contact spacing
-        self.params = {"w": self.finger, "l": self.length, "nf": 2 * len(self.order), "guard": 1,
-                       "viagb": 100, "viagt": 100}
+        self.params = guarded({"w": self.finger, "l": self.length, "nf": 2 * len(self.order)})
 
     def terminals(self, device):
         drain, gate, source, bulk = MOS[device][3].split()
@@ -341,8 +238,7 @@ class Resistors:
         if any(segments % 2 for _, segments, _ in chains):
             sys.exit(f"layout: resistor row {name} needs even chains, to have both ends on top")
         self.cell_name = f"opamp_{name}_resistors"
-        self.params = {"w": SEGMENT["w"], "l": SEGMENT["l"], "nx": self.count + 4, "guard": 1,
-                       "viagb": 100, "viagt": 100}
+        self.params = guarded({"w": SEGMENT["w"], "l": SEGMENT["l"], "nx": self.count + 4})
 
     def measure(self, cell):
         metal = shapes(cell, M1)
@@ -454,7 +350,6 @@ def allocate_trunks(drawing, caps, inner):
 
 
 def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
     rows = [Row(spec) for spec in ROWS]
     resistors = [Resistors(name, chains) for name, chains in CHAINS.items()]
     sizes = sorted(set(CAP.values()))
@@ -462,7 +357,7 @@ def main():
     specs = [(row.cell_name, f"sky130_fd_pr__{row.model}", row.params) for row in rows]
     specs += [(block.cell_name, f"sky130_fd_pr__res_high_po_{kind}", block.params) for block in resistors]
     specs += [(f"opamp_cap{index}", "sky130_fd_pr__cap_mim_m3_1", {"w": side, "l": side}) for index, side in enumerate(sizes)]
-    generated = magic_cells(specs)
+    generated = magic_cells("opamp", specs)
 
     library = gdstk.Library("opamp")
     top = gdstk.Cell("opamp")
@@ -528,12 +423,9 @@ def main():
     # port labels on the trunks
     for net in PORTS:
         y = (min(spans[net]) + max(spans[net])) / 2
-        top.add(gdstk.Label(net, (snap(trunks[net][0]), snap(y)), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+        drawing.label(net, trunks[net][0], y)
 
-    path = BUILD / "opamp.gds"
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: wrote {path.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    write(library, top, "opamp")
 
 
 if __name__ == "__main__":
