@@ -126,8 +126,11 @@ The model's small-signal response is close but not exact. At tt the filter with 
 records that use the model give bandwidths as changes from the model's own figure at the trim temperature.
 
 The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
-delivers another current leaves the model behind, and the planted fault ``sum_bias_one_finger``
-(SUM's bias mirror drawn with one finger of three) makes the row fail by that route.
+delivers another current leaves the model behind, and the planted fault ``sum_bias_on_int3``
+(SUM's bias pin wired to INT3's bias line, so that the two share one 10 uA output) makes the row fail
+by that route: 6.4 dB at ff_hot, with the transistor filter at -54.1 dBc and the model at -60.5 dBc
+(``signoff sim signoff/lowpass.toml model --corner ff_hot`` on a copy with the patch applied, extracted
+opamp and the other blocks as schematics).
 
 IM3 against amplitude
 ---------------------

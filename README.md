@@ -102,8 +102,8 @@ project, and each must make its row fail:
 | Fault | Where | What goes wrong | Row that catches it |
 |---|---|---|---|
 | `no_sum_phase_lead` | circuit (filter) | SUM loses the phase-lead capacitors beside its resistors | `loop_phase_margin` |
-| `bank_tie_on_mode_gate` | circuit (cap_bank) | the second bank's mode tie is driven from the mode switch's gate line, so in the 5 MHz mode a resistor sits across each integrator | `half_bw_ratio` |
-| `sum_bias_one_finger` | circuit (bias) | SUM's bias mirror is drawn with one finger of three, so the filter leaves the opamp model fitted at 10 uA | `model_agreement` |
+| `bank_tie_on_mode_gate` | circuit (filter) | the six second-bank instances take the mode gate line on their mode tie pin, so in the 5 MHz mode a switch resistance sits across each integrator | `half_bw_ratio` |
+| `sum_bias_on_int3` | circuit (filter) | SUM's bias pin is wired to INT3's bias line, so the two opamps share 10 uA and the filter leaves the opamp model fitted at 10 uA | `model_agreement` |
 | `ff_well_on_vdd` | layout (opamp) | the feedforward pair's n-well and guard ring are tied to vdd instead of its source | LVS (`signoff/opamp.toml`) |
 | `late_strobe` | logic (trim_sar) | the comparator is strobed one cycle late, after 150 ns of integration | `logic_bench` |
 
