@@ -130,10 +130,13 @@ def magic_cells(block, specs):
 
 
 def write(library, top, name):
-    """Write the library to build/layout/NAME.gds and print the top cell's size."""
+    """Write the top cell and the cells that it uses to build/layout/NAME.gds, and print its size."""
     BUILD.mkdir(parents=True, exist_ok=True)
     path = BUILD / f"{name}.gds"
-    library.write_gds(str(path))
+    # leave out generated cells that this top cell does not place, which would be top cells too
+    used = gdstk.Library(library.name, unit=library.unit, precision=library.precision)
+    used.add(top, *top.dependencies(True))
+    used.write_gds(str(path))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: wrote {path.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return path
