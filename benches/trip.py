@@ -29,7 +29,9 @@ REFINE = (8, 10)
 
 # A first window far below the trip, so that every window that counts follows a low decision. The
 # comparator remembers its last decision by a fraction of a millivolt, which is the size of the
-# finest step, and the first window after power-up would otherwise follow none.
+# finest step, and the first window after power-up would otherwise follow none. Its auto-zero ends
+# 25 ns before its strobe, as in the trim; the drawn comparator, strobed 5 ns after auto-zero,
+# decided high on a residue 55 mV below the reference at ss_cold.
 WARM_UP = -20e-9
 
 
@@ -49,7 +51,8 @@ def sweep_deck(env, code, offsets):
         release = FIRST_RELEASE + k * PERIOD
         strobe_rise = release + WINDOW + offset
         reset += [(release, 0), (strobe_rise + STROBE_HIGH, 1)]
-        az += [(release + AZ_FALL, 0), (strobe_rise + AZ_RISE, 1)]
+        # auto-zero ends at least as long before the strobe as in the trim's own window
+        az += [(min(release + AZ_FALL, strobe_rise - (WINDOW - AZ_FALL)), 0), (strobe_rise + AZ_RISE, 1)]
         strobe += [(strobe_rise, 1), (strobe_rise + STROBE_HIGH, 0)]
     return replica_deck(env, f"trip sweep, code {code}", code, pwl(reset, vdd, 1), (pwl(az, vdd, 1), pwl(strobe, vdd)),
                         "v(rep_reset) v(comp_strobe) v(comp_out) v(rep_outp) v(rep_outn) v(vrefp) v(vrefn)",
