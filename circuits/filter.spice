@@ -116,7 +116,8 @@ xc42n x2n s4p sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85
 xc43p x3p s4p sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 xc43n x3n s4n sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
-* estimated wire loads
+* estimated wire loads of the routing between blocks, which is not drawn yet; the drawn cells'
+* own wiring is in their extracted netlists
 * Summing nodes run to both banks; outputs run to both banks, the next stage and the SUM inputs.
 cw_s1p s1p vss 25f
 cw_s1n s1n vss 25f

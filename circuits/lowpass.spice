@@ -13,7 +13,8 @@ xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 fcode0 fcode1 fcode2 fcode3 fcode4
 xreplica vrefp vrefn rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd vss replica
 xcomp rep_outp rep_outn vrefp vrefn comp_az comp_strobe comp_out ib_cmp vdd vss comparator
 
-* estimated wire loads
+* estimated wire loads of the routing between blocks, which is not drawn yet; the drawn cells'
+* own wiring is in their extracted netlists
 * The vref string and the replica outputs cross the macro to the comparator.
 cw_vrefp vrefp vss 60f
 cw_vrefn vrefn vss 60f

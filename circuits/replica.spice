@@ -55,7 +55,8 @@ xsvpp vcm reset_b outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 xsvnn vcm reset_on outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsvnp vcm reset_b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
+* estimated wire loads of the routing between blocks, which is not drawn yet; the drawn cells'
+* own wiring is in their extracted netlists
 cw_sp sp vss 15f
 cw_sn sn vss 15f
 cw_outp outp vss 30f

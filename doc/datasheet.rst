@@ -472,19 +472,89 @@ The differential output noise integrated from 0.1 to 20 MHz is 286 uV rms at tt 
 stays and the band halves. The density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 95 nV/sqrt(Hz)
 near 9 MHz, at the complex pole pair, before the response rolls off.
 
-Opamp layout
-------------
+Layout and area
+---------------
+
+The opamp, both trim arrays, the trim comparator and the bias cell are drawn, each passes DRC, LVS
+and its own rows in a sign-off configuration of its own, and the filter's benches simulate their
+extracted netlists. The switch drivers, the parents and the top level are schematics, so the
+macro's area is an estimate built on the drawn cells. The table is printed by ``make area``
+(``tools/area.py`` on the schematics and the GDS files in ``build/layout/``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell (um)
+     - Area (um2)
+     - In the filter core
+     - In the macro
+   * - Opamp
+     - 99.6 by 280.2
+     - 27,915
+     - 4
+     - 5
+   * - Capacitor array (``cap_array``)
+     - 105.4 by 93.8
+     - 9,883
+     - 6
+     - 8
+   * - Mode bank (``cap_bank``)
+     - 105.4 by 93.8
+     - 9,883
+     - 6
+     - 6
+   * - Trim comparator
+     - 119.2 by 271.0
+     - 32,314
+     - 0
+     - 1
+   * - Bias cell
+     - 148.2 by 81.1
+     - 12,028
+     - 0
+     - 1
+   * - Array switch drivers (schematic, counted with the transistors below)
+     - not drawn
+     - not drawn
+     - 11
+     - 16
+
+Around the drawn cells, ``tools/area.py`` estimates each undrawn device: a resistor segment takes
+the footprint of one column of the opamp's drawn resistor row (about 30 um2), a MIM capacitor its
+plate with 1 um all round, a transistor twice its fingers' area with contacts. Wiring is taken as
+40 % on top of the sum, a figure of hand-drawn analog layout and not a measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Filter core (um2)
+     - Macro (um2)
+   * - Drawn cells
+     - 230,261
+     - 322,285
+   * - Resistors (estimate)
+     - 6,220 (210 segments)
+     - 7,641 (258 segments)
+   * - Capacitors and transistors outside the drawn cells (estimate)
+     - 5,092
+     - 5,970
+   * - Wiring (estimate, 40 %)
+     - 96,629
+     - 134,358
+   * - Total
+     - 338,202 (about 0.34 mm2)
+     - 470,253 (about 0.47 mm2)
 
 .. image:: opamp_layout.png
 
-The opamp is 99.6 um by 280.2 um. It passes DRC and LVS in ``signoff/opamp.toml``, which also
-holds its common-mode loops to 45 degrees on the extraction alone (69.7 degrees worst, tt). The
-layout document describes its matching.
+The opamp's picture; the layout document shows every drawn cell and describes its matching.
 
 Plots
 -----
 
 Every plot on this page except the layout is made by ``make datasheet`` (``tools/datasheet.py``)
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
-PNG's text. The layout picture is made by ``make layout-png``. The PNGs are committed with their
+PNG's text. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

@@ -197,7 +197,9 @@ arithmetic and a first-order model before the change was built.
      - The second bank's plates are tied to the output like the first bank's (case 18), so an idle
        unit holds no charge and leaves only junctions.
      - Own rows ``passband_ripple`` (10 MHz mode, with the idle bank), ``half_passband_ripple``,
-       ``mode_change_differential`` and ``mode_change_common_mode``.
+       ``mode_change_differential`` and ``mode_change_common_mode``, and on the drawn banks the row
+       ``idle_load`` of ``signoff/cap_array.toml`` (at most 250 fF from the output side to vss and
+       the gate lines).
    * - 21
      - Removing the passband peak lowers f3 at a fixed code by about 3 %, while the replica's input
        resistor had been shortened to absorb the peak. The lowest mismatch sample at ff_hot would fall

@@ -31,7 +31,7 @@ The trim bench at ss_cold read 23.3 MHz at code 12 and 0.8 dB of attenuation at 
 filter opamps sat with their outputs at 1.59 V and their first-stage outputs at ground.
 
 Cause: the mechanism of the replica's lock-up above, through the filter's resistors. At ss_cold
-|Vth| of the PMOS input pair is 0.60 V, so an input common mode above about 0.9 V cuts the pair off,
+``|Vth|`` of the PMOS input pair is 0.60 V, so an input common mode above about 0.9 V cuts the pair off,
 and the fixed first-stage loads then hold the second-stage pair off.
 
 Fix: a PMOS source of 40 uA into each first-stage output, more than the 30 uA fixed load, with the
@@ -55,7 +55,7 @@ IM3 at ff_hot
 IM3 read -49.8 dBc at ff_hot against -73 dBc at tt, with the upper product at 6 MHz the worse.
 
 Cause: the feedforward pair's gates and drains sit at the same common mode, so its drains may swing
-above it by only |Vth| before the pair leaves saturation. At L 0.35 um and ff_hot that is 0.12 V,
+above it by only ``|Vth|`` before the pair leaves saturation. At L 0.35 um and ff_hot that is 0.12 V,
 less than the two-tone peak of 0.13 V per side.
 
 Fix: L 0.5 um (W 384 um) for the feedforward pair, which gives 0.21 V. IM3 reads -61.3 dBc at
@@ -221,7 +221,7 @@ transistor filter's IM3 within 2.8 dB at tt and 0.9 dB at ss_cold, but read -75.
 -57.7 dBc at ff_hot, 17.7 dB apart (``signoff sim`` of the model bench at each corner).
 
 Cause: at ff_hot the feedforward pair's source sits only 0.32 V above the output common mode,
-because |Vth| of the pfet is lowest there. In the output sweep with the inputs held, the output's
+because ``|Vth|`` of the pfet is lowest there. In the output sweep with the inputs held, the output's
 conductance rose by 15 % at 0.3 V difference and by 32 % at 0.4 V, against 1 % at tt. The device
 on the side whose output rises nears triode, and the tail current moves to the other side. The
 linear conductance had none of that.
@@ -296,7 +296,7 @@ Low-threshold auto-zero switches leaked at ff_hot
 With lvt auto-zero pfets the lag was -0.7 ns at ff_hot against -0.1 ns elsewhere, and the second
 stage's input sat 8 mV off the first stage's output.
 
-Cause: at ff_hot |Vth| of pfet_01v8_lvt is 0.12 V, and on the ramp the stage input swung to within
+Cause: at ff_hot ``|Vth|`` of pfet_01v8_lvt is 0.12 V, and on the ramp the stage input swung to within
 about 0.1 V of the off gate, so the switch conducted.
 
 Fix: minimum standard-threshold pfets.
@@ -363,7 +363,7 @@ so the crossings that pair ss with low passives or ff with high passives keep a 
 (``make trip``). The item stays open in ``signoff/pending``.
 
 Mismatch goal missed at tt and ss_cold after the replica's fixed units
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 With the 2.5 fixed units ``make mismatch`` read -3.7 % and +4.3 % at tt and -4.7 % and +5.6 % at
 ss_cold for the mean and three sigma of 30 samples, outside the goal of 4 %, while every sample lay
@@ -376,3 +376,106 @@ Two codes a step apart give a sigma of half the step; within one code the sigma 
 Fix: none yet. By an estimate from the same runs, no single centring of the replica keeps all three
 corners far enough from a boundary with a step of 2 to 3.3 % and a trip sigma of about 0.3 code.
 The goal stays open in ``signoff/pending`` as ``trim_mismatch_corners``.
+
+Bias cell's first metal at the row ends and on small gates
+-----------------------------------------------------------
+
+The first drawing of the bias cell failed DRC on first-metal spacing at the ends of each row and on
+first-metal area on the enable logic's cells.
+
+Cause: the via on the guard ring's corner and the dummy's tie to the ring left a 0.07 um notch above
+the ring, and an unused top gate contact of a minimum device (0.29 by 0.23 um) is under the minimum
+area. The 3-finger and 13-finger mirror devices also could not interleave on a shared diffusion,
+because an odd finger count ends on a drain that the next device cannot share.
+
+Fix: the ring is tied to its net through the outer dummies' own metal, every top gate contact is
+widened to 0.32 by 0.26 um, and every mirror, cascode and source finger is drawn on a diffusion of
+its own, with the schematic's junctions changed to match. ``signoff run signoff/bias.toml`` then
+passed.
+
+Array code error from couplings to idle bottom plates
+-----------------------------------------------------
+
+The first drawn arrays missed both rows of ``signoff/cap_array.toml``. A floorplan with a stub and a
+track for every unit in every column gap, and buses 0.6 um apart, read 1.07 LSB of code error and
+323 fF of idle load at tt. A column-stripe floorplan (fixed units in the outer column pairs, bit 4
+beside them, bits 0 to 3 in the centre, bridged islands with one track each, buses 3 um apart) read
+0.32 to 0.42 LSB and 250 to 259 fF over the corners, against 0.25 LSB and 250 fF. The schematics
+read 0.006 LSB and 97 fF.
+
+Cause: a coupling from the a net (its bus and the switches' a stripes) to a bit's bottom plate
+appears between a and b while the bit is off, since an idle bottom plate is tied to b, and is
+shorted while the bit is on. The fixed part therefore read about 0.5 LSB too large against the bits,
+and the error was a slope across the codes. The idle load was the bank's in the 10 MHz mode, where
+the wiring from b and from the idle bottom plates to vss added about 160 fF to the switches'
+junctions.
+
+Fix: a fourth-metal tab from each bit unit's top plate over its own bottom plate (about 0.57 fF a
+unit from b to that plate, which counts while the bit is on), shields on b between the fixed units
+and bit 4 and between neighbouring buses, the corner spares on vss instead of b, and a shorter b
+line down the centre gap. Both cells then read 0.13 to 0.16 LSB and 235 to 244 fF (``signoff run
+signoff/cap_array.toml``). The tab first came 0.3 um from the bottom plate's strip, which the rules
+allow only for fourth metal under 3 um wide, and was moved to 0.4 um.
+
+Drawn arrays moved the trim off centre
+--------------------------------------
+
+With the drawn arrays of 4.41 um units in the filter, the search at tt ended at code 8 instead of
+11 and ss_cold at code 0, the end of the array (``signoff sim signoff/lowpass.toml trim``).
+
+Cause: the extracted unit is 44.8 fF at tt against the schematic's 41.6 fF, because the drawing adds
+about 2.5 fF of fringe from each top plate to its own bottom plate and the bit units' tabs add
+about 0.5 fF more.
+
+Fix: the drawn unit is cut to 4.24 um and the bank's half unit to 2.70 um, which read 41.56 fF and
+0.50 unit on the extraction (``signoff run signoff/cap_array.toml``). The search then ended at
+codes 11, 2 and 23 at tt, ss_cold and ff_hot, as with the schematic arrays.
+
+5 MHz ratio above its limit with the drawn banks
+------------------------------------------------
+
+The row ``half_bw_ratio`` read 0.5126 at ss_cold, 0.5075 at tt and 0.5043 at ff_hot with the drawn
+arrays, against 0.49 to 0.51.
+
+Cause: in the 10 MHz mode the idle bank's drawn load on each integrator output (about 237 fF against
+97 fF on the schematic) slows the opamps, so the 10 MHz f3 falls short of twice the 5 MHz one, most
+at the slow corner.
+
+Fix: two more half units in opposite corners of the bank's grid, on its fixed part, which reads
+29.4 units against the first bank's 28.5 with its half unit. A trial with two schematic MIMs in
+their place read 0.5041, 0.5018 and 0.5001. The drawn bank reads 0.5051, 0.5024 and 0.5005 (``signoff sim
+signoff/lowpass.toml trim --corner CORNER`` with every leaf block drawn).
+
+Drawn comparator behind the replica's ramp
+------------------------------------------
+
+With the first drawing of the comparator in the filter, ``make trip`` read a lag of 2.11 % of the
+window at tt (1.95 % at ff_hot, 2.16 % at ss_cold), against under 0.1 % with the schematic. The
+search tripped at 10.17 to 10.20 MHz, about 2 % high, and ended within the bandwidth limits at
+10.08 MHz (tt, code 10), 10.22 MHz (ss_cold, code 1) and 10.08 MHz (ff_hot, code 22).
+
+Cause: each preamplifier output carried about 49 fF (stage 1) and 54 fF (stage 2) of wiring beside
+its 27 or 21 kOhm load: the capacitor row lay below the switches, both loads of a stage shared one
+ring away from the pair, and every trunk ran the cell's height in the side channels.
+
+Fix: the bands follow the signal (plates, input capacitors, stage 1 between its loads, coupling
+capacitors, stage 2 between its loads), and the preamplifier nodes have short trunks beside their
+bands. The outputs then read 25 fF and 19 fF, and the lag 0.51 % (tt), 0.44 % (ss_cold) and 0.50 %
+(ff_hot), with the search's trip at 10.00, 9.99 and 10.02 MHz and its codes 10, 2 and 22 (``signoff
+sim signoff/lowpass.toml trip --corner CORNER``). The cell grew from 92.4 by 321.0 um to 119.2 by 271.0 um.
+
+Trip bench's first window strobed before the plates moved
+---------------------------------------------------------
+
+With the drawn comparator, ``make trip`` stopped at ss_cold and ff_hot (and, for the redrawn cell,
+at tt) with "the warm-up window -20 ns from the window decided high": the first decision after
+power-up read high on a residue about 70 mV below the reference.
+
+Cause: the bench ended auto-zero at its fixed time in every window, so the warm-up window, strobed
+20 ns early, came 5 ns after auto-zero ended. The drawn delay chain and phase logic move the outer
+plates later than that (13 ns at ss_cold on the first drawing), so the latch compared the reference
+with itself and kept the output's power-up state. The search's own windows end auto-zero 25 ns
+before the strobe and were not affected.
+
+Fix: the bench ends the warm-up window's auto-zero as long before its strobe as the trim does. The
+three corners then ran to the end.

@@ -258,6 +258,74 @@ Over the CI corners the trip spreads by 0.29 % (10.02 MHz at tt to 10.05 MHz at 
 every corner by 4.05 % (9.86 MHz at ss_cold_low to 10.27 MHz at ff_hot_high). The comparator's lag
 is under 0.1 % at every corner, so nearly all of the spread is the replica against the filter.
 
+With every leaf block drawn (the opamp, both arrays, the comparator and the bias cell extracted,
+capacitance only), ``make trip TRIP_JOBS=4`` on the design of this change took 13.8 minutes and read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Bandwidth at the code (MHz)
+     - ``lag_pct``
+     - ``release_mv``
+     - ``trip_bw_mhz``
+   * - tt
+     - 10
+     - 10.08
+     - 0.51
+     - 0.47
+     - 10.01
+   * - ss_cold
+     - 2
+     - 9.89
+     - 0.44
+     - 0.80
+     - 9.99
+   * - ff_hot
+     - 22
+     - 10.07
+     - 0.50
+     - 0.33
+     - 10.02
+   * - ff_hot at 1.7 V
+     - 23
+     - 9.91
+     - 0.32
+     - 0.56
+     - 9.99
+   * - ss_hot_high
+     - 0
+     - 10.10
+     - 0.28
+     - 0.96
+     - 10.17
+   * - ff_cold_low
+     - 27
+     - 9.75
+     - 0.46
+     - 0.40
+     - 9.83
+   * - ss_cold_low
+     - 28
+     - 9.76
+     - 0.17
+     - 0.81
+     - 9.79
+   * - ff_hot_high
+     - 0
+     - 9.63
+     - 0.69
+     - 0.22
+     - 10.25
+
+Over the CI corners the trip spreads by 0.26 % (9.99 MHz at ss_cold to 10.02 MHz at ff_hot), and
+over every corner by 4.60 % (9.79 MHz at ss_cold_low to 10.25 MHz at ff_hot_high); the replica alone
+spreads by 0.20 % and 4.11 %. The drawn comparator decides 0.17 to 0.69 % of the window after the
+replica's crossing, against under 0.1 % with the schematic; its first drawing read about 2 %
+("Design failures", section "Drawn comparator behind the replica's ramp"). The drawn arrays moved
+the codes by one at tt and ss_cold, and ff_cold_low and ss_cold_low now end at 9.75 and 9.76 MHz.
+
 At ff_hot_high and ss_hot_high the search ends at code 0. At ff_hot_high the replica is still slower
 than the window at code 0 (``trip_window_ns`` 104.9), so the array has run out there and the filter
 reads 9.62 MHz against a trip of 10.27 MHz. The replica's 2.5 fixed units (below) raised its
@@ -309,6 +377,7 @@ it leaves the fitted units as they are. The present design's rows are from the t
      - -1.21
      - +4.64
      - 9.56
+
 Before the lead capacitors the filter acted as if its arrays held fewer units than they do, because
 the opamps' excess phase peaked the response more at low codes, where the open bits loaded the
 integrator outputs. The replica acts as if it held more, which fits a fixed capacitance across its
@@ -335,7 +404,8 @@ standard-threshold gates that are nearly off at ss, 1.7 V and -40 C with the pla
 The attempts on this item are below. Attempts 1 and 2 changed the comparator alone, in copies
 of the project, measured with a ramp deck outside the project's benches at ss_cold_low and
 ff_cold_low. Attempt 3 changed the comparator and the replica together. Attempts 4 and 5 followed
-the filter's lead compensation, and attempt 5 is the present design. The last three columns are
+the filter's lead compensation, and attempt 5 is the present design, measured again with every
+leaf block drawn. The last three columns are
 from the trip bench (attempt 4 from its runs at the CI corners only).
 
 .. list-table::
@@ -391,6 +461,16 @@ from the trip bench (attempt 4 from its runs at the CI corners only).
      - -0.09 to 0.06
      - 0.22 to 0.96
      - 10.02 to 10.05 MHz (0.29 %) / 9.86 to 10.27 MHz (4.05 %)
+   * - attempt 5, every leaf block drawn, the comparator's first drawing
+     - the drawn arrays, comparator and bias cell extracted in the filter and the replica
+     - 1.95 to 2.16 (CI corners)
+     - 0.33 to 0.80 (CI corners)
+     - 10.17 to 10.20 MHz (0.30 %) / crossings not run
+   * - attempt 5, every leaf block drawn, the present comparator
+     - the comparator redrawn with short preamplifier wiring
+     - 0.17 to 0.69
+     - 0.22 to 0.96
+     - 9.99 to 10.02 MHz (0.26 %) / 9.79 to 10.25 MHz (4.60 %)
 
 In attempt 3 the comparator's outer plate switches are native nfets (nfet_03v3_nvt, about
 0.6 kOhm over the plates' range at every corner) beside low-threshold pfets, both preamplifier
@@ -409,6 +489,8 @@ case 17). The lead lowered the filter's f3 at a fixed code by more at low codes 
 which attempt 4 left as a 3.2 % spread over the CI corners. Attempt 5 adds fixed capacitance to the
 replica so that both scale alike with the code, and meets the goal over the CI corners (0.29 %). It
 misses it over the crossings (4.05 %), where the trip still rises with the RC product and the array
-runs out at ff_hot_high. The comparator's lag is under 0.1 % and the replica's held output under
-1 mV (0.25 % of the reference) at every corner, so what is left is how the filter and the replica
-scale with the array between corners of unlike RC products.
+runs out at ff_hot_high. With the schematic comparator its lag was under 0.1 %, and the replica's
+held output is under 1 mV (0.25 % of the reference) at every corner, so what is left is how the
+filter and the replica scale with the array between corners of unlike RC products. With every leaf
+block drawn the spread is 0.26 % over the CI corners and 4.60 % over every corner; the drawn
+comparator's lag of 0.17 to 0.69 % is larger but moves the corners nearly alike.

@@ -121,6 +121,7 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make im3-amplitude` | two tones at seven amplitudes on the fitted opamp model, tt and ff_hot, and the in-band IIP3 | `doc/model.rst` |
 | `make iip3-sweep` | two tones 1 MHz apart across each mode's passband on the fitted model, tt and ff_hot, the worst in-band IIP3 and the reference paper's figure of merit | `doc/model.rst` |
 | `make drift` | a search at 27 C, the code held at -40 and 85 C, on the fitted model | `doc/tester_procedure.rst` |
+| `make area` | the filter core's and the macro's area: drawn blocks from their GDS, the rest estimated from the schematics | `doc/datasheet.rst` |
 | `make datasheet` | the trim bench at every corner, IM3 and noise at tt, and the mismatch run's bandwidths | `doc/datasheet_*.png`, `doc/datasheet.rst` |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
@@ -177,8 +178,8 @@ replica's output is above the reference.
 | flow/ | trim_sar's configuration and constraints for the kit's OpenROAD flow |
 | benches/ | ngspice decks and Python command benches that signoff runs |
 | measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) and the model's fits |
-| layout/ | the opamp's gdstk script, its netlist for the filter's benches (`layout/extract.py`) and its picture script |
+| layout/ | one gdstk script per drawn block (opamp, cap_array with cap_bank, comparator, bias) and the helpers they share (`layout/common.py`), the extracted netlist for the filter's benches (`layout/extract.py`) and the picture script |
 | tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget, the model's records, the datasheet's plots |
 | tests/ | unit tests of the measurements, the trim_sar testbench, planted faults |
-| doc/ | the datasheet, the tester procedure, the opamp model, the design review table, the design failures met, crossings, matching and the opamp layout |
+| doc/ | the datasheet, the tester procedure, the opamp model, the design review table, the design failures met, crossings, matching and the drawn blocks' layouts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
