@@ -14,7 +14,7 @@ from benches.im3 import RECORD, SETTLE, TONES, two_tone_deck  # noqa: E402
 from benches.macro import input_common_mode  # noqa: E402
 from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.fit import slope, tanh_fit, triode_fit  # noqa: E402
+from measure.fit import slope, small_signal_tanh, triode_fit  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spectrum import im3_dbc  # noqa: E402
 
@@ -22,6 +22,7 @@ PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss".
 BIAS_CURRENT = 10e-6
 OUTPUT_COMMON_MODE = 0.75
 CAPACITANCE_FREQUENCY = 10e6
+SMALL_SIGNAL = 0.04
 OSDI = Path("build") / "model" / "opamp.osdi"
 
 
@@ -201,11 +202,11 @@ def fit(env, vicm, point):
     # transconductors
     sweep = table("dc_in.dat")
     vin = sweep["v-sweep"]
-    parameters["i1"], parameters["v1"], spread1 = tanh_fit(vin, sweep["i(emp)"] - sweep["i(emn)"])
-    parameters["iff"], parameters["vff"], spread_ff = tanh_fit(vin, sweep["i(eop)"] - sweep["i(eon)"])
+    parameters["i1"], parameters["v1"], spread1 = small_signal_tanh(vin, sweep["i(emp)"] - sweep["i(emn)"], SMALL_SIGNAL)
+    parameters["iff"], parameters["vff"], spread_ff = small_signal_tanh(vin, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
     sweep = table("dc_mid.dat")
     vmid = sweep["v-sweep"]
-    parameters["i2"], parameters["v2"], spread2 = tanh_fit(vmid, sweep["i(eop)"] - sweep["i(eon)"])
+    parameters["i2"], parameters["v2"], spread2 = small_signal_tanh(vmid, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
     parameters["g1"] = -slope(vmid, sweep["i(emp)"] - sweep["i(emn)"], 0.02)
     outcm = (point["outp"] + point["outn"]) / 2
     parameters["vsff"] = point["tailff"]

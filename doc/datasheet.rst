@@ -453,7 +453,9 @@ transistor benches, the paper's figure of merit, its equation (1), is:
 
 IIP3 is in dBm of the rms tone across 50 Ohm, as in the paper's comparison table, which gives
 0.25 fJ at 17 MHz and 0.3 fJ at 8.5 MHz for the reference design. The IIP3 comes from the model, and
-the noise, power and bandwidth from the extracted-opamp benches. Our noise in the 5 MHz mode is
+the noise, power and bandwidth from the extracted-opamp benches. The sweep, the drift record and
+the amplitude record on this page were made with the model's earlier fit, a tanh fitted to each
+whole sweep, and were not run again with the present one (opamp model document, section "Fit"). Our noise in the 5 MHz mode is
 integrated to 10 MHz, where the paper integrates to 20 MHz in both modes, which favours our 5 MHz
 figure a little. The power is the filter's own with the trim circuits off. The opamp model document
 gives the sweep.
@@ -556,5 +558,7 @@ Plots
 
 Every plot on this page except the layout is made by ``make datasheet`` (``tools/datasheet.py``)
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
-PNG's text. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
+PNG's text. The plots were last made on the circuits of 3888695, with the opamp drawn and the
+other leaf blocks as schematics, and were not made again with the arrays, the comparator and the
+bias cell drawn; the tables on this page are from the later CI run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

@@ -479,3 +479,23 @@ before the strobe and were not affected.
 
 Fix: the bench ends the warm-up window's auto-zero as long before its strobe as the trim does. The
 three corners then ran to the end.
+
+Model IM3 off by 3 dB at ss_cold with the drawn arrays
+------------------------------------------------------
+
+With every leaf block drawn, CI on 8429b54 failed the row ``model_agreement`` at ss_cold: the
+transistor filter read -84.6 dBc and the model filter -81.5 dBc, 3.03 dB apart against 3 dB. With
+the schematic arrays the same corner read -81.7 and -79.4 dBc, 2.22 dB (``signoff sim`` at ss_cold
+on a copy of ``signoff/lowpass.toml`` without the arrays' layout keys), and with the bias cell as a
+schematic it read 3.03 dB again, so the arrays made the difference. The planted fault
+``sum_bias_on_int3`` then could catch nothing, since its row failed without it.
+
+Cause: the model's tanh transconductors were fitted to the whole sweep, which left their
+third-order terms at zero 11 to 46 % above the opamp's at every corner. The model's own
+distortion was therefore too large by a near-fixed amount. The drawn arrays lowered the transistor
+filter's IM3 by 2.9 dB and the model filter's by 2.1 dB (why was not taken apart), so the same
+excess counted for more dB.
+
+Fix: each tanh takes its knee and peak from the sweep's first- and third-order terms within 40 mV
+of zero (``measure/fit.py``, ``small_signal_tanh``). The row then read 0.23, 1.62 and 2.49 dB at tt,
+ss_cold and ff_hot (``signoff sim signoff/lowpass.toml model --corner CORNER``).

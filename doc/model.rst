@@ -77,13 +77,22 @@ every pin and both mid nodes at that point with sources, and sweeps one source a
      - susceptances
      - every capacitance
 
-The tanh fits (``measure/fit.py``) use only the part of a sweep that is odd about zero, so offsets
-and even-order terms drop out. For each knee voltage the peak current is a linear least-squares
-answer, so the search runs over the knee alone. The drain factor keeps the sweep's slope within
-20 mV of zero exactly and fits only the bend. The bench writes the parameters and the fits' rms
-errors to ``model_parameters.json`` in its run folder. At every corner each tanh fits within 0.8 %
-of its peak, and the output sweep within 0.6 % (CI on e1499b4: at most 0.74 % and 0.55 %, both
-at ff_hot).
+The tanh fits (``measure/fit.py``, ``small_signal_tanh``) use only the part of a sweep that is odd
+about zero, so offsets and even-order terms drop out. Within 40 mV of zero the odd part is fitted
+by least squares with ``a1 v + a3 v^3 + a5 v^5``, and the tanh takes the knee and peak that give it
+the same first- and third-order terms: ``knee = sqrt(-a1 / (3 a3))`` and ``peak = a1 knee``. The
+filter's tones leave each opamp's inputs and mid nodes within a few tens of millivolts, where these
+two terms set the distortion. The drain factor keeps the sweep's slope within 20 mV of zero exactly
+and fits only the bend. The bench writes the parameters and the fits' rms errors over the whole
+sweep to ``model_parameters.json`` in its run folder.
+
+The fit gives up the large-signal shape for this. A tanh fitted to the whole sweep (the earlier
+fit) stays within 0.8 % of every sweep but has a third-order term 11 to 46 % too large at zero and
+a slope 2 to 4 % too large. The present fit's peak currents are 4 to 16 % above the earlier fit's,
+and its tanh stays within 2.5 to 6.6 % of the whole sweeps (``signoff sim signoff/lowpass.toml
+model --corner CORNER`` on this change). Records made with the model at large amplitudes (the
+upper rows of "IM3 against amplitude", the IIP3 sweep and the drift record below) were made with
+the earlier fit and were not run again with this one.
 
 Agreement
 ---------
@@ -101,29 +110,42 @@ corner.
      - IM3, transistors (dBc)
      - IM3, model (dBc)
      - Difference (dB)
+     - Earlier fit, every leaf block drawn (dB)
+     - Earlier fit, opamp drawn only (dB)
    * - tt
-     - 11
+     - 10
      - -77.2
-     - -76.7
+     - -77.4
+     - 0.23
+     - 0.55
      - 0.52
    * - ss_cold
      - 2
-     - -81.6
-     - -79.4
+     - -84.6
+     - -83.0
+     - 1.62
+     - 3.03
      - 2.21
    * - ff_hot
-     - 23
-     - -58.2
-     - -60.5
+     - 22
+     - -58.1
+     - -60.6
+     - 2.49
+     - 2.33
      - 2.33
 
-These are from CI's ``signoff run signoff/lowpass.toml`` on a clean clone of e1499b4. The model bench also ran at
-tt with the temperature at -40 and 85 C for the drift record below (``make drift`` on fafe36a):
-2.69 and 1.49 dB.
+The first five columns are from CI's ``signoff run signoff/lowpass.toml`` on a clean clone of
+CICOMMIT, with every leaf block drawn. The sixth is CI on 8429b54, the same circuits with the
+earlier fit, where the row failed at ss_cold ("Design failures", section "Model IM3 off by 3 dB
+at ss_cold with the drawn arrays"). The last is CI on e1499b4, with the opamp drawn and the other
+blocks as schematics (codes 11, 2 and 23). With the earlier fit the model bench also ran at tt
+with the temperature at -40 and 85 C for the drift record below (``make drift`` on fafe36a): 2.69
+and 1.49 dB.
 
-The model's small-signal response is close but not exact. At tt the filter with model opamps reads
-10.03 MHz at code 11, 1.2 % above the transistor filter's 9.91 MHz (``make drift`` and CI), so
-records that use the model give bandwidths as changes from the model's own figure at the trim temperature.
+The model's small-signal response is close but not exact. With the earlier fit, at tt the filter
+with model opamps read 10.03 MHz at code 11, 1.2 % above the transistor filter's 9.91 MHz (``make
+drift`` and CI), so records that use the model give bandwidths as changes from the model's own
+figure at the trim temperature.
 
 The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
 delivers another current leaves the model behind, and the planted fault ``sum_bias_on_int3``

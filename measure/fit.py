@@ -43,32 +43,27 @@ def odd_part(voltage, current):
     return positive, (np.interp(positive, voltage, current) - mirror) / 2
 
 
-def tanh_fit(voltage, current):
-    """Peak current and knee voltage of i = peak * tanh(v / knee), from a sweep symmetric about zero.
+def small_signal_tanh(voltage, current, span):
+    """Peak current and knee voltage of i = peak * tanh(v / knee) whose first- and third-order terms
+    at zero are the sweep's.
 
-    For each knee the peak is a linear least-squares answer, so the search runs over the knee alone:
-    a log grid first, then a golden-section refinement.
+    The odd part within +-span of zero is fitted by least squares with a1 v + a3 v^3 + a5 v^5. A tanh
+    has a1 = peak / knee and a3 = -a1 / (3 knee^2), so knee = sqrt(-a1 / (3 a3)) and peak = a1 knee.
+    The spread is the rms distance from the whole sweep's odd part, over its largest value.
     """
     positive, odd = odd_part(voltage, current)
-    if np.max(np.abs(odd)) <= 0:
-        raise MeasurementError("the sweep shows no odd current")
-
-    def residual(knee):
-        shape = np.tanh(positive / knee)
-        peak = float(np.dot(shape, odd) / np.dot(shape, shape))
-        return float(np.sum((odd - peak * shape) ** 2)), peak
-
-    knees = np.geomspace(positive[0] / 20, positive[-1] * 20, 200)
-    errors = [residual(knee)[0] for knee in knees]
-    best = int(np.argmin(errors))
-    if best in (0, len(knees) - 1):
-        raise MeasurementError("the knee lies outside the sweep; widen or narrow the sweep")
-
-    knee = _refine(lambda knee: residual(knee)[0], knees[best - 1], knees[best + 1])
-    error, peak = residual(knee)
-    if peak <= 0:
-        raise MeasurementError("the fitted peak current is not positive; check the sweep's sign")
-    spread = float(np.sqrt(error / len(positive)) / np.max(np.abs(odd)))
+    inside = positive <= span
+    if np.count_nonzero(inside) < 6:
+        raise MeasurementError(f"fewer than 6 points of the sweep's positive half within {span:g} V of zero")
+    x = positive[inside]
+    a1, a3, _ = np.linalg.lstsq(np.vstack([x, x ** 3, x ** 5]).T, odd[inside], rcond=None)[0]
+    if a1 <= 0:
+        raise MeasurementError("the sweep's slope at zero is not positive; check the sweep's sign")
+    if a3 >= 0:
+        raise MeasurementError("the sweep does not compress at zero, so no tanh matches it")
+    knee = float(np.sqrt(-a1 / (3 * a3)))
+    peak = float(a1 * knee)
+    spread = float(np.sqrt(np.mean((odd - peak * np.tanh(positive / knee)) ** 2)) / np.max(np.abs(odd)))
     return peak, knee, spread
 
 

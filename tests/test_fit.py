@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import inner_nets, model_netlist, probe_netlist  # noqa: E402
-from measure.fit import drain_factor, odd_part, slope, tanh_fit, triode_fit  # noqa: E402
+from measure.fit import drain_factor, odd_part, slope, small_signal_tanh, triode_fit  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
 SWEEP = np.linspace(-0.4, 0.4, 161)
@@ -16,22 +16,42 @@ SWEEP = np.linspace(-0.4, 0.4, 161)
 
 def test_tanh_recovered():
     current = 120e-6 * np.tanh(SWEEP / 0.115)
-    peak, knee, spread = tanh_fit(SWEEP, current)
-    assert peak == pytest.approx(120e-6, rel=1e-4)
-    assert knee == pytest.approx(0.115, rel=1e-4)
-    assert spread < 1e-6
+    peak, knee, spread = small_signal_tanh(SWEEP, current, 0.04)
+    assert peak == pytest.approx(120e-6, rel=1e-3)
+    assert knee == pytest.approx(0.115, rel=1e-3)
+    assert spread < 1e-3
+
+
+def test_tanh_takes_the_terms_at_zero():
+    # a1 = 1 mS and a3 / a1 = -20 per V^2: knee sqrt(1 / 60) V and peak 1 mS times the knee, however
+    # the curve goes on beyond the span
+    current = np.where(np.abs(SWEEP) <= 0.1, 1e-3 * SWEEP - 20e-3 * SWEEP ** 3, 0.5e-3 * np.tanh(SWEEP / 0.02))
+    peak, knee, spread = small_signal_tanh(SWEEP, current, 0.04)
+    assert knee == pytest.approx(np.sqrt(1 / 60), rel=1e-3)
+    assert peak == pytest.approx(1e-3 * np.sqrt(1 / 60), rel=1e-3)
+    assert spread > 0.05
 
 
 def test_tanh_ignores_offset_and_even_terms():
     current = 5e-6 + 560e-6 * np.tanh(SWEEP / 0.16) + 2e-3 * SWEEP ** 2
-    peak, knee, _ = tanh_fit(SWEEP, current)
+    peak, knee, _ = small_signal_tanh(SWEEP, current, 0.04)
     assert peak == pytest.approx(560e-6, rel=1e-3)
     assert knee == pytest.approx(0.16, rel=1e-3)
 
 
 def test_tanh_of_inverted_sweep_fails():
     with pytest.raises(MeasurementError, match="not positive"):
-        tanh_fit(SWEEP, -120e-6 * np.tanh(SWEEP / 0.115))
+        small_signal_tanh(SWEEP, -120e-6 * np.tanh(SWEEP / 0.115), 0.04)
+
+
+def test_tanh_of_expanding_sweep_fails():
+    with pytest.raises(MeasurementError, match="does not compress"):
+        small_signal_tanh(SWEEP, 1e-3 * SWEEP + 5e-3 * SWEEP ** 3, 0.04)
+
+
+def test_tanh_span_without_points_fails():
+    with pytest.raises(MeasurementError, match="fewer than 6 points"):
+        small_signal_tanh(SWEEP, 120e-6 * np.tanh(SWEEP / 0.115), 0.01)
 
 
 def test_garbled_sweeps_fail():
@@ -39,20 +59,15 @@ def test_garbled_sweeps_fail():
     garbled = current.copy()
     garbled[40] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
-        tanh_fit(SWEEP, garbled)
+        small_signal_tanh(SWEEP, garbled, 0.04)
     with pytest.raises(MeasurementError, match="equal-length"):
-        tanh_fit(SWEEP, current[:-1])
+        small_signal_tanh(SWEEP, current[:-1], 0.04)
     with pytest.raises(MeasurementError, match="rise"):
-        tanh_fit(SWEEP[::-1], current)
+        small_signal_tanh(SWEEP[::-1], current, 0.04)
     with pytest.raises(MeasurementError, match="symmetric"):
-        tanh_fit(SWEEP + 0.1, current)
-    with pytest.raises(MeasurementError, match="no odd current"):
-        tanh_fit(SWEEP, np.ones_like(SWEEP))
-
-
-def test_knee_outside_sweep_fails():
-    with pytest.raises(MeasurementError, match="knee"):
-        tanh_fit(SWEEP, 1e-3 * SWEEP)
+        small_signal_tanh(SWEEP + 0.1, current, 0.04)
+    with pytest.raises(MeasurementError, match="not positive"):
+        small_signal_tanh(SWEEP, np.ones_like(SWEEP), 0.04)
 
 
 def test_odd_part():

@@ -26,13 +26,16 @@ second capacitor bank to every integrator and halves the bandwidth to 5 MHz with
 
 ## Results
 
-The opamp is drawn (`layout/opamp.py`, described in `doc/layout.rst`) and passes its own sign-off,
-`signoff/opamp.toml`, on Magic's extracted netlist. In `signoff/lowpass.toml` the opamp has its
-layout key, so every bench of the filter simulates the drawn opamp (capacitance only) in the filter
-and the replica, through Magic's extraction with each array's fingers merged into one device
-(`layout/extract.py`; `doc/layout.rst` compares the two netlists). The other blocks are schematics
-with estimated wire loads. The figures below are from CI, `signoff run signoff/lowpass.toml` on a
-clean clone of e1499b4, 2026-12-24.
+Every leaf block but the array switch drivers is drawn: the opamp, the capacitor array and the
+mode bank, the trim comparator and the bias cell, each by a gdstk script under `layout/`
+(`doc/layout.rst`). Each passes a sign-off of its own (`signoff/opamp.toml`, `signoff/cap_array.toml`,
+`signoff/comparator.toml`, `signoff/bias.toml`): DRC, LVS, a capacitance-only extraction and its own
+rows on Magic's extracted netlist. In `signoff/lowpass.toml` every drawn block has its layout key,
+so every bench of the filter simulates the drawn cells (capacitance only) in the filter and the
+replica, through Magic's extraction with each array's fingers merged into one device
+(`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
+drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
+figures are from CI, `signoff run` on each configuration on a clean clone of CICOMMIT, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
