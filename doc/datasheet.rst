@@ -69,11 +69,13 @@ Performance
 
 Each figure is the worst over the corners named, with the corner where it occurs. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V,
-85 C, resistors and capacitors low). "Extracted opamp" means the filter with the drawn opamp's
-extraction (capacitance only) in all five opamps and the other blocks as schematics with
-estimated wire loads. "Model" means the Verilog-A opamp in all four filter opamps. A run named
-"CI" is ``signoff run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a
-clean clone of e1499b4 (2026-12-24).
+85 C, resistors and capacitors low). "Extracted leaf blocks" means the filter and the replica with
+the extractions (capacitance only) of every drawn leaf block: the five opamps, the fourteen arrays
+and banks, the comparator and the bias cell. The array switch drivers, the parents and the routing
+between blocks are schematics with estimated wire loads. "Model" means the Verilog-A opamp in all
+four filter opamps, around the same extracted arrays and bias cell. A run named "CI" is ``signoff
+run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a clean clone of
+CICOMMIT (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -88,91 +90,91 @@ clean clone of e1499b4 (2026-12-24).
      - 9.4 to 10.6 MHz
      - 9.91 to 10.08 MHz
      - tt and ss_cold, ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
      - 9.88 to 10.20 MHz
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
      - 9.88 to 10.29 MHz
      - ss_cold, ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Attenuation at 20 MHz, relative to DC
      - at least 28 dB
      - 37.6 dB
      - ss_cold
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Bandwidth error before trim (code 12)
      - reported
      - -24.9 to +28.8 %
      - ss_cold, ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
      - 59.2 deg
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
      - 69.6 deg
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
      - 58.2 deg
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Common-mode error 2 us after a 1 us supply ramp
      - at most 50 mV
      - 1.46 mV
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - IM3, tones at 4 and 5 MHz, 150 mV peak differential each
      - at most -50 dBc
      - -58.2 dBc
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - IM3 at tt (stretch)
      - at most -60 dBc
      - -77.2 dBc
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Output noise, 0.1 to 20 MHz
      - at most 500 uV rms
      - 286 uV
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Supply current, trim circuits off
      - at most 6 mA
      - 3.12 mA
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Output offset, sigma of 30 samples (stretch)
      - at most 5 mV
      - 3.11 mV
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Model IM3 against the transistors
      - within 3 dB
      - 2.33 dB
      - ff_hot
-     - model and extracted opamp
+     - model and extracted leaf blocks
      - CI
    * - trim_sar testbench failures
      - 0
@@ -208,19 +210,19 @@ clean clone of e1499b4 (2026-12-24).
      - at least 45 deg
      - 69.7 deg
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3 (project's own row)
      - at most 0.7 dB
      - 0.61 dB
      - ss_cold
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
      - 30.7 to 37.3 ns
      - ss_cold, ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
 
 The 5 MHz mode is held by the project's own rows, at the code that the search found for the
@@ -239,73 +241,73 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - 4.7 to 5.3 MHz
      - 4.99 to 5.04 MHz
      - tt, ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Bandwidth, 8 mismatch samples
      - 4.7 to 5.3 MHz
      - 4.98 to 5.13 MHz
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Bandwidth over the 10 MHz mode's, same code
      - 0.49 to 0.51
      - 0.500 to 0.507
      - ff_hot, ss_cold
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Attenuation at 10 MHz, relative to DC
      - at least 28 dB
      - 39.1 dB
      - ss_cold
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3
      - at most 0.7 dB
      - 0.58 dB
      - ss_cold
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
      - 61.1 to 67.7 ns
      - ss_cold, tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
      - 58.6 deg
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
      - 69.1 deg
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
      - 58.2 deg
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI
    * - IM3, tones at 2 and 2.5 MHz, 150 mV peak differential each
      - at most -50 dBc
      - -61.1 dBc (-80.9 dBc at tt)
      - ff_hot
-     - extracted opamp
+     - extracted leaf blocks
      - CI (tt and ff_hot only)
    * - Output noise, 0.1 to 10 MHz
      - at most 500 uV rms
      - 196 uV
      - tt
-     - extracted opamp
+     - extracted leaf blocks
      - CI (tt only)
    * - Differential and common-mode output 2 us after half_bw changes, inputs quiet
      - within 10 mV of final
      - under 0.001 mV
      - every corner, codes 0 and 31
-     - extracted opamp
+     - extracted leaf blocks
      - CI
 
 Frequency response
@@ -367,7 +369,7 @@ ff_hot (CI). The search then settles at these codes:
      - 23 (6), 24 (2)
      - 9.88 to 10.13 MHz
 
-All from CI, on the extracted opamp. The counts of samples at each code are in parentheses. A
+All from CI, on the extracted leaf blocks. The counts of samples at each code are in parentheses. A
 sample whose search ends one code below the nominal part's reads 2.8 to 3.7 % higher, and one that
 ends one code above reads 2.0 % lower, because a step of the array is one unit in 28.5 plus the
 code. In the 5 MHz mode the same samples read 4.95 to 5.21 MHz.
@@ -396,9 +398,10 @@ and capacitors high, where the array runs out and the filter reads 9.62 MHz, ins
 the passives and the hot end of temperature can end at code 0 with a bandwidth below 10 MHz. The
 tester procedure checks such a part with a tone before its fuses are blown.
 
-Without the code's steps, the search trips where the filter reads 10.02 to 10.05 MHz over the three
-corners and 9.86 to 10.27 MHz over the crossings (``make trip`` on 3888695, extracted opamp). The
-comparator lags the replica's crossing by -0.09 % to +0.06 % of the window at every one of them.
+Without the code's steps, the search trips where the filter reads 9.99 to 10.02 MHz over the three
+corners and 9.79 to 10.25 MHz over the crossings (``make trip`` on the circuits of 8429b54, extracted leaf blocks).
+The drawn comparator lags the replica's crossing by 0.17 to 0.69 % of the window. The same run ends
+at code 0 at ss_hot_high (10.10 MHz) and ff_hot_high (9.63 MHz), as the crossings record above.
 
 Linearity
 ---------

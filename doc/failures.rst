@@ -499,3 +499,18 @@ excess counted for more dB.
 Fix: each tanh takes its knee and peak from the sweep's first- and third-order terms within 40 mV
 of zero (``measure/fit.py``, ``small_signal_tanh``). The row then read 0.23, 1.62 and 2.49 dB at tt,
 ss_cold and ff_hot (``signoff sim signoff/lowpass.toml model --corner CORNER``).
+
+CI over its CPU budget with every leaf block drawn
+--------------------------------------------------
+
+CI on a clean clone of 795554d passed, but took 180.6 CPU minutes (37 min 56 s on 8 cores) against
+the project's 160.
+
+Cause: the stability bench finds the replica's operating point at the end of a 2 us transient from
+power-up, which keeps only its last 2 ns. ngspice caps the step at (tstop - tstart) / 50 unless a
+maximum is given, so the 1 ns step asked for became 40 ps: 50,011 steps and about 92 s for each of
+the four replica cases at each corner, and again in the planted fault that reruns the bench.
+
+Fix: the transient gives its maximum step, 1 ns (``measure/ngspice.py``). The same case took 2,019
+steps and 4.8 s, and the stability bench at tt took 2 min 40 s against about 8 min, with every margin
+equal to CI's to the last printed digit (``signoff sim signoff/lowpass.toml stability --corner tt``).

@@ -546,13 +546,14 @@ latch_tail most).
 
 Each preamplifier output's wiring sets a pole with its load resistor, which delays the ramp that
 the latch sees and so the search's decision. The first drawing, with the capacitors in one row
-below the switches, both loads of a stage in one ring and every trunk in the side channels, put
-about 49 fF of wiring on each stage 1 output and 54 fF on each stage 2 output. The search then
-decided 2.0 to 2.2 % of the window after the replica crossed the reference, against under 0.1 % with
-the schematic comparator. The present floorplan puts the bands in the signal's order, a load on each
-side of its pair and the preamplifier nodes on short trunks beside their bands. Its extraction
-reads 25 fF on each stage 1 output, 19 fF on each stage 2 output, 22 fF on in1_p and in1_n and
-16 fF on in2_p and in2_n, and the lag is 0.44 to 0.51 % (``make trip``, below).
+below the switches, both loads of a stage in one ring and the preamplifier nodes' trunks in the
+side channels, put about 49 fF of wiring on each stage 1 output and 54 fF on each stage 2 output.
+The search then decided 2.0 to 2.2 % of the window after the replica crossed the reference, against
+under 0.1 % with the schematic comparator. The present floorplan puts the bands in the signal's
+order, a load on each side of its pair and the preamplifier nodes on short trunks beside their
+bands. Its extraction reads 25 fF on each stage 1 output, 19 fF on each stage 2 output, 22 fF on
+in1_p and in1_n and 16 fF on in2_p and in2_n, and the lag is 0.44 to 0.51 % at the CI corners
+(``make trip``; "Matching and the trim's error budget", section "Trip over corners").
 
 The phase logic's own nets (az2, az4, az5_n, az6, ref_mid, sample_mid and strobe_n) have short
 trunks beside the logic rows. With every trunk in the main channel, the delay chain ran 20 ns at

@@ -259,7 +259,7 @@ every corner by 4.05 % (9.86 MHz at ss_cold_low to 10.27 MHz at ff_hot_high). Th
 is under 0.1 % at every corner, so nearly all of the spread is the replica against the filter.
 
 With every leaf block drawn (the opamp, both arrays, the comparator and the bias cell extracted,
-capacitance only), ``make trip TRIP_JOBS=4`` on the design of this change took 13.8 minutes and read:
+capacitance only), ``make trip TRIP_JOBS=4`` on the circuits of 8429b54 took 13.8 minutes and read:
 
 .. list-table::
    :header-rows: 1

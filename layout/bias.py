@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from common import M1, M2, M3, VIA1, VIA2, Drawing, guarded, magic_cells, shapes, snap, write
+from common import M1, M2, M3, Drawing, finger_row, guarded, magic_cells, resistor_pads, snap, spread, write
 
 # Transistors as in circuits/bias.spice: model, finger width and length (um), fingers, terminals d g s b
 MOS = {
@@ -74,35 +74,6 @@ TRUNK_GAP = 0.45
 CHANNEL_GAP = 1.5
 
 
-def spread(devices):
-    """Finger order with every device's fingers spread evenly along the row, mirrored about its centre."""
-    # put the largest device's middle finger at the centre and the other middle fingers alternately outwards
-    middle = sorted((device for device in devices if MOS[device][3] % 2), key=lambda d: -MOS[d][3])
-    centre = {device: (i + 1) // 2 * (1 if i % 2 else -1) for i, device in enumerate(middle)}
-
-    places = []
-    for order, device in enumerate(devices):
-        count = MOS[device][3]
-        for index in range(count):
-            fraction = round((index + 0.5) / count, 6)
-            tie = order if fraction < 0.5 else -order if fraction > 0.5 else centre[device]
-            places.append((fraction, tie, device))
-    return [device for _, _, device in sorted(places)]
-
-
-def stripe_via(drawing, x, y):
-    """A via from a diffusion stripe to the second metal, narrow across so that stripes 0.44 um apart fit."""
-    drawing.box(M1, x, y, 0.26, 0.32)
-    drawing.box(VIA1, x, y, 0.15, 0.15)
-    drawing.box(M2, x, y, 0.26, 0.32)
-
-
-def level_via(drawing, x, y):
-    drawing.box(M2, x, y, 0.28, 0.37)
-    drawing.box(VIA2, x, y, 0.2, 0.2)
-    drawing.box(M3, x, y, 0.37, 0.37)
-
-
 class Fingers:
     """Devices of one model in a row of separate fingers in one guard ring. Every finger's stripes go
     up to the lines above the ring, its gate goes down from the bottom contact to the lines below, and
@@ -114,23 +85,17 @@ class Fingers:
             sys.exit(f"layout: array {name} mixes models or sizes {sorted(models)}")
         self.name = name
         self.model, self.width, self.length = models.pop()
-        self.order = [None] * dummies + spread(devices) + [None] * dummies
+        fingers = {device: MOS[device][3] for device in devices}
+        self.order = [None] * dummies + spread(devices, fingers) + [None] * dummies
         self.bulk = MOS[devices[0]][4].split()[3]
         self.cell_name = f"bias_{name}"
         self.params = guarded({"w": self.width, "l": self.length, "nf": len(self.order), "doverlap": 0})
         self.device = f"sky130_fd_pr__{self.model}"
 
     def measure(self, cell):
-        metal = shapes(cell, M1)
-        self.stripes = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in metal
-                              if abs(y1 - y0 - self.width) < 0.01 and x1 - x0 < 0.3)
-        if len(self.stripes) != 2 * len(self.order):
-            sys.exit(f"layout: {self.cell_name} has {len(self.stripes)} stripes")
-        ring = sorted(metal, key=lambda r: r[2] - r[0])[-2:]
-        self.ring_top = max(r[3] for r in ring) - 0.115
-        self.ring_bottom = min(r[1] for r in ring) + 0.115
+        self.stripes, ring, self.ring_top, self.ring_bottom, pads = finger_row(cell, self.cell_name, self.width,
+                                                                              len(self.order))
         self.ring_x = min(r[0] for r in ring)
-        pads = [r for r in metal if abs(r[3] - r[1] - 0.23) < 0.01 and self.ring_bottom + 0.2 < r[1] < self.ring_top - 0.2]
         self.pads = sorted((x0 + x1) / 2 for x0, y0, x1, _ in pads if y0 < 0)
         if len(self.pads) != len(self.order) or len(pads) != 2 * len(self.order):
             sys.exit(f"layout: {self.cell_name} has {len(pads)} gate contacts")
@@ -157,7 +122,7 @@ class Fingers:
             # take the stripes up and the gate down, the drain on the left of even fingers
             drain, gate, source, _ = MOS[device][4].split()
             for stripe_x, net in zip((left, right), (drain, source) if finger % 2 == 0 else (source, drain)):
-                stripe_via(drawing, stripe_x, riser_y)
+                drawing.stripe_via(stripe_x, riser_y)
                 risers.append((net, stripe_x, riser_y))
             drawing.via1(x + pad_x, y + self.pad_y, across=True)
             drops.append((gate, x + pad_x, y + self.pad_y))
@@ -185,12 +150,8 @@ class Resistors:
         self.params = guarded({"w": SEGMENT["w"], "l": SEGMENT["l"], "nx": self.count + 4})
 
     def measure(self, cell):
-        metal = shapes(cell, M1)
-        pads = [(x0, y0, x1, y1) for x0, y0, x1, y1 in metal if 1.0 < y1 - y0 < 5 and x1 - x0 < SEGMENT["w"] + 0.1]
-        self.top_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y0 > 0)
-        self.bottom_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y1 < 0)
-        if len(self.top_pads) != self.count + 4 or len(self.bottom_pads) != self.count + 4:
-            sys.exit(f"layout: {self.cell_name} has {len(self.top_pads)} segments")
+        metal, pads, self.top_pads, self.bottom_pads = resistor_pads(cell, self.cell_name, self.count + 4,
+                                                                     SEGMENT["w"] + 0.1)
         x0, self.pad_y0, x1, self.pad_y1 = next(pad for pad in pads if pad[1] > 0)
         self.pad_half = (x1 - x0) / 2
         self.ring_top = max(y1 for _, _, _, y1 in metal) - 0.115
@@ -225,7 +186,7 @@ class Resistors:
                 if b - a < 2 * SEGMENT["w"]:
                     drawing.rect(M1, x + a, y + self.pad_y0, x + b, y + self.pad_y1)
             for pad_x in xs:
-                stripe_via(drawing, x + pad_x, y + pad_y)
+                drawing.stripe_via(x + pad_x, y + pad_y)
                 risers.append((net, x + pad_x, y + pad_y))
 
         # take the ring down to ground through the outer dummies
@@ -276,7 +237,7 @@ def place_band(top, drawing, cells, generated, x_start, y_base, lines):
         for net, x, y_from in connections:
             level = levels[net]
             drawing.rect(M2, x - RISER / 2, y_from, x + RISER / 2, level)
-            level_via(drawing, x, level)
+            drawing.level_via(x, level)
             lines.setdefault(net, []).append((level, x))
     return first_above + (len(above_nets) - 1) * LEVEL + LINE / 2
 
@@ -318,7 +279,7 @@ def main():
             xs = [x for line_y, x in points if line_y == level]
             if net in trunks:
                 xs.append(trunks[net])
-                level_via(drawing, trunks[net], level)
+                drawing.level_via(trunks[net], level)
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             if x1 - x0 < 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5

@@ -22,6 +22,25 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def spread(devices, fingers):
+    """Finger order with every device's fingers spread evenly along the row, mirrored about its centre.
+
+    fingers gives each device's finger count.
+    """
+    # put the largest device's middle finger at the centre and the other middle fingers alternately outwards
+    middle = sorted((device for device in devices if fingers[device] % 2), key=lambda d: -fingers[d])
+    centre = {device: (i + 1) // 2 * (1 if i % 2 else -1) for i, device in enumerate(middle)}
+
+    places = []
+    for order, device in enumerate(devices):
+        count = fingers[device]
+        for index in range(count):
+            fraction = round((index + 0.5) / count, 6)
+            tie = order if fraction < 0.5 else -order if fraction > 0.5 else centre[device]
+            places.append((fraction, tie, device))
+    return [device for _, _, device in sorted(places)]
+
+
 class Drawing:
     """Shapes of a top cell, and the second-metal lines that a script later stretches to its trunks."""
 
@@ -43,6 +62,18 @@ class Drawing:
         self.box(M1, x, y, *((0.32, 0.26) if across else (0.26, 0.32)))
         self.box(VIA1, x, y, 0.15, 0.15)
         self.box(M2, x, y, 0.32, 0.32)
+
+    def stripe_via(self, x, y):
+        """A via from a diffusion stripe to the second metal, narrow across so that stripes 0.44 um apart fit."""
+        self.box(M1, x, y, 0.26, 0.32)
+        self.box(VIA1, x, y, 0.15, 0.15)
+        self.box(M2, x, y, 0.26, 0.32)
+
+    def level_via(self, x, y):
+        """A via from a second-metal riser to a third-metal line."""
+        self.box(M2, x, y, 0.28, 0.37)
+        self.box(VIA2, x, y, 0.2, 0.2)
+        self.box(M3, x, y, 0.37, 0.37)
 
     def via2(self, x, y):
         self.box(M2, x, y, 0.37, 0.28)
@@ -85,6 +116,33 @@ def shapes(cell, layer):
             (x0, y0), (x1, y1) = polygon.bounding_box()
             found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
     return found
+
+
+def finger_row(cell, name, width, count):
+    """First metal of a transistor row's cell: its diffusion stripes' centres left to right, its ring's
+    inner top and bottom edges, the ring's two long sides and the gate contacts inside the ring.
+    Stops unless the row has two stripes for each of its count fingers."""
+    metal = shapes(cell, M1)
+    stripes = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in metal if abs(y1 - y0 - width) < 0.01 and x1 - x0 < 0.3)
+    if len(stripes) != 2 * count:
+        sys.exit(f"layout: {name} has {len(stripes)} stripes")
+    ring = sorted(metal, key=lambda r: r[2] - r[0])[-2:]
+    ring_top = max(r[3] for r in ring) - 0.115
+    ring_bottom = min(r[1] for r in ring) + 0.115
+    pads = [r for r in metal if abs(r[3] - r[1] - 0.23) < 0.01 and ring_bottom + 0.2 < r[1] < ring_top - 0.2]
+    return stripes, ring, ring_top, ring_bottom, pads
+
+
+def resistor_pads(cell, name, count, max_width):
+    """First metal of a resistor row's cell, its segments' end pads, and the pads' centres above and below
+    the middle, left to right. Stops unless the row has count segments."""
+    metal = shapes(cell, M1)
+    pads = [(x0, y0, x1, y1) for x0, y0, x1, y1 in metal if 1.0 < y1 - y0 < 5 and x1 - x0 < max_width]
+    top = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y0 > 0)
+    bottom = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y1 < 0)
+    if len(top) != count or len(bottom) != count:
+        sys.exit(f"layout: {name} has {len(top)} segments")
+    return metal, pads, top, bottom
 
 
 def guarded(params):

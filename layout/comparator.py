@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from common import M1, M2, M3, M4, VIA1, VIA2, Drawing, guarded, magic_cells, shapes, snap, write
+from common import M1, M2, M3, M4, Drawing, finger_row, guarded, magic_cells, resistor_pads, shapes, snap, spread, write
 
 # Transistors as in circuits/comparator.spice: model, finger width and length (um), fingers, terminals d g s b
 MOS = {
@@ -202,40 +202,12 @@ TRUNK_GAP = 0.35
 CHANNEL_GAP = 1.5
 
 
-def spread(devices):
-    """Finger order with every device's fingers spread evenly along the row, mirrored about its centre."""
-    # put the largest device's middle finger at the centre and the other middle fingers alternately outwards
-    middle = sorted((device for device in devices if MOS[device][3] % 2), key=lambda d: -MOS[d][3])
-    centre = {device: (i + 1) // 2 * (1 if i % 2 else -1) for i, device in enumerate(middle)}
-
-    places = []
-    for order, device in enumerate(devices):
-        count = MOS[device][3]
-        for index in range(count):
-            fraction = round((index + 0.5) / count, 6)
-            tie = order if fraction < 0.5 else -order if fraction > 0.5 else centre[device]
-            places.append((fraction, tie, device))
-    return [device for _, _, device in sorted(places)]
-
-
 def finger_order(name):
     order = ARRAYS[name]
     if isinstance(order, str):
-        return [None] * 2 + spread(order.split()[1:]) + [None] * 2
+        fingers = {device: MOS[device][3] for device in MOS}
+        return [None] * 2 + spread(order.split()[1:], fingers) + [None] * 2
     return order
-
-
-def stripe_via(drawing, x, y):
-    """A via from a diffusion stripe to the second metal, narrow across so that stripes 0.44 um apart fit."""
-    drawing.box(M1, x, y, 0.26, 0.32)
-    drawing.box(VIA1, x, y, 0.15, 0.15)
-    drawing.box(M2, x, y, 0.26, 0.32)
-
-
-def level_via(drawing, x, y):
-    drawing.box(M2, x, y, 0.28, 0.37)
-    drawing.box(VIA2, x, y, 0.2, 0.2)
-    drawing.box(M3, x, y, 0.37, 0.37)
 
 
 class Fingers:
@@ -260,15 +232,8 @@ class Fingers:
         self.device = f"sky130_fd_pr__{self.model}"
 
     def measure(self, cell):
-        metal = shapes(cell, M1)
-        self.stripes = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in metal
-                              if abs(y1 - y0 - self.width) < 0.01 and x1 - x0 < 0.3)
-        if len(self.stripes) != 2 * len(self.order):
-            sys.exit(f"layout: {self.cell_name} has {len(self.stripes)} stripes")
-        ring = sorted(metal, key=lambda r: r[2] - r[0])[-2:]
-        self.ring_top = max(r[3] for r in ring) - 0.115
-        self.ring_bottom = min(r[1] for r in ring) + 0.115
-        pads = [r for r in metal if abs(r[3] - r[1] - 0.23) < 0.01 and self.ring_bottom + 0.2 < r[1] < self.ring_top - 0.2]
+        self.stripes, _, self.ring_top, self.ring_bottom, pads = finger_row(cell, self.cell_name, self.width,
+                                                                           len(self.order))
 
         # the gate contact of each finger, at the bottom where there is one
         self.pads = []
@@ -309,7 +274,7 @@ class Fingers:
             drain, gate, source, _ = MOS[device][4].split()
             nets = (drain, source) if finger + 0.5 < centre else (source, drain)
             for stripe_x, net in zip((left, right), nets):
-                stripe_via(drawing, stripe_x, y + side * riser)
+                drawing.stripe_via(stripe_x, y + side * riser)
                 connections.append((net, stripe_x, y + side * riser, side))
             drawing.via1(x + pad_x, y + pad_y, across=True)
             connections.append((gate, x + pad_x, y + pad_y, -side))
@@ -341,12 +306,7 @@ class Resistors:
         self.params = guarded({"w": 0.35, "l": self.length, "nx": self.count})
 
     def measure(self, cell):
-        metal = shapes(cell, M1)
-        pads = [(x0, y0, x1, y1) for x0, y0, x1, y1 in metal if 1.0 < y1 - y0 < 5 and x1 - x0 < 0.3]
-        self.top_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y0 > 0)
-        self.bottom_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y1 < 0)
-        if len(self.top_pads) != self.count or len(self.bottom_pads) != self.count:
-            sys.exit(f"layout: {self.cell_name} has {len(self.top_pads)} segments")
+        metal, pads, self.top_pads, self.bottom_pads = resistor_pads(cell, self.cell_name, self.count, 0.3)
         x0, self.pad_y0, x1, self.pad_y1 = next(pad for pad in pads if pad[1] > 0)
         self.pad_half = (x1 - x0) / 2
         self.ring_top = max(y1 for _, _, _, y1 in metal) - 0.115
@@ -382,7 +342,7 @@ class Resistors:
                 if self.turn:
                     drawing.via1(point_x, point_y, across=True)
                 else:
-                    stripe_via(drawing, point_x, point_y)
+                    drawing.stripe_via(point_x, point_y)
                 connections.append((net, point_x, point_y, sign))
 
         # take the ring down to ground through the dummies
@@ -520,7 +480,7 @@ def place_band(top, drawing, cells, generated, y_base, lines):
         level = (levels_above if direction > 0 else levels)[net]
         if riser == RISER:
             drawing.rect(M2, x - RISER / 2, y_from, x + RISER / 2, level)
-            level_via(drawing, x, level)
+            drawing.level_via(x, level)
         else:
             drawing.rect(M4, x - riser / 2, y_from, x + riser / 2, level + 0.19)
             drawing.via3(x, level)
@@ -647,7 +607,7 @@ def main():
             xs = [x for line_y, x in points if line_y == level and x is not None]
             for trunk in trunks.get(net, []):
                 xs.append(trunk)
-                level_via(drawing, trunk, level)
+                drawing.level_via(trunk, level)
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             # A shared net's line in a mirrored band runs as far right as left, so that it crosses both
             # halves' trunks alike.

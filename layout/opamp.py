@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from common import M1, M2, M3, M4, Drawing, guarded, magic_cells, shapes, snap, write
+from common import M1, M2, M3, M4, Drawing, guarded, magic_cells, resistor_pads, shapes, snap, write
 
 # Device sizes as in circuits/opamp.spice: model, total w and l (um), terminals d g s b
 MOS = {
@@ -241,12 +241,8 @@ class Resistors:
         self.params = guarded({"w": SEGMENT["w"], "l": SEGMENT["l"], "nx": self.count + 4})
 
     def measure(self, cell):
-        metal = shapes(cell, M1)
-        pads = [(x0, y0, x1, y1) for x0, y0, x1, y1 in metal if 1.0 < y1 - y0 < 5 and x1 - x0 < SEGMENT["w"] + 0.1]
-        self.top_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y0 > 0)
-        self.bottom_pads = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in pads if y1 < 0)
-        if len(self.top_pads) != self.count + 4 or len(self.bottom_pads) != self.count + 4:
-            sys.exit(f"layout: {self.cell_name} has {len(self.top_pads)} segments")
+        metal, pads, self.top_pads, self.bottom_pads = resistor_pads(cell, self.cell_name, self.count + 4,
+                                                                     SEGMENT["w"] + 0.1)
         x0, self.pad_y0, x1, self.pad_y1 = next(pad for pad in pads if pad[1] > 0)
         self.pad_half = (x1 - x0) / 2
         self.ring = max(y1 for _, _, _, y1 in metal) - 0.115

@@ -104,7 +104,9 @@ def nodesets(folder, name, circuit, settle=None):
     if settle is None:
         analysis = "op"
     else:
-        analysis = f"tran 1n {settle:g} {settle - 2e-9:g}"
+        # Only the last 2 ns are kept. The step is capped at 1 ns: left to itself, ngspice caps it at
+        # (tstop - tstart) / 50, which is 40 ps here, and took 50,000 steps to reach 2 us.
+        analysis = f"tran 1n {settle:g} {settle - 2e-9:g} 1n"
     control = [".control", "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {name}.dat all",
                ".endc", ".end"]
     run(folder, name, "\n".join([f"operating point {name}", circuit, *control]), expect=[f"{name}.dat"])
