@@ -75,7 +75,7 @@ and banks, the comparator and the bias cell. The array switch drivers, the paren
 between blocks are schematics with estimated wire loads. "Model" means the Verilog-A opamp in all
 four filter opamps, around the same extracted arrays and bias cell. A run named "CI" is ``signoff
 run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a clean clone of
-CICOMMIT (2026-12-24).
+c1e5468 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -88,61 +88,61 @@ CICOMMIT (2026-12-24).
      - Run
    * - Bandwidth after trim, -3 dB
      - 9.4 to 10.6 MHz
-     - 9.91 to 10.08 MHz
-     - tt and ss_cold, ff_hot
+     - 9.89 to 10.08 MHz
+     - ss_cold, tt
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
-     - 9.88 to 10.20 MHz
+     - 9.79 to 10.09 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.88 to 10.29 MHz
+     - 9.87 to 10.10 MHz
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Attenuation at 20 MHz, relative to DC
      - at least 28 dB
-     - 37.6 dB
+     - 38.1 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Bandwidth error before trim (code 12)
      - reported
-     - -24.9 to +28.8 %
+     - -24.8 to +26.6 %
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 59.2 deg
+     - 59.4 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 69.6 deg
+     - 69.3 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.2 deg
+     - 58.3 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - Common-mode error 2 us after a 1 us supply ramp
      - at most 50 mV
-     - 1.46 mV
-     - tt
+     - 1.50 mV
+     - ss_cold
      - extracted leaf blocks
      - CI
    * - IM3, tones at 4 and 5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -58.2 dBc
+     - -58.1 dBc
      - ff_hot
      - extracted leaf blocks
      - CI
@@ -154,7 +154,7 @@ CICOMMIT (2026-12-24).
      - CI
    * - Output noise, 0.1 to 20 MHz
      - at most 500 uV rms
-     - 286 uV
+     - 291 uV
      - tt
      - extracted leaf blocks
      - CI
@@ -166,13 +166,13 @@ CICOMMIT (2026-12-24).
      - CI
    * - Output offset, sigma of 30 samples (stretch)
      - at most 5 mV
-     - 3.11 mV
+     - 3.47 mV
      - tt
      - extracted leaf blocks
      - CI
    * - Model IM3 against the transistors
      - within 3 dB
-     - 2.33 dB
+     - 2.49 dB
      - ff_hot
      - model and extracted leaf blocks
      - CI
@@ -214,13 +214,13 @@ CICOMMIT (2026-12-24).
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3 (project's own row)
      - at most 0.7 dB
-     - 0.61 dB
-     - ss_cold
+     - 0.65 dB
+     - ff_hot
      - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 30.7 to 37.3 ns
+     - 31.4 to 38.1 ns
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
@@ -239,67 +239,67 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - Run
    * - Bandwidth, -3 dB
      - 4.7 to 5.3 MHz
-     - 4.99 to 5.04 MHz
-     - tt, ff_hot
+     - 5.01 to 5.06 MHz
+     - ss_cold, tt
      - extracted leaf blocks
      - CI
    * - Bandwidth, 8 mismatch samples
      - 4.7 to 5.3 MHz
-     - 4.98 to 5.13 MHz
+     - 4.92 to 5.07 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth over the 10 MHz mode's, same code
      - 0.49 to 0.51
-     - 0.500 to 0.507
+     - 0.501 to 0.506
      - ff_hot, ss_cold
      - extracted leaf blocks
      - CI
    * - Attenuation at 10 MHz, relative to DC
      - at least 28 dB
-     - 39.1 dB
+     - 39.8 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3
      - at most 0.7 dB
-     - 0.58 dB
+     - 0.56 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 61.1 to 67.7 ns
-     - ss_cold, tt
+     - 62.7 to 67.9 ns
+     - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 58.6 deg
+     - 58.8 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 69.1 deg
+     - 68.9 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.2 deg
+     - 58.3 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - IM3, tones at 2 and 2.5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -61.1 dBc (-80.9 dBc at tt)
+     - -61.0 dBc (-81.0 dBc at tt)
      - ff_hot
      - extracted leaf blocks
      - CI (tt and ff_hot only)
    * - Output noise, 0.1 to 10 MHz
      - at most 500 uV rms
-     - 196 uV
+     - 198 uV
      - tt
      - extracted leaf blocks
      - CI (tt only)
@@ -315,11 +315,11 @@ Frequency response
 
 .. image:: datasheet_response.png
 
-After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.45 dB peak to peak at tt and 0.61 dB
-at ss_cold and ff_hot in the 10 MHz mode, and within 0.44 to 0.58 dB in the 5 MHz mode. The
-response falls through -3 dB at 9.91 to 10.08 MHz at the three corners, and at 4.99 to 5.04 MHz with
-half_bw high. The zeros near twice the bandwidth hold the attenuation above 37.6 dB at 20 MHz in the
-10 MHz mode and above 39.1 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
+After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.44 dB peak to peak at tt, 0.59 dB at
+ss_cold and 0.65 dB at ff_hot in the 10 MHz mode, and within 0.44 to 0.56 dB in the 5 MHz mode. The
+response falls through -3 dB at 9.89 to 10.08 MHz at the three corners, and at 5.01 to 5.06 MHz with
+half_bw high. The zeros near twice the bandwidth hold the attenuation above 38.1 dB at 20 MHz in the
+10 MHz mode and above 39.8 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
 about -30 dB relative to DC.
 
 A MIM capacitor across each integrator's input resistors cancels the opamps' excess phase, which
@@ -330,15 +330,15 @@ band edge) and a little too small at ff_hot.
 
 .. image:: datasheet_group_delay.png
 
-The group delay varies by 30.7 to 37.3 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 61.1 to
-67.7 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
+The group delay varies by 31.4 to 38.1 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 62.7 to
+67.9 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
 deviation from its in-band average is 45 ns at 17 MHz and 62 ns at 8.5 MHz ("A High-IIP3
 Third-Order Elliptic Filter With Current-Efficient Feedforward-Compensated Opamps", Section VI).
 
 Trim
 ----
 
-Before trim, at the power-up code 12, the bandwidth is 24.9 % low at ss_cold and 28.8 % high at
+Before trim, at the power-up code 12, the bandwidth is 24.8 % low at ss_cold and 26.6 % high at
 ff_hot (CI). The search then settles at these codes:
 
 .. list-table::
@@ -351,28 +351,28 @@ ff_hot (CI). The search then settles at these codes:
      - Codes of 8 mismatch samples
      - Bandwidth of the samples
    * - tt
-     - -3.4 %
-     - 11
-     - 9.91 MHz
-     - 11 (5), 10 (3)
-     - 9.88 to 10.20 MHz
-   * - ss_cold
-     - -24.9 %
-     - 2
-     - 9.91 MHz
-     - 2 (5), 1 (3)
-     - 9.88 to 10.29 MHz
-   * - ff_hot
-     - +28.8 %
-     - 23
+     - -4.0 %
+     - 10
      - 10.08 MHz
-     - 23 (6), 24 (2)
-     - 9.88 to 10.13 MHz
+     - 10 (5), 11 (3)
+     - 9.79 to 10.09 MHz
+   * - ss_cold
+     - -24.8 %
+     - 2
+     - 9.89 MHz
+     - 2 (8)
+     - 9.87 to 9.92 MHz
+   * - ff_hot
+     - +26.6 %
+     - 22
+     - 10.07 MHz
+     - 22 (5), 23 (3)
+     - 9.88 to 10.10 MHz
 
 All from CI, on the extracted leaf blocks. The counts of samples at each code are in parentheses. A
-sample whose search ends one code below the nominal part's reads 2.8 to 3.7 % higher, and one that
-ends one code above reads 2.0 % lower, because a step of the array is one unit in 28.5 plus the
-code. In the 5 MHz mode the same samples read 4.95 to 5.21 MHz.
+sample whose search ends one code above the nominal part's reads 1.7 to 2.9 % lower, because a step
+of the array is one unit in 28.5 plus the code; no sample ended below. In the 5 MHz mode the same
+samples read 4.92 to 5.07 MHz.
 
 .. image:: datasheet_mismatch.png
 
@@ -409,10 +409,10 @@ Linearity
 .. image:: datasheet_im3.png
 
 With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -77.2 dBc at tt and
--58.2 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
+-58.1 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
 above the output common mode, so the device on the rising side nears triode at the signal peaks,
 which makes that corner the worst. In the 5 MHz mode, with tones at 2 and 2.5 MHz of the same
-amplitude, IM3 is -80.9 dBc at tt and -61.1 dBc at ff_hot (CI).
+amplitude, IM3 is -81.0 dBc at tt and -61.0 dBc at ff_hot (CI).
 
 ``make iip3-sweep`` moves two tones 1 MHz apart across each mode's passband on the fitted model, as
 the reference design was measured ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient
@@ -472,10 +472,11 @@ Noise
 
 .. image:: datasheet_noise.png
 
-The differential output noise integrated from 0.1 to 20 MHz is 286 uV rms at tt after trim (CI,
-``.noise``). In the 5 MHz mode it is 196 uV rms from 0.1 to 10 MHz, because the passband's density
-stays and the band halves. The density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 95 nV/sqrt(Hz)
-near 9 MHz, at the complex pole pair, before the response rolls off.
+The differential output noise integrated from 0.1 to 20 MHz is 291 uV rms at tt after trim (CI,
+``.noise``). In the 5 MHz mode it is 198 uV rms from 0.1 to 10 MHz, because the passband's density
+stays and the band halves. On the plot's run (the circuits of 3888695, which read 286 uV) the
+density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 95 nV/sqrt(Hz) near 9 MHz, at the
+complex pole pair, before the response rolls off.
 
 Layout and area
 ---------------

@@ -135,7 +135,7 @@ corner.
      - 2.33
 
 The first five columns are from CI's ``signoff run signoff/lowpass.toml`` on a clean clone of
-CICOMMIT, with every leaf block drawn. The sixth is CI on 8429b54, the same circuits with the
+c1e5468, with every leaf block drawn. The sixth is CI on 8429b54, the same circuits with the
 earlier fit, where the row failed at ss_cold ("Design failures", section "Model IM3 off by 3 dB
 at ss_cold with the drawn arrays"). The last is CI on e1499b4, with the opamp drawn and the other
 blocks as schematics (codes 11, 2 and 23). With the earlier fit the model bench also ran at tt
@@ -152,7 +152,8 @@ delivers another current leaves the model behind, and the planted fault ``sum_bi
 (SUM's bias pin wired to INT3's bias line, so that the two share one 10 uA output) makes the row fail
 by that route: 6.4 dB at ff_hot, with the transistor filter at -54.1 dBc and the model at -60.5 dBc
 (``signoff sim signoff/lowpass.toml model --corner ff_hot`` on a copy with the patch applied, extracted
-opamp and the other blocks as schematics).
+opamp and the other blocks as schematics). In CI on c1e5468, with every leaf block drawn and the present fit, the fault read
+6.7 to 10.1 dB over the three corners.
 
 IM3 against amplitude
 ---------------------

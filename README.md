@@ -35,72 +35,78 @@ so every bench of the filter simulates the drawn cells (capacitance only) in the
 replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
 drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
-figures are from CI, `signoff run` on each configuration on a clean clone of CICOMMIT, 2026-12-24.
+figures are from CI, `signoff run` on each configuration on a clean clone of c1e5468, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.91 MHz (code 11) | tt | extracted opamp | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.91 to 10.08 MHz | all corners | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.88 to 10.20 MHz | tt | extracted opamp | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.88 to 10.29 MHz | ss_cold, ff_hot | extracted opamp | CI |
-| Attenuation at 20 MHz | at least 28 dB | 37.6 dB worst | ss_cold | extracted opamp | CI |
-| Bandwidth error before trim (code 12) | reported | -24.9 to +28.8 % | ss_cold, ff_hot | extracted opamp | CI |
-| Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.61 dB worst (0.45 at tt) | ss_cold | extracted opamp | CI |
-| Group delay spread over the same band | reported | 30.7 to 37.3 ns | all corners | extracted opamp | CI |
-| Differential loop phase margin | at least 45 deg | 59.2 deg worst | ff_hot | extracted opamp | CI |
-| First-stage common-mode loop margin | at least 45 deg | 69.6 deg worst | tt | extracted opamp | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.2 deg worst | ff_hot | extracted opamp | CI |
-| Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | extracted opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
-| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.46 mV worst | tt | extracted opamp | CI |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.2 dBc worst | ff_hot | extracted opamp | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -77.2 dBc | tt | extracted opamp | CI |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 286 uV | tt | extracted opamp | CI |
-| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted opamp | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.11 mV | tt | extracted opamp | CI |
-| Model IM3 against transistors | within 3 dB | 2.33 dB worst (-60.5 against -58.2 dBc) | ff_hot | model against extracted opamp | CI |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.08 MHz (code 10) | tt | extracted leaf blocks | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.89 to 10.08 MHz | all corners | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.09 MHz | tt | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.87 to 10.10 MHz | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Attenuation at 20 MHz | at least 28 dB | 38.1 dB worst | ss_cold | extracted leaf blocks | CI |
+| Bandwidth error before trim (code 12) | reported | -24.8 to +26.6 % | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.65 dB worst (0.44 at tt) | ff_hot | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 31.4 to 38.1 ns | all corners | extracted leaf blocks | CI |
+| Differential loop phase margin | at least 45 deg | 59.4 deg worst | ff_hot | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.3 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.3 deg worst | ff_hot | extracted leaf blocks | CI |
+| Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | drawn opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.50 mV worst | ss_cold | extracted leaf blocks | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.1 dBc worst | ff_hot | extracted leaf blocks | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -77.2 dBc | tt | extracted leaf blocks | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 291 uV | tt | extracted leaf blocks | CI |
+| Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted leaf blocks | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.47 mV | tt | extracted leaf blocks | CI |
+| Model IM3 against transistors | within 3 dB | 2.49 dB worst (-60.6 against -58.1 dBc) | ff_hot | model against extracted leaf blocks | CI |
 | trim_sar testbench failures, around a replica that ramps with its time constant | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
 | trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.088 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
 | trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
-| Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | schematic | `make comparator` |
-| Comparator lag on the replica's ramp | reported | -0.09 to +0.06 % of the window | CI corners and crossings | extracted opamp, schematic comparator | `make trip` |
-| Spread of the search's trip (own goal) | at most 0.3 % | 0.29 % over the CI corners, 4.05 % over the crossings (open) | CI corners and crossings | extracted opamp | `make trip` |
-| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -3.7 / +4.3 %, ss_cold -4.7 / +5.6 % (open); ff_hot -1.9 / +2.8 % | tt, ss_cold, ff_hot | extracted opamp | `make mismatch` |
+| Capacitor array and bank, worst code error against C_u (28 + code), the bank with its mode on against C_u (29.5 + code) | at most 0.25 LSB | 0.154 LSB worst (0.134 at tt) | CI corners | drawn arrays (Magic's netlist) | CI (`signoff/cap_array.toml`) |
+| Capacitor array and bank, idle load on the output side | at most 250 fF | 241.7 fF worst (238.1 at tt) | CI corners | drawn arrays (Magic's netlist) | CI (`signoff/cap_array.toml`) |
+| Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | drawn comparator (Magic's netlist) | CI (`signoff/comparator.toml`) |
+| Bias cell output currents, 10 uA into iref | within 5 % of 10 uA | 0.21 % worst (0.10 % at tt) | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
+| Comparator lag on the replica's ramp | reported | 0.17 to 0.69 % of the window | CI corners and crossings | extracted leaf blocks | `make trip` |
+| Spread of the search's trip (own goal) | at most 0.3 % | 0.26 % over the CI corners, 4.60 % over the crossings (open) | CI corners and crossings | extracted leaf blocks | `make trip` |
+| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -3.7 / +4.3 %, ss_cold -4.7 / +5.6 % (open); ff_hot -1.9 / +2.8 % | tt, ss_cold, ff_hot | extracted opamp, other blocks as schematics (not run again with them drawn) | `make mismatch` |
 
 The 5 MHz mode (half_bw high) is judged by the project's own rows in `signoff/lowpass.toml`, at the
 code that the one search found for the 10 MHz mode, in the same CI run:
 
 | Row (5 MHz mode) | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth | 4.7 to 5.3 MHz | 4.99 to 5.04 MHz | all corners | extracted opamp | CI |
-| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.98 to 5.13 MHz | tt | extracted opamp | CI |
-| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.500 to 0.507 | all corners | extracted opamp | CI |
-| Attenuation at 10 MHz | at least 28 dB | 39.1 dB worst | ss_cold | extracted opamp | CI |
-| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.58 dB worst | ss_cold | extracted opamp | CI |
-| Group delay spread over the same band | reported | 61.1 to 67.7 ns | all corners | extracted opamp | CI |
-| Differential loop phase margin, codes 0 and 31 | at least 45 deg | 58.6 deg worst | ff_hot | extracted opamp | CI |
-| First-stage common-mode loop margin | at least 45 deg | 69.1 deg worst | tt | extracted opamp | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.2 deg worst | ff_hot | extracted opamp | CI |
-| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.1 dBc worst (-80.9 at tt) | tt and ff_hot | extracted opamp | CI |
-| Output noise, 0.1 to 10 MHz | at most 500 uV | 196 uV | tt | extracted opamp | CI |
-| Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted opamp | CI |
+| Bandwidth | 4.7 to 5.3 MHz | 5.01 to 5.06 MHz | all corners | extracted leaf blocks | CI |
+| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.92 to 5.07 MHz | tt | extracted leaf blocks | CI |
+| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.501 to 0.506 | all corners | extracted leaf blocks | CI |
+| Attenuation at 10 MHz | at least 28 dB | 39.8 dB worst | ss_cold | extracted leaf blocks | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.56 dB worst | ss_cold | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 62.7 to 67.9 ns | all corners | extracted leaf blocks | CI |
+| Differential loop phase margin, codes 0 and 31 | at least 45 deg | 58.8 deg worst | ff_hot | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 68.9 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.3 deg worst | ff_hot | extracted leaf blocks | CI |
+| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.0 dBc worst (-81.0 at tt) | tt and ff_hot | extracted leaf blocks | CI |
+| Output noise, 0.1 to 10 MHz | at most 500 uV | 198 uV | tt | extracted leaf blocks | CI |
+| Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted leaf blocks | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On e1499b4 (2026-12-24, `time .ci/run` with
-an empty HOME) it took 25 min 19 s on 8 cores (117.5 CPU minutes, user plus sys: 115 min 15 s and
-2 min 14 s) and ended SIGNOFF PASS for both the filter and the opamp. Of that, the filter's rows
-took 11.7 minutes and its four planted faults 13.0 minutes; the faults rerun the stability bench,
-the trim bench, the model bench and the logic bench. On 2 cores it would take about 59 minutes, an
-estimate from the CPU time that was not run. Earlier runs took 92 CPU minutes (f4a6856), 109
-(49c446d), 79 (23eb352) and 107 (fddc169). No check of CI judges the two items still in
-`signoff/pending`, both goals of the project's own: the trim's spread over the crossing corners,
-met over the CI corners but not over the crossings, and the mean and three sigma of 30 mismatch
-samples, met at ff_hot but not at tt and ss_cold. The comparator row comes from `make comparator` and the two
-trip rows from `make trip`, which CI does not run. The noise bench also checks that the poly
+CI is `.ci/run` on a clean clone of this repository. On c1e5468 (2026-12-24, `time .ci/run` with
+an empty HOME) it took 23 min 26 s on 8 cores (134.2 CPU minutes, user plus sys: 131 min 29 s and
+2 min 43 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays,
+the comparator and the bias cell. Of that, the filter's rows took 13.9 minutes and its four planted
+faults 6.5 minutes; the faults rerun the stability bench, the trim bench, the model bench and the
+logic bench. On 2 cores it would take about 67 minutes, an estimate from the CPU time that was not
+run. The run before, on 795554d, took 180.6 CPU minutes, until the stability bench's power-up
+transient was given its maximum step (`doc/failures.rst`). Earlier runs took 117.5 CPU minutes
+(e1499b4), 92 (f4a6856), 109 (49c446d), 79 (23eb352) and 107 (fddc169). No check of CI judges the
+three items still in `signoff/pending`: the project's own goals for the trim's spread over the
+crossing corners (met over the CI corners, not over the crossings) and for the mean and three sigma
+of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), and the macro's layout above the
+leaf blocks, which is not drawn yet. The lag and trip rows come from `make trip`, which CI does not
+run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
-CI also plants five faults, each a patch under `tests/faults/` that signoff applies to a copy of the
-project, and each must make its row fail:
+CI also plants seven faults, each a patch under `tests/faults/` that signoff applies to a copy of the
+project, and each must make its row, or LVS, fail:
 
 | Fault | Where | What goes wrong | Row that catches it |
 |---|---|---|---|
@@ -108,6 +114,8 @@ project, and each must make its row fail:
 | `bank_tie_on_mode_gate` | circuit (filter) | the six second-bank instances take the mode gate line on their mode tie pin, so in the 5 MHz mode a switch resistance sits across each integrator | `half_bw_ratio` |
 | `sum_bias_on_int3` | circuit (filter) | SUM's bias pin is wired to INT3's bias line, so the two opamps share 10 uA and the filter leaves the opamp model fitted at 10 uA | `model_agreement` |
 | `ff_well_on_vdd` | layout (opamp) | the feedforward pair's n-well and guard ring are tied to vdd instead of its source | LVS (`signoff/opamp.toml`) |
+| `tie_on_bit_gate` | layout (cap_array) | bit 4's tie switch is drawn with its gate on the bit switch's gate line, so the tie is on whenever the bit is and joins a to b | LVS (`signoff/cap_array.toml`) |
+| `latch_source_swapped` | layout (comparator) | the sources of one cross-coupled latch nfet are wired to the other side's node, as if its line of the device table were copied from its partner | LVS (`signoff/comparator.toml`) |
 | `late_strobe` | logic (trim_sar) | the comparator is strobed one cycle late, after 150 ns of integration | `logic_bench` |
 
 Runs outside CI are make targets, and their results are in `doc/`:
@@ -119,7 +127,7 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make scaling` | the filter's bandwidth and the replica's time constant against the code, fitted to the array's units, at the CI corners | `doc/matching.rst` |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt, or at `MISMATCH_CORNER`, mean and 3 sigma | `doc/matching.rst` |
 | `make offset-budget` | the opamp's offset by device pair, against 40 samples | `doc/matching.rst` |
-| `make comparator` | the comparator's flip point at every corner | this table |
+| `make comparator` | the comparator bench at every corner on the filter's configuration, with the drawn comparator's merged netlist; CI runs the same bench on `signoff/comparator.toml` | `doc/layout.rst` |
 | `make flow` | trim_sar through the kit's OpenROAD flow into `build/flow` | the flow bench's rows above |
 | `make im3-amplitude` | two tones at seven amplitudes on the fitted opamp model, tt and ff_hot, and the in-band IIP3 | `doc/model.rst` |
 | `make iip3-sweep` | two tones 1 MHz apart across each mode's passband on the fitted model, tt and ff_hot, the worst in-band IIP3 and the reference paper's figure of merit | `doc/model.rst` |
