@@ -359,8 +359,12 @@ Matching
 - Each multi-finger switch has a on its outer stripes, so an idle bit ties the smaller junction to
   b. The schematics state these junctions.
 
-The bottom-plate tracks are not of equal length per unit within a bit. Each island of units has
-one track, and the islands of one bit lie at different heights in the grid.
+Two parts of the planned matching are not drawn. The switches sit in one row below the grid, not
+beside their units, and the bottom-plate tracks are not of equal length per unit within a bit: each
+island of units has one track, and the islands of one bit lie at different heights in the grid. The
+row ``code_error`` is met without them (0.154 LSB worst, CI), which measures the nominal layout only;
+the gradients that equal tracks would guard against were not simulated. The item stands in
+``signoff/pending`` as ``array_matching_layout``.
 
 Ports
 ~~~~~

@@ -98,10 +98,11 @@ logic bench. On 2 cores it would take about 67 minutes, an estimate from the CPU
 run. The run before, on 795554d, took 180.6 CPU minutes, until the stability bench's power-up
 transient was given its maximum step (`doc/failures.rst`). Earlier runs took 117.5 CPU minutes
 (e1499b4), 92 (f4a6856), 109 (49c446d), 79 (23eb352) and 107 (fddc169). No check of CI judges the
-three items still in `signoff/pending`: the project's own goals for the trim's spread over the
+four items still in `signoff/pending`: the project's own goals for the trim's spread over the
 crossing corners (met over the CI corners, not over the crossings) and for the mean and three sigma
-of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), and the macro's layout above the
-leaf blocks, which is not drawn yet. The lag and trip rows come from `make trip`, which CI does not
+of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), the macro's layout above the leaf
+blocks, which is not drawn yet, and two parts of the arrays' planned matching that are not drawn
+(switches beside their units, bottom-plate tracks of equal length). The lag and trip rows come from `make trip`, which CI does not
 run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
