@@ -22,6 +22,7 @@ PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss".
 BIAS_CURRENT = 10e-6
 OUTPUT_COMMON_MODE = 0.75
 CAPACITANCE_FREQUENCY = 10e6
+# the span round zero, in volts, in which the tanh takes the sweep's first- and third-order terms
 SMALL_SIGNAL = 0.04
 OSDI = Path("build") / "model" / "opamp.osdi"
 
@@ -202,11 +203,14 @@ def fit(env, vicm, point):
     # transconductors
     sweep = table("dc_in.dat")
     vin = sweep["v-sweep"]
-    parameters["i1"], parameters["v1"], spread1 = small_signal_tanh(vin, sweep["i(emp)"] - sweep["i(emn)"], SMALL_SIGNAL)
-    parameters["iff"], parameters["vff"], spread_ff = small_signal_tanh(vin, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
+    parameters["i1"], parameters["v1"], spread1 = small_signal_tanh(
+        vin, sweep["i(emp)"] - sweep["i(emn)"], SMALL_SIGNAL)
+    parameters["iff"], parameters["vff"], spread_ff = small_signal_tanh(
+        vin, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
     sweep = table("dc_mid.dat")
     vmid = sweep["v-sweep"]
-    parameters["i2"], parameters["v2"], spread2 = small_signal_tanh(vmid, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
+    parameters["i2"], parameters["v2"], spread2 = small_signal_tanh(
+        vmid, sweep["i(eop)"] - sweep["i(eon)"], SMALL_SIGNAL)
     parameters["g1"] = -slope(vmid, sweep["i(emp)"] - sweep["i(emn)"], 0.02)
     outcm = (point["outp"] + point["outn"]) / 2
     parameters["vsff"] = point["tailff"]

@@ -31,7 +31,7 @@ REFINE = (8, 10)
 # comparator remembers its last decision by a fraction of a millivolt, which is the size of the
 # finest step, and the first window after power-up would otherwise follow none. Its auto-zero ends
 # 25 ns before its strobe, as in the trim; the drawn comparator, strobed 5 ns after auto-zero,
-# decided high on a residue 55 mV below the reference at ss_cold.
+# decided high on a residue about 70 mV below the reference at ss_cold.
 WARM_UP = -20e-9
 
 
