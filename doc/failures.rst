@@ -514,3 +514,17 @@ the four replica cases at each corner, and again in the planted fault that rerun
 Fix: the transient gives its maximum step, 1 ns (``measure/ngspice.py``). The same case took 2,019
 steps and 4.8 s, and the stability bench at tt took 2 min 40 s against about 8 min, with every margin
 equal to CI's to the last printed digit (``signoff sim signoff/lowpass.toml stability --corner tt``).
+
+CI's CPU time over budget on a second run of the same benches
+--------------------------------------------------------------
+
+CI on c1e5468 took 134.2 CPU minutes; CI on 29f2dfa, with the same circuits and benches, took
+168.1, against the project's 160. Both ended SIGNOFF PASS.
+
+Cause: the machine's CPU time for the same work varies by about a quarter from run to run (the trim
+bench's runs averaged about 137 s in the second CI run against 92 to 123 s for one such run beside
+at most three others), and the benches leave no margin for it. The trim bench's 27 runs, each a
+search of the whole macro at 0.5 ns steps, are the largest share. A larger maximum step (1 ns)
+was tried on one search at tt and did not shorten it (2 min wall against 1.5 to 2 min).
+
+Fix: none yet; the item stands in ``signoff/pending`` as ``ci_cpu_time``.

@@ -89,21 +89,26 @@ code that the one search found for the 10 MHz mode, in the same CI run:
 | Output noise, 0.1 to 10 MHz | at most 500 uV | 198 uV | tt | extracted leaf blocks | CI |
 | Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted leaf blocks | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On c1e5468 (2026-12-24, `time .ci/run` with
-an empty HOME) it took 23 min 26 s on 8 cores (134.2 CPU minutes, user plus sys: 131 min 29 s and
-2 min 43 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays,
-the comparator and the bias cell. Of that, the filter's rows took 13.9 minutes and its four planted
+CI is `.ci/run` on a clean clone of this repository. On c1e5468 (2026-12-24, `time .ci/run` with an
+empty HOME) it took 23 min 26 s on 8 cores (134.2 CPU minutes, user plus sys: 131 min 29 s and 2 min
+43 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
+comparator and the bias cell. Of that, the filter's rows took 13.9 minutes and its four planted
 faults 6.5 minutes; the faults rerun the stability bench, the trim bench, the model bench and the
 logic bench. On 2 cores it would take about 67 minutes, an estimate from the CPU time that was not
-run. The run before, on 795554d, took 180.6 CPU minutes, until the stability bench's power-up
-transient was given its maximum step (`doc/failures.rst`). Earlier runs took 117.5 CPU minutes
-(e1499b4), 92 (f4a6856), 109 (49c446d), 79 (23eb352) and 107 (fddc169). No check of CI judges the
-four items still in `signoff/pending`: the project's own goals for the trim's spread over the
-crossing corners (met over the CI corners, not over the crossings) and for the mean and three sigma
-of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), the macro's layout above the leaf
-blocks, which is not drawn yet, and two parts of the arrays' planned matching that are not drawn
-(switches beside their units, bottom-plate tracks of equal length). The lag and trip rows come from `make trip`, which CI does not
-run. The noise bench also checks that the poly
+run. A second run on 29f2dfa, whose circuits and benches are those of c1e5468 (it wraps lines and
+mends a comment), also ended SIGNOFF PASS for all five but took 28 min 39 s and 168.1 CPU minutes
+(165 min 7 s and 3 min 1 s), over the 160 budget. The same benches took about a quarter more CPU
+time in that run: the trim bench's 27 runs averaged about 137 s each, against 92 to 123 s for one
+such run beside at most three others. The budget is therefore not held with margin, and it stands in
+`signoff/pending` as `ci_cpu_time`. The run before, on 795554d, took 180.6 CPU minutes, until the
+stability bench's power-up transient was given its maximum step (`doc/failures.rst`). Earlier runs
+took 117.5 CPU minutes (e1499b4), 92 (f4a6856), 109 (49c446d), 79 (23eb352) and 107 (fddc169). No
+check of CI judges the five items in `signoff/pending`: the project's own goals for the trim's
+spread over the crossing corners (met over the CI corners, not over the crossings) and for the mean
+and three sigma of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), the macro's layout
+above the leaf blocks, which is not drawn yet, two parts of the arrays' planned matching that are
+not drawn (switches beside their units, bottom-plate tracks of equal length), and CI's CPU time. The
+lag and trip rows come from `make trip`, which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
 
 CI also plants seven faults, each a patch under `tests/faults/` that signoff applies to a copy of the
