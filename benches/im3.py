@@ -55,7 +55,7 @@ def main():
 
     env = ngspice.Environment()
     ngspice.progress(f"im3: search at {env.corner}")
-    code = search(env)["code"]
+    code = search(env, short=True)["code"]
     ngspice.progress(f"im3: two tones at {tones[0] / 1e6:g} and {tones[1] / 1e6:g} MHz, code {code}, "
                      f"half_bw {int(args.half_bw)}")
     deck = two_tone_deck(env, code, tones=tones, record=record, half_bw=int(args.half_bw))

@@ -74,26 +74,34 @@ def trim_branch(env, code, inputs, trim="{vdd}", reset="{vdd}", comparator=("{vd
     The filter is left out, so the replica's power-up transient stays short. The bias cell's filter
     outputs sink into 10 kOhm from the supply instead of the opamps' diodes. trim, reset and the
     comparator's az and strobe are source values (a level or a pwl) behind 1 kOhm; with comparator
-    None the replica runs alone.
+    None the replica runs alone. A code or a control given as None leaves its pins undriven, for
+    trim_sar to drive as it does in the macro.
     """
     lines = [env.includes("resistors"),
              "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
              f"xdut {inputs} rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
              "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
              "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50",
-             "ven en_drive 0 {vdd}", "ren en_drive en 1k", f"vtrim trim_drive 0 {trim}",
-             "rtrim trim_drive trim_en 1k", f"vreset reset_drive 0 {reset}", "rreset reset_drive rep_reset 1k"]
+             "ven en_drive 0 {vdd}", "ren en_drive en 1k",
+             *control("trim", "trim_en", trim), *control("reset", "rep_reset", reset)]
     lines += [f"rib{k} vdd ib{k} 10k" for k in range(1, 5)]
-    lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
-              for k, bit in enumerate(bits(code))]
+    if code is not None:
+        lines += [f"vcode{k} code_drive{k} 0 {{{bit}*vdd}}\nrcode{k} code_drive{k} code{k} 1k"
+                  for k, bit in enumerate(bits(code))]
     if comparator:
         # comparator on the reference during reset, as in the macro, with the macro's wire loads
         az, strobe = comparator
         lines += ["xcomp rep_outp rep_outn vrefp vrefn comp_az comp_strobe comp_out ib_cmp vdd 0 comparator",
-                  f"vaz az_drive 0 {az}", "raz az_drive comp_az 1k",
-                  f"vstrobe strobe_drive 0 {strobe}", "rstrobe strobe_drive comp_strobe 1k",
+                  *control("az", "comp_az", az), *control("strobe", "comp_strobe", strobe),
                   "cwire_vrefp vrefp 0 60f", "cwire_vrefn vrefn 0 60f",
                   "cwire_p rep_outp 0 40f", "cwire_n rep_outn 0 40f"]
     else:
         lines += ["rib_cmp vdd ib_cmp 10k", "cwire_p rep_outp 0 100f", "cwire_n rep_outn 0 100f"]
     return lines
+
+
+def control(name, pin, value):
+    """A control pin driven through 1 kOhm, or nothing when value is None."""
+    if value is None:
+        return []
+    return [f"v{name} {name}_drive 0 {value}", f"r{name} {name}_drive {pin} 1k"]

@@ -285,7 +285,7 @@ def main():
 
     # transistor reference
     ngspice.progress(f"model: search at {env.corner}")
-    code = search(env)["code"]
+    code = search(env, short=True)["code"]
     ngspice.progress(f"model: two tones at code {code}, transistor opamps")
     transistor = tones(env, code, "tones_transistor")
 

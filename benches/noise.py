@@ -69,7 +69,7 @@ def main():
 
     env = ngspice.Environment()
     ngspice.progress(f"noise: search at {env.corner}")
-    code = search(env)["code"]
+    code = search(env, short=True)["code"]
     ngspice.progress(f"noise: .noise at code {code}, half_bw {int(args.half_bw)}")
     log = ngspice.run(env.folder, "noise", noise_deck(env, code, int(args.half_bw)), expect=["density.dat"])
     found = dict((name, float(value)) for name, value in TOTAL.findall(log))

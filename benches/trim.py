@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import CODE_BITS, bits, macro  # noqa: E402
+from benches.macro import CODE_BITS, bits, macro, trim_branch  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import (MeasurementError, attenuation_db, bandwidth_3db, group_delay_spread,  # noqa: E402
                               passband_ripple_db)
@@ -25,7 +25,8 @@ def digital(names):
     return " ".join(f"d_{name}" for name in names.split())
 
 
-def search_deck(env):
+def logic(env):
+    """The tester's sources and trim_sar in Icarus, bridged to the trim pins of either search deck."""
     vvp = env.root / "build" / "rtl" / "trim_sar.vvp"
     if not vvp.is_file():
         raise MeasurementError(f"{vvp} is missing; run make first")
@@ -35,9 +36,7 @@ def search_deck(env):
     inputs = f"clk rst_n trim_start comp_out {fuse} fuse_valid"
     outputs = "trim_en rep_reset comp_az comp_strobe trim_done " + " ".join(
         f"code{k}" for k in msb_first) + " " + " ".join(f"fcode{k}" for k in msb_first)
-    return "\n".join([
-        "trim search",
-        macro(env, trim_on=True),
+    return [
         "* tester: 20 MHz clock, reset, start; no valid fuse",
         f"vclk clk 0 pulse(0 {{vdd}} 25n 1n 1n 24n {CLOCK_PERIOD:g})",
         "vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})",
@@ -51,17 +50,42 @@ def search_deck(env):
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         f"alogic_out [{digital(outputs)}] [{outputs}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={env.vdd:g} t_rise=150p t_fall=150p",
+    ]
+
+
+def search_deck(env, short):
+    """The search in the whole macro, or in the trim branch alone when short is set.
+
+    The short deck holds the bias cell, the replica and the comparator with the macro's wire loads
+    between them, and trim_sar drives their pins as it does in the macro. trim_sar's filter code
+    outputs (fcode) are left open there.
+    """
+    if short:
+        analog = [f".include {env.root / 'circuits' / 'replica.spice'}",
+                  *trim_branch(env, None, "vrefp vrefn", trim=None, reset=None, comparator=(None, None))]
+    else:
+        analog = [macro(env, trim_on=True)]
+    signals = " ".join(["v(rep_reset) v(comp_strobe) v(trim_done)", *probes(short).values(),
+                        *[f"v(code{k})" for k in range(CODE_BITS)]])
+    return "\n".join([
+        "trim search" + (", trim branch only" if short else ""),
+        *analog,
+        *logic(env),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(rep_reset) v(comp_strobe) v(trim_done) v(xdut.vrefp) v(xdut.vrefn) "
-        "v(xdut.rep_outp) v(xdut.rep_outn) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
+        f"save {signals}",
         f"tran 0.5n {SEARCH_END:g}",
-        "wrdata search.dat v(rep_reset) v(comp_strobe) v(trim_done) v(xdut.vrefp) v(xdut.vrefn) "
-        "v(xdut.rep_outp) v(xdut.rep_outn) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)),
+        f"wrdata search.dat {signals}",
         ".endc",
         ".end",
     ])
+
+
+def probes(short):
+    """The reference and replica output nodes, which sit inside the macro in the whole deck."""
+    prefix = "" if short else "xdut."
+    return {node: f"v({prefix}{node})" for node in ("vrefp", "vrefn", "rep_outp", "rep_outn")}
 
 
 def edges(time, value, level, rising):
@@ -71,9 +95,9 @@ def edges(time, value, level, rising):
     return [time[k] + (level - value[k]) / (value[k + 1] - value[k]) * (time[k + 1] - time[k]) for k in index]
 
 
-def search(env):
-    """Run the search; returns the code and the window figures."""
-    ngspice.run(env.folder, "search", search_deck(env), expect=["search.dat"])
+def search(env, short):
+    """Run the search in either deck; returns the code and the window figures."""
+    ngspice.run(env.folder, "search", search_deck(env, short), expect=["search.dat"])
     wave = ngspice.read_table(env.folder / "search.dat")
     time = wave["time"]
     half = env.vdd / 2
@@ -84,8 +108,9 @@ def search(env):
     strobes = edges(time, wave["v(comp_strobe)"], half, rising=True)
     if len(releases) != CODE_BITS or len(strobes) != CODE_BITS:
         raise MeasurementError(f"{len(releases)} reset releases and {len(strobes)} strobes for {CODE_BITS} bits")
-    vref = wave["v(xdut.vrefp)"] - wave["v(xdut.vrefn)"]
-    output = wave["v(xdut.rep_outp)"] - wave["v(xdut.rep_outn)"]
+    probe = probes(short)
+    vref = wave[probe["vrefp"]] - wave[probe["vrefn"]]
+    output = wave[probe["rep_outp"]] - wave[probe["rep_outn"]]
     release, strobe = releases[-1], strobes[-1]
     result = {
         "code": code,
@@ -138,8 +163,15 @@ def response(env, cases, init=""):
 
 def main():
     env = ngspice.Environment()
-    ngspice.progress(f"trim: search at {env.corner}")
-    found = search(env)
+    # Search in the trim branch alone for a mismatch sample only. The nominal run keeps the whole
+    # macro, so that the typical and corner rows show the filter and the logic working together.
+    # Note that ngspice draws mismatch in netlist order and the macro places the filter before the
+    # replica, so a sample's replica and comparator get other draws here than in the macro. The
+    # bias cell comes first in both and keeps its own.
+    short = bool(env.seed)
+    where = f"the trim branch, seed {env.seed}" if short else "the whole macro"
+    ngspice.progress(f"trim: search at {env.corner} in {where}")
+    found = search(env, short)
     code = found["code"]
     ngspice.progress(f"trim: code {code}; AC at codes {code} and {UNTRIMMED_CODE}, and at {code} with half_bw")
     cases = [(code, 0), (code, 1)] + ([(UNTRIMMED_CODE, 0)] if code != UNTRIMMED_CODE else [])

@@ -119,7 +119,7 @@ def crossing(wave, release):
 def main():
     env = ngspice.Environment()
     ngspice.progress(f"trip: search at {env.corner}")
-    code = search(env)["code"]
+    code = search(env, short=True)["code"]
     bandwidth = response(env, [(code, 0)])[code, 0].bandwidth
 
     ngspice.progress(f"trip: code {code}; strobe swept around the window")
