@@ -15,7 +15,7 @@ FIGURES = ("code", "window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau
 
 
 def timed_search(env, short):
-    # each deck in its own folder, so that both keep their waveforms
+    # keep each deck's waveforms in a folder of its own
     name = "short" if short else "whole"
     own = copy.copy(env)
     own.folder = env.folder / name
@@ -28,8 +28,11 @@ def timed_search(env, short):
 def main():
     env = ngspice.Environment()
     ngspice.progress(f"short_search: whole macro and trim branch at {env.corner}")
+    # run both decks
     whole = timed_search(env, short=False)
     short = timed_search(env, short=True)
+
+    # print both decks' figures
     for name in FIGURES:
         ngspice.figure(f"whole_{name}", whole[name])
         ngspice.figure(f"short_{name}", short[name])
