@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Mode-change bench: half_bw raised and lowered with the inputs quiet, at codes 0 and 31."""
+"""Mode-change bench: half_bw raised and lowered under a DC differential input, at codes 0 and 31.
+
+The input holds 300 mV across the filter, so the integrators hold charge when a bank's units
+switch in and out; with both inputs at the common mode they would hold none, and no charge could
+move. The settling rows judge the outputs 2 us after each change; the peak excursion from the
+settled value is printed for the datasheet.
+"""
 import sys
 from pathlib import Path
 
@@ -8,21 +14,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.macro import input_common_mode, macro  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
-from measure.settling import settling_error  # noqa: E402
+from measure.settling import peak_excursion, settling_error  # noqa: E402
 
 CODES = (0, 31)
 RAISE, LOWER, END = 0.5e-6, 3.5e-6, 6.5e-6
 EDGE = 2e-9
 WAIT = 2e-6
+DIFFERENTIAL = 0.3  # V across the inputs, the two IM3 tones' combined peak
 
 
 def deck(env, code):
     vincm = input_common_mode()
-    quiet = [f"vinp inp_drive 0 dc {vincm:g}", f"vinn inn_drive 0 dc {vincm:g}"]
+    held = [f"vinp inp_drive 0 dc {vincm + DIFFERENTIAL / 2:g}", f"vinn inn_drive 0 dc {vincm - DIFFERENTIAL / 2:g}"]
     mode = (f"pwl(0 0 {RAISE:g} 0 {RAISE + EDGE:g} {{vdd}} {LOWER:g} {{vdd}} {LOWER + EDGE:g} 0)")
     return "\n".join([
         f"mode change at code {code}",
-        macro(env, trim_on=False, fuse_code=code, source=quiet, half_bw=mode),
+        macro(env, trim_on=False, fuse_code=code, source=held, half_bw=mode),
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save v(outp) v(outn)",
@@ -43,9 +50,11 @@ def main():
         for change, end in ((RAISE, LOWER), (LOWER, END)):
             for signal in ("diff", "cm"):
                 error = settling_error(wave["time"], wave[signal], change, WAIT, end)
+                peak = peak_excursion(wave["time"], wave[signal], change, WAIT, end)
                 ngspice.progress(f"mode_change: code {code}, {signal} {error * 1e3:.3f} mV "
-                                 f"{WAIT * 1e6:g} us after {change * 1e6:g} us")
+                                 f"{WAIT * 1e6:g} us after {change * 1e6:g} us, peak {peak * 1e3:.1f} mV")
                 ngspice.figure(f"{signal}_settle_mv", error * 1e3)
+                ngspice.figure(f"{signal}_peak_mv", peak * 1e3)
 
 
 if __name__ == "__main__":

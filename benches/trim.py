@@ -11,6 +11,7 @@ from benches.macro import CODE_BITS, bits, macro, trim_branch  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import (MeasurementError, attenuation_db, bandwidth_3db, group_delay_spread,  # noqa: E402
                               passband_ripple_db)
+from measure.settling import reference_kick  # noqa: E402
 
 UNTRIMMED_CODE = 12
 NOMINAL_BANDWIDTH = 10e6
@@ -19,6 +20,8 @@ SEARCH_END = 3.4e-6
 # attenuation in each mode, at twice its bandwidth
 ATTENUATION_AT = {0: 20e6, 1: 10e6}
 RIPPLE_FROM, RIPPLE_TO = 0.1e6, 0.85
+# the reference counts as recovered within this fraction of its level
+KICK_TOLERANCE = 1e-3
 
 
 def digital(names):
@@ -123,6 +126,12 @@ def search(env, short):
     if ramp <= 0:
         raise MeasurementError("the replica's output did not ramp up in its window")
     result["replica_tau_ns"] = result["vref_window_mv"] * 1e-3 * (strobe - release) / ramp * 1e9
+    # The comparator's plates leave the replica's outputs for the reference when its auto-zero
+    # starts, after each strobe, and pull the reference in. The margin is the time left before the
+    # next release once the reference is back within 0.1 % of its level there.
+    kick, margin = reference_kick(time, vref, strobes, releases, KICK_TOLERANCE * abs(result["vref_window_mv"]) * 1e-3)
+    result["vref_kick_mv"] = kick * 1e3
+    result["vref_margin_ns"] = margin * 1e9
     return result
 
 
@@ -189,7 +198,7 @@ def main():
     ngspice.figure("half_atten_db", half.attenuation)
     ngspice.figure("half_ripple_db", half.ripple)
     ngspice.figure("half_delay_spread_ns", half.delay_spread * 1e9)
-    for name in ("window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns"):
+    for name in ("window_ns", "vref_window_mv", "vref_strobe_mv", "replica_tau_ns", "vref_kick_mv", "vref_margin_ns"):
         ngspice.figure(name, found[name])
 
 

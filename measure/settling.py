@@ -3,17 +3,66 @@ import numpy as np
 
 from measure.response import MeasurementError, rising_samples
 
+GRID = 1001
+
+
+def _settled(time, value, change, after, end):
+    """The record checked, the final value (mean over the last tenth from change + after to end),
+    and the interval's start."""
+    time, value = rising_samples(time, value, "waveform", "time", "value")
+    start = change + after
+    if not time[0] <= change < start < end <= time[-1]:
+        raise MeasurementError(f"interval {start:g} to {end:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    final = np.interp(np.linspace(start, end, GRID), time, value)[-(GRID // 10):].mean()
+    return time, value, final
+
 
 def settling_error(time, value, change, after, end):
     """Largest distance from the final value between change + after and end.
 
     The final value is the mean over the last tenth of that interval.
     """
-    time, value = rising_samples(time, value, "waveform", "time", "value")
-    start = change + after
-    if not time[0] <= change < start < end <= time[-1]:
-        raise MeasurementError(f"interval {start:g} to {end:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
-    grid = np.linspace(start, end, 1001)
-    settled = np.interp(grid, time, value)
-    final = settled[-101:].mean()
+    time, value, final = _settled(time, value, change, after, end)
+    settled = np.interp(np.linspace(change + after, end, GRID), time, value)
     return float(np.abs(settled - final).max())
+
+
+def peak_excursion(time, value, change, after, end):
+    """Largest distance from the same final value between change and end, samples included."""
+    time, value, final = _settled(time, value, change, after, end)
+    inside = (time >= change) & (time <= end)
+    return float(np.abs(value[inside] - final).max())
+
+
+def reference_kick(time, value, strobes, releases, tolerance):
+    """The reference's dip after each strobe, and the margin left before the next window.
+
+    For each strobe that a release follows, the dip is the largest distance, below or above, from
+    the value just before the strobe, up to that release. The reference has recovered at the last
+    moment at which it lies farther than tolerance from its value at the release; the margin is the
+    time from then to the release. Returns the largest dip and the smallest margin, in the units of
+    value and time.
+    """
+    time, value = rising_samples(time, value, "reference", "time", "value")
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance {tolerance:g} is not positive")
+    strobes, releases = sorted(strobes), sorted(releases)
+    pairs = []
+    for strobe in strobes:
+        later = [release for release in releases if release > strobe]
+        if later:
+            pairs.append((strobe, later[0]))
+    if not pairs:
+        raise MeasurementError("no strobe is followed by a release")
+    if pairs[0][0] <= time[0] or pairs[-1][1] > time[-1]:
+        raise MeasurementError("the strobes and releases lie outside the record")
+    dips, margins = [], []
+    for strobe, release in pairs:
+        before = np.interp(strobe, time, value)
+        inside = (time >= strobe) & (time <= release)
+        span, wave = time[inside], value[inside]
+        dips.append(float(np.abs(wave - before).max()))
+        away = np.nonzero(np.abs(wave - np.interp(release, time, value)) > tolerance)[0]
+        recovered = span[away[-1]] if len(away) else strobe
+        margins.append(float(release - recovered))
+    return max(dips), min(margins)

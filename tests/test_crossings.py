@@ -12,10 +12,11 @@ LIMITS = {"spec": [
 ]}
 HALF = ("half_bw_mhz=5.3, half_ratio=0.5, half_atten_db=40, half_ripple_db=0.5, half_delay_spread_ns=70, ")
 TRIM = ("trim ss_hot_high: code=3, bw_mhz=10.7, atten_db=40, ripple_db=0.5, delay_spread_ns=35, untrimmed_bw_mhz=8, "
-        "untrimmed_error_pct=-20, " + HALF + "window_ns=100, vref_window_mv=400, vref_strobe_mv=400, replica_tau_ns=99")
+        "untrimmed_error_pct=-20, " + HALF + "window_ns=100, vref_window_mv=400, vref_strobe_mv=400, replica_tau_ns=99, "
+        "vref_kick_mv=80, vref_margin_ns=140")
 MISMATCH = ("trim ss_hot_high mismatch: code=0..4(sigma 1.5), bw_mhz=9.8..10.2(sigma 0.1), atten_db=40..41(sigma 0.3), "
             "ripple_db=0.5, delay_spread_ns=35, untrimmed_bw_mhz=8, untrimmed_error_pct=-20, " + HALF +
-            "window_ns=100, vref_window_mv=400, vref_strobe_mv=400, replica_tau_ns=99")
+            "window_ns=100, vref_window_mv=400, vref_strobe_mv=400, replica_tau_ns=99, vref_kick_mv=80, vref_margin_ns=140")
 ROWS = ("row bandwidth, missed on the schematic: 10.7 MHz (at least 9.4, at most 10.6) at ss_hot_high\n"
         "row bandwidth_mismatch, met on the schematic: 9.8 MHz (at least 9.4, at most 10.6) at ss_hot_high sample 2")
 
