@@ -14,7 +14,7 @@ from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
-TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum|r0_ohm)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
 
 
@@ -35,15 +35,19 @@ def noise_deck(env, code, half_bw=0):
 
 
 def resistor_deck(env):
-    # the filter's own R0, open at the far end through 1 fF, so the output is its own noise
+    # the filter's own R0, open at the far end through 1 fF, so the output is its own noise; a
+    # second R0 from the source to ground gives the resistance at the corner, from its DC current
     return "\n".join([
         "resistor noise",
         env.includes("resistors"),
-        "vin in 0 dc 0 ac 1",
+        "vin in 0 dc 1 ac 1",
         "xr0 in out 0 r0",
         "cout out 0 1f",
+        "xr0_dc in 0 0 r0",
         ".control",
         "op",
+        "let r0_ohm = -1 / i(vin)",
+        "print r0_ohm",
         "noise v(out) vin lin 1 1Meg 1Meg",
         "print onoise_spectrum",
         ".endc", ".end",
@@ -51,15 +55,18 @@ def resistor_deck(env):
 
 
 def resistor_noise_ratio(env):
-    """Noise of R0 in .noise against 4kTR, to show that the poly resistors make noise."""
+    """Noise of R0 in .noise against 4kTR at its own resistance, to show that the poly resistors make noise."""
     log = ngspice.run(env.folder, "resistor", resistor_deck(env))
     found = dict((name, float(value)) for name, value in TOTAL.findall(log))
-    if "onoise_spectrum" not in found:
-        raise MeasurementError("ngspice printed no onoise_spectrum for R0")
+    for name in ("onoise_spectrum", "r0_ohm"):
+        if name not in found:
+            raise MeasurementError(f"ngspice printed no {name} for R0")
+    if not found["r0_ohm"] > 0:
+        raise MeasurementError(f"R0 reads {found['r0_ohm']:g} Ohm")
     if not os.environ.get("SIGNOFF_TEMP"):
         raise MeasurementError("SIGNOFF_TEMP is unset, so 4kTR has no temperature")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    return found["onoise_spectrum"] / math.sqrt(4 * BOLTZMANN * kelvin * 10e3)
+    return found["onoise_spectrum"] / math.sqrt(4 * BOLTZMANN * kelvin * found["r0_ohm"])
 
 
 def main():
