@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift test unit signoff clean
+.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift test unit signoff ci-cost clean
 
 # build everything from source
 all: rtl layout model
@@ -168,6 +168,11 @@ drift: all
 
 # what CI runs
 test: all unit signoff
+
+# each bench's time in the last signoff run of every configuration, for the README's CI table,
+# outside CI
+ci-cost:
+	$(PYTHON) tools/bench_cost.py $(foreach c,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)),build/signoff/$(basename $(notdir $(c))))
 
 unit:
 	$(PYTHON) -m pytest -q tests
