@@ -13,7 +13,7 @@ from measure.response import MeasurementError  # noqa: E402
 
 CODES = (0, 31)
 # opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
-OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 3, 4, 7, 8, 9, 10
+INP, INN, OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 1, 2, 3, 4, 7, 8, 9, 10
 LOOPS = ("loop", "cm1", "cm2")
 TRIM_AFTER_SUPPLY = "vtrim trim_drive 0 pwl(0 0 1u 0 1.01u {vdd})"
 POINTS_PER_DECADE = 20
@@ -128,6 +128,23 @@ def integrating_bench(env, code):
     return [*trim_branch(env, code, "vin vin", reset="0", comparator=None), "rvin vcm_drive vin 3k"]
 
 
+def gate_paths(text):
+    """The replica with 1 GOhm from each opamp input to the output that feeds it back.
+
+    Released, the replica's opamp inputs hold their level on the storage capacitors and have no DC
+    path, so the operating point would leave them where junction leakage puts them (0.35 V at
+    ff_hot). The resistors give the level that the held phase leaves, and their pole with the 10 pF
+    storage capacitors lies near 16 Hz, four decades under the sweep's start at 100 kHz.
+    """
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "opamp":
+            paths = [f"rgate_path_p {fields[INP]} {fields[OUTN]} 1G", f"rgate_path_n {fields[INN]} {fields[OUTP]} 1G"]
+            return "\n".join(lines[:k + 1] + paths + lines[k + 1:])
+    raise MeasurementError("no opamp instance found for the gate paths")
+
+
 def margins(env, name, outputs):
     result = {}
     for output in outputs[::2]:
@@ -155,6 +172,8 @@ def main():
         cases += [("integrating", "replica", "xdut", code, integrating_bench(env, code), True) for code in CODES]
     for label, parent, prefix, code, bench_lines, power_up in cases:
         source = (env.root / "circuits" / f"{parent}.spice").read_text()
+        if label == "integrating":
+            source = gate_paths(source)
         text, probes = probed_parent(source, parent)
         body, outputs = deck(env, label, parent, code, text, probes, prefix, bench_lines, power_up)
         name = f"{label}_c{code}"

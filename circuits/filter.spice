@@ -1,7 +1,7 @@
 * Elliptic filter core
 .subckt filter inp inn outp outn vcm ib1 ib2 ib3 ib4 c0 c1 c2 c3 c4 half_bw vdd vss
 
-* Every resistor is built from one 2.5 kOhm unit segment, so ratios hold at every corner.
+* Every resistor is built from one 2.36 kOhm unit segment, so ratios hold at every corner.
 * R0 is four segments.
 
 * array switch drivers
@@ -25,12 +25,12 @@ xint1 s1p s1n x1p x1n vcm ib1 int1_cm1 int1_cm1 int1_cm2 int1_cm2 vdd vss opamp
 * input, 1.5625 R0
 xrin1p inp s1p vss series6_parallel4
 xrin1n inn s1n vss series6_parallel4
-* phase lead, 70 fF per R0 of conductance (45 fF)
+* phase lead, R C of 0.7 ns across each input resistor (47.6 fF)
 * The zero at 1/(R C) cancels the opamp's excess phase, which raised the biquad's Q to 1.25 dB of
-* ripple. It is independent of the arrays, so it holds in both modes. 70 fF balances the ripple
-* between ss_cold (too much lead) and ff_hot (too little): 75 fF gave 0.70 and 0.56 dB there.
-xl1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
-xl1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58
+* ripple. It is independent of the arrays, so it holds in both modes. 0.7 ns balances the ripple
+* between ss_cold (too much lead) and ff_hot (too little): 0.75 ns gave 0.70 and 0.56 dB there.
+xl1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xl1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 * feedback, 1.5625 R0
 xrf1p x1p s1n vss series6_parallel4
 xrf1n x1n s1p vss series6_parallel4
@@ -53,11 +53,11 @@ xra2n x1n s2n vss r0
 * from x3, R0
 xrb2p x3p s2n vss r0
 xrb2n x3n s2p vss r0
-* phase lead, 70 fF across each input
-xl2ap x1p s2p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xl2an x1n s2n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xl2bp x3p s2n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xl2bn x3n s2p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+* phase lead, 74 fF across each input
+xl2ap x1p s2p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2an x1n s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2bp x3p s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2bn x3n s2p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 * damping, 2 R0
 xrq2p x2p s2n vss series8
 xrq2n x2n s2p vss series8
@@ -75,9 +75,9 @@ xint3 s3p s3n x3p x3n vcm ib3 int3_cm1 int3_cm1 int3_cm2 int3_cm2 vdd vss opamp
 * from x2, R0
 xr3p x2p s3p vss r0
 xr3n x2n s3n vss r0
-* phase lead, 70 fF
-xl3p x2p s3p sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xl3n x2n s3n sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+* phase lead, 74 fF
+xl3p x2p s3p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl3n x2n s3n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xc3p s3n x3p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
 xb3p s3n x3p mode_gate mode_tie
 + bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
