@@ -98,8 +98,11 @@ def trip_window(env, code):
         ngspice.progress(f"trip: pass {number}: the decision turns between {low_window * 1e9:.3f} and "
                          f"{high_window * 1e9:.3f} ns")
         if split:
-            low = offsets[np.searchsorted(windows, low_window)]
-            offsets = low + np.arange(split + 1) * (offsets[1] - offsets[0]) / split
+            # The next pass starts one step below the last low window: a decision at the bracket's
+            # own edge can go either way from one deck to the next, and the pass must begin low.
+            step = offsets[1] - offsets[0]
+            low = offsets[np.searchsorted(windows, low_window)] - step
+            offsets = low + np.arange(2 * split + 1) * step / split
     return (low_window + high_window) / 2, first
 
 
