@@ -56,6 +56,9 @@ def test_missing_or_garbled_runs_fail(tmp_path):
 def test_run_outside_a_bench_fails():
     from pathlib import Path
     with pytest.raises(CostError):
-        bench_of(Path("netlists/extract.log.cmd"))
+        bench_of(Path("extract.log.cmd"))
+    with pytest.raises(CostError):
+        bench_of(Path("spec/trim.log.cmd"))
+    assert bench_of(Path("drc/magic_drc.log.cmd")) == "check drc"
     assert bench_of(Path("cells/opamp/extract.log.cmd")) == "cell opamp"
     assert bench_of(Path("spec/trim/tt/search.log.cmd")) == "trim"

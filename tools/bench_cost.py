@@ -21,14 +21,20 @@ MARKERS = {"faults": "fault ", "cells": "cell ", "spec": ""}
 
 
 def bench_of(relative):
-    """The bench, fault or cell that a run's folder belongs to: the folder after faults/, cells/ or spec/."""
+    """The bench, fault or cell that a run's folder belongs to: the folder after faults/, cells/ or spec/.
+
+    A run in another folder of the run's top level (drc/, lvs/, pex/ in a cell's configuration) counts
+    under that check's name.
+    """
     parts = relative.parts
     for marker, prefix in MARKERS.items():
         if marker in parts[:-1]:
             index = parts.index(marker)
             if index + 2 < len(parts):
                 return prefix + parts[index + 1]
-    raise CostError(f"{relative} lies under no faults/, cells/ or spec/ folder")
+    if len(parts) >= 2 and parts[0] not in MARKERS:
+        return "check " + parts[0]
+    raise CostError(f"{relative} lies under no folder of the run")
 
 
 def costs(run):
