@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,6 @@ from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
-TOTAL = re.compile(r"^\s*(onoise_total|onoise_spectrum|r0_ohm)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
 
 
@@ -56,11 +54,7 @@ def resistor_deck(env):
 
 def resistor_noise_ratio(env):
     """Noise of R0 in .noise against 4kTR at its own resistance, to show that the poly resistors make noise."""
-    log = ngspice.run(env.folder, "resistor", resistor_deck(env))
-    found = dict((name, float(value)) for name, value in TOTAL.findall(log))
-    for name in ("onoise_spectrum", "r0_ohm"):
-        if name not in found:
-            raise MeasurementError(f"ngspice printed no {name} for R0")
+    found = ngspice.printed(ngspice.run(env.folder, "resistor", resistor_deck(env)), ("onoise_spectrum", "r0_ohm"), "R0")
     if not found["r0_ohm"] > 0:
         raise MeasurementError(f"R0 reads {found['r0_ohm']:g} Ohm")
     if not os.environ.get("SIGNOFF_TEMP"):
@@ -79,9 +73,7 @@ def main():
     code = search(env, short=True)["code"]
     ngspice.progress(f"noise: .noise at code {code}, half_bw {int(args.half_bw)}")
     log = ngspice.run(env.folder, "noise", noise_deck(env, code, int(args.half_bw)), expect=["density.dat"])
-    found = dict((name, float(value)) for name, value in TOTAL.findall(log))
-    if "onoise_total" not in found:
-        raise MeasurementError("ngspice printed no onoise_total")
+    found = ngspice.printed(log, ("onoise_total",), "the filter")
     ngspice.figure("code", code)
     ngspice.figure("noise_uv", found["onoise_total"] * 1e6)
     ngspice.figure("resistor_noise_ratio", resistor_noise_ratio(env))

@@ -9,7 +9,6 @@ and integrates it from 1 Hz to 10 GHz, beyond the follower's and the clamp's ban
 stored noise acts as a replica offset, which moves the trip through the integrated current alone:
 (vref + v)/R, so the trip's sigma is the stored sigma over the reference.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -20,7 +19,6 @@ from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
 CODE = 12
-TOTAL = re.compile(r"^\s*(onoise_total|vref_v)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
 def circuit(env):
@@ -56,10 +54,7 @@ def deck(env):
 
 def stored_noise(log):
     """The stored noise in volts and the trip's sigma in per cent, from the deck's log."""
-    found = dict((name, float(value)) for name, value in TOTAL.findall(log))
-    for name in ("onoise_total", "vref_v"):
-        if name not in found:
-            raise MeasurementError(f"ngspice printed no {name}")
+    found = ngspice.printed(log, ("onoise_total", "vref_v"), "the held replica")
     if not found["vref_v"] > 0:
         raise MeasurementError(f"the reference reads {found['vref_v']:g} V")
     if not found["onoise_total"] >= 0:

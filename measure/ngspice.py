@@ -67,6 +67,26 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def printed(log, names, what="the deck"):
+    """The values that ngspice printed as 'name = value' for each of names, as floats.
+
+    A name that was not printed, or not as a finite number, fails.
+    """
+    found = {}
+    for name in names:
+        values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if not values:
+            raise MeasurementError(f"ngspice printed no {name} for {what}")
+        try:
+            value = float(values[-1])
+        except ValueError:
+            raise MeasurementError(f"{name} = {values[-1]} for {what} is not a number") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} = {values[-1]} for {what} is not finite")
+        found[name] = value
+    return found
+
+
 def run(folder, name, text, expect=(), init=""):
     """Run one deck in batch mode; fail on any ngspice error or a missing output file.
 

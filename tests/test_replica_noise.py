@@ -30,3 +30,14 @@ def test_sigma_follows_the_reference():
 def test_missing_or_garbled_log_fails(log):
     with pytest.raises(MeasurementError):
         stored_noise(log)
+
+
+def test_printed_takes_the_last_value_and_rejects_garbage():
+    from measure.ngspice import printed
+    assert printed("x = 1\nx = 2.5e-3\n", ("x",)) == {"x": 2.5e-3}
+    with pytest.raises(MeasurementError, match="printed no y"):
+        printed("x = 1\n", ("x", "y"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        printed("x = abc\n", ("x",))
+    with pytest.raises(MeasurementError, match="not finite"):
+        printed("x = nan\n", ("x",))
