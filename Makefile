@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift test unit signoff ci-cost clean
+.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift replica-noise short-search test unit signoff ci-cost clean
 
 # build everything from source
 all: rtl layout model
@@ -88,6 +88,17 @@ scaling: all
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) scaling --corner $$corner --samples 0 -j 1 --out $(SCALING_RUN)/$$corner || exit 1; \
 	done
+
+# noise that the replica stores with its offset at reset, at the CI corners, outside CI
+REPLICA_NOISE_RUN ?= build/replica_noise
+replica-noise: all
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) replica_noise --corner $$corner --samples 0 -j 1 --out $(REPLICA_NOISE_RUN)/$$corner || exit 1; \
+	done
+
+# the search on the trim branch's deck against the whole macro's, at tt, outside CI
+short-search: all
+	signoff sim $(CONFIG) short_search --corner tt --samples 0 -j 1 --out build/short_search
 
 # trimmed bandwidth and code over 30 mismatch samples at tt, or at MISMATCH_CORNER, outside CI
 # A sample that misses its row makes signoff exit 1, so its status is ignored here and the reader

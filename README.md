@@ -35,29 +35,29 @@ so every bench of the filter simulates the drawn cells (capacitance only) in the
 replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
 drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
-figures are from CI, `signoff run` on each configuration on a clean clone of c1e5468, 2026-12-24.
+figures are from CI, `signoff run` on each configuration on a clean clone of e4e2eba, 2026-12-24.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 10.08 MHz (code 10) | tt | extracted leaf blocks | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.89 to 10.08 MHz | all corners | extracted leaf blocks | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.79 to 10.09 MHz | tt | extracted leaf blocks | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.87 to 10.10 MHz | ss_cold, ff_hot | extracted leaf blocks | CI |
-| Attenuation at 20 MHz | at least 28 dB | 38.1 dB worst | ss_cold | extracted leaf blocks | CI |
-| Bandwidth error before trim (code 12) | reported | -24.8 to +26.6 % | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.92 MHz (code 13) | tt | extracted leaf blocks | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.83 to 10.10 MHz (codes 4 to 25) | all corners | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.90 to 9.94 MHz (all at code 13) | tt | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.81 to 10.30 MHz | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Attenuation at 20 MHz | at least 28 dB | 38.7 dB worst | ss_cold | extracted leaf blocks | CI |
+| Bandwidth error before trim (code 12) | reported | -20.4 to +34.3 % (+1.6 at tt) | ss_cold, ff_hot | extracted leaf blocks | CI |
 | Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.65 dB worst (0.44 at tt) | ff_hot | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 31.4 to 38.1 ns | all corners | extracted leaf blocks | CI |
-| Differential loop phase margin | at least 45 deg | 59.4 deg worst | ff_hot | extracted leaf blocks | CI |
-| First-stage common-mode loop margin | at least 45 deg | 69.3 deg worst | tt | extracted leaf blocks | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.3 deg worst | ff_hot | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 32.0 to 37.7 ns | all corners | extracted leaf blocks | CI |
+| Differential loop phase margin | at least 45 deg | 49.8 deg worst, the replica held at reset (a follower through its storage capacitors); the filter's own loops 59.4 | ss_cold (filter: ff_hot) | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.4 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.5 deg worst | ff_hot | extracted leaf blocks | CI |
 | Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | drawn opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
 | Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.50 mV worst | ss_cold | extracted leaf blocks | CI |
 | IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.1 dBc worst | ff_hot | extracted leaf blocks | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -77.2 dBc | tt | extracted leaf blocks | CI |
-| Output noise, 0.1 to 20 MHz | at most 500 uV | 291 uV | tt | extracted leaf blocks | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -76.9 dBc | tt | extracted leaf blocks | CI |
+| Output noise, 0.1 to 20 MHz | at most 500 uV | 284 uV | tt | extracted leaf blocks | CI |
 | Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted leaf blocks | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.47 mV | tt | extracted leaf blocks | CI |
-| Model IM3 against transistors | within 3 dB | 2.49 dB worst (-60.6 against -58.1 dBc) | ff_hot | model against extracted leaf blocks | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.46 mV | tt | extracted leaf blocks | CI |
+| Model IM3 against transistors | within 3 dB | 2.43 dB worst (-60.6 against -58.1 dBc) | ff_hot | model against extracted leaf blocks | CI |
 | trim_sar testbench failures, around a replica that ramps with its time constant | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
 | trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
@@ -67,49 +67,79 @@ figures are from CI, `signoff run` on each configuration on a clean clone of c1e
 | Capacitor array and bank, idle load on the output side | at most 250 fF | 241.7 fF worst (238.1 at tt) | CI corners | drawn arrays (Magic's netlist) | CI (`signoff/cap_array.toml`) |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | drawn comparator (Magic's netlist) | CI (`signoff/comparator.toml`) |
 | Bias cell output currents, 10 uA into iref | within 5 % of 10 uA | 0.21 % worst (0.10 % at tt) | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
-| Comparator lag on the replica's ramp | reported | 0.17 to 0.69 % of the window | CI corners and crossings | extracted leaf blocks | `make trip` |
-| Spread of the search's trip (own goal) | at most 0.3 % | 0.26 % over the CI corners, 4.60 % over the crossings (open) | CI corners and crossings | extracted leaf blocks | `make trip` |
-| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -3.7 / +4.3 %, ss_cold -4.7 / +5.6 % (open); ff_hot -1.9 / +2.8 % | tt, ss_cold, ff_hot | extracted opamp, other blocks as schematics (not run again with them drawn) | `make mismatch` |
+| Comparator lag on the replica's ramp | reported | 0.21 to 0.72 % of the window | CI corners and crossings | extracted leaf blocks | `make trip` |
+| Spread of the search's trip (own goal) | at most 0.3 % | 4.03 % over the CI corners, 4.02 % over every corner (open) | CI corners and crossings | extracted leaf blocks | `make trip` |
+| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -1.47 / -0.05 %, ss_cold -2.40 / -0.97 %, ff_hot -1.23 / +3.99 % | tt, ss_cold, ff_hot | extracted leaf blocks | `make mismatch` on e864e67 |
+| Reference's dip after each strobe, and time left once it is back within 0.1 % before the next window | reported | 68 to 99 mV; at least 133 ns | CI corners, with the samples | extracted leaf blocks | CI |
 
 The 5 MHz mode (half_bw high) is judged by the project's own rows in `signoff/lowpass.toml`, at the
 code that the one search found for the 10 MHz mode, in the same CI run:
 
 | Row (5 MHz mode) | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth | 4.7 to 5.3 MHz | 5.01 to 5.06 MHz | all corners | extracted leaf blocks | CI |
-| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.92 to 5.07 MHz | tt | extracted leaf blocks | CI |
-| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.501 to 0.506 | all corners | extracted leaf blocks | CI |
-| Attenuation at 10 MHz | at least 28 dB | 39.8 dB worst | ss_cold | extracted leaf blocks | CI |
-| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.56 dB worst | ss_cold | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 62.7 to 67.9 ns | all corners | extracted leaf blocks | CI |
+| Bandwidth | 4.7 to 5.3 MHz | 4.97 to 5.05 MHz | all corners | extracted leaf blocks | CI |
+| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.97 to 5.00 MHz | tt | extracted leaf blocks | CI |
+| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.500 to 0.506 | all corners | extracted leaf blocks | CI |
+| Attenuation at 10 MHz | at least 28 dB | 40.7 dB worst | ss_cold | extracted leaf blocks | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.54 dB worst | ss_cold | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 64.3 to 68.1 ns | all corners | extracted leaf blocks | CI |
 | Differential loop phase margin, codes 0 and 31 | at least 45 deg | 58.8 deg worst | ff_hot | extracted leaf blocks | CI |
-| First-stage common-mode loop margin | at least 45 deg | 68.9 deg worst | tt | extracted leaf blocks | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.3 deg worst | ff_hot | extracted leaf blocks | CI |
-| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.0 dBc worst (-81.0 at tt) | tt and ff_hot | extracted leaf blocks | CI |
-| Output noise, 0.1 to 10 MHz | at most 500 uV | 198 uV | tt | extracted leaf blocks | CI |
-| Outputs 2 us after half_bw changes, inputs quiet, codes 0 and 31 | within 10 mV | under 0.001 mV, differential and common mode | all corners | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.0 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.5 deg worst | ff_hot | extracted leaf blocks | CI |
+| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.1 dBc worst (-80.6 at tt) | tt and ff_hot | extracted leaf blocks | CI |
+| Output noise, 0.1 to 10 MHz | at most 500 uV | 194 uV | tt | extracted leaf blocks | CI |
+| Outputs 2 us after half_bw changes, 300 mV differential DC input, codes 0 and 31 | within 10 mV | 0.0098 mV differential, 0.00001 mV common mode, worst; peak excursion 191 mV differential when half_bw rises, 20 mV when it falls, 17 mV common mode | all corners and 2 samples at tt | extracted leaf blocks | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On c1e5468 (2026-12-24, `time .ci/run` with an
-empty HOME) it took 23 min 26 s on 8 cores (134.2 CPU minutes, user plus sys: 131 min 29 s and 2 min
-43 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
-comparator and the bias cell. Of that, the filter's rows took 13.9 minutes and its four planted
-faults 6.5 minutes; the faults rerun the stability bench, the trim bench, the model bench and the
-logic bench. On 2 cores it would take about 67 minutes, an estimate from the CPU time that was not
-run. A second run on 29f2dfa, whose circuits and benches are those of c1e5468 (it wraps lines and
-mends a comment), also ended SIGNOFF PASS for all five but took 28 min 39 s and 168.1 CPU minutes
-(165 min 7 s and 3 min 1 s), over the 160 budget. The same benches took about a quarter more CPU
-time in that run: the trim bench's 27 runs averaged about 137 s each, against 92 to 123 s for one
-such run beside at most three others. The budget is therefore not held with margin, and it stands in
-`signoff/pending` as `ci_cpu_time`. The run before, on 795554d, took 180.6 CPU minutes, until the
-stability bench's power-up transient was given its maximum step (`doc/failures.rst`). Earlier runs
-took 117.5 CPU minutes (e1499b4), 92 (f4a6856), 109 (49c446d), 79 (23eb352) and 107 (fddc169). No
-check of CI judges the five items in `signoff/pending`: the project's own goals for the trim's
-spread over the crossing corners (met over the CI corners, not over the crossings) and for the mean
-and three sigma of 30 mismatch samples (met at ff_hot, not at tt and ss_cold), the macro's layout
-above the leaf blocks, which is not drawn yet, two parts of the arrays' planned matching that are
-not drawn (switches beside their units, bottom-plate tracks of equal length), and CI's CPU time. The
-lag and trip rows come from `make trip`, which CI does not run. The noise bench also checks that the poly
-resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal 10 kOhm resistor.
+CI is `.ci/run` on a clean clone of this repository. On e4e2eba (2026-12-24, `time .ci/run` with an
+empty HOME) it took 16 min 3 s on 8 cores (90.6 CPU minutes, user plus sys: 88 min 4 s and 2 min 34 s) and
+ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the comparator
+and the bias cell. On 2 cores it would take about 45 minutes, an estimate from the CPU time that
+was not run. Each bench's time in that run, from `make ci-cost` (the sum of its runs' times, each run
+one process on one thread, so about its CPU time):
+
+| Bench | Runs | Minutes | Share |
+|---|---|---|---|
+| trim (3 searches of the whole macro, 24 samples on the short search) | 27 | 19.4 | 19.2 % |
+| mode_change (3 corners and 2 samples, codes 0 and 31) | 5 | 13.6 | 13.4 % |
+| fault `bank_tie_on_mode_gate` (reruns trim, whole-macro search) | 20 | 9.8 | 9.7 % |
+| fault `sum_bias_on_int3` (reruns model) | 20 | 9.4 | 9.3 % |
+| fault `no_sum_phase_lead` (reruns stability) | 20 | 8.4 | 8.3 % |
+| offset (30 samples) | 30 | 7.8 | 7.7 % |
+| model | 3 | 6.2 | 6.1 % |
+| stability | 3 | 5.4 | 5.3 % |
+| stability_half | 3 | 4.6 | 4.6 % |
+| im3 | 3 | 4.4 | 4.4 % |
+| comparator (`signoff/comparator.toml`) | 3 | 3.8 | 3.7 % |
+| im3_half | 2 | 3.6 | 3.5 % |
+| flow | 1 | 1.4 | 1.3 % |
+| startup | 3 | 0.9 | 0.9 % |
+| noise, noise_half, supply | 3 | 1.3 | 1.3 % |
+| the other configurations' benches, faults, DRC, LVS and extraction, and the filter's cell extractions, logic and `late_strobe` | 59 | 1.3 | 1.3 % |
+| all | 205 | 101.2 | 100 % |
+
+The table sums each run's wall time, 101.2 minutes in all against the 90.6 CPU minutes that `time`
+gave, so a run's share of the CPU is near its share here.
+
+The trim bench searches the whole macro at its three nominal runs, for the rows `function_typical`
+and `bandwidth`, so that the filter and the logic run together at every CI corner; its mismatch
+samples, and the IM3, noise and model benches, search the trim branch alone (bias cell, replica,
+comparator and trim_sar) and take the filter in their own decks at the searched code. The planted
+fault `bank_tie_on_mode_gate` reruns the trim bench's nominal runs and so still searches the whole
+macro, since the bench cannot tell a fault's run from the nominal one. Earlier CI runs took 127.5
+CPU minutes (7b35f91), 134.2 (c1e5468) and 168.1 (29f2dfa) with every search on the whole macro; the
+last two have the same circuits and benches, so the machine's CPU time for the same work varies by
+about a quarter.
+
+No check of CI judges the items in `signoff/pending`: the project's own goal for the spread of the
+trim's trip over corners (4.03 % over the CI corners, against 0.3 %), the crossing that searches
+code 0 (ff_hot_high), the macro's layout above the leaf blocks, two parts of the arrays' planned
+matching that are not drawn (switches beside their units, bottom-plate tracks of equal length),
+power-down through the enable pin and the bias that follows the mode, which are not
+built yet. The goal for the mean and three sigma of 30 mismatch samples is met at tt, ss_cold and
+ff_hot, at ff_hot by 0.01 % (`doc/matching.rst`). The lag and trip figures come from `make trip`,
+which CI does not run. The noise bench also checks that the poly
+resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal resistor of R0's
+own resistance at the corner, which a second R0's DC current gives.
 
 CI also plants seven faults, each a patch under `tests/faults/` that signoff applies to a copy of the
 project, and each must make its row, or LVS, fail:
@@ -140,6 +170,9 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make drift` | a search at 27 C, the code held at -40 and 85 C, on the fitted model | `doc/tester_procedure.rst` |
 | `make area` | the filter core's and the macro's area: drawn blocks from their GDS, the rest estimated from the schematics | `doc/datasheet.rst` |
 | `make datasheet` | the trim bench at every corner, IM3 and noise at tt, and the mismatch run's bandwidths | `doc/datasheet_*.png`, `doc/datasheet.rst` |
+| `make ci-cost` | each bench's time in the last `signoff run` of every configuration, from its runs' start and end files | this README, CI section |
+| `make short-search` | the search in the trim branch's deck against the whole macro's at tt: codes, window figures and time | `doc/design_review.rst` (case 29) |
+| `make replica-noise` | `.noise` of the voltage that the replica stores with its offset at reset, at the CI corners | `doc/matching.rst` |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
