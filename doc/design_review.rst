@@ -12,6 +12,13 @@ design. Cases 20 to 23 came from the review of the plan's change for the respons
 shape, the 5 MHz mode and the next drawn blocks", its cases 9 to 12), which was made by reading,
 arithmetic and a first-order model before the change was built.
 
+Cases 24 to 28 came from the review of the plan's change for the last leaves, power-down, the
+mode's bias and the whole macro (the architecture's design review, section "Review of the plan
+change for the last leaves, power-down, the mode's bias and the whole macro", its cases 13 to 17),
+made by reading and arithmetic before any of it was built. Cases 29 to 33 are the repairs that a
+review of the 5 MHz mode and the drawn leaves asked for, measured on the landed design (7b35f91)
+from CI's tables and waveforms.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -226,3 +233,100 @@ arithmetic and a first-order model before the change was built.
        and ff_hot only and its noise at tt only, each as a bench of its own so that signoff runs it
        only at those corners. CI is held to 160 CPU minutes.
      - README, CI's time and CPU minutes.
+   * - 24
+     - In power-down (en low) the opamps' bias lines would float and decay through their own diodes,
+       drawing tens of microamps for microseconds, while iref would forward-bias a junction into
+       vdd and make the standby current read negative, a false pass.
+     - serious
+     - en low steers iref to vss, pulls every bias line to its rail and holds trim_sar in reset;
+       the standby current is read from a transient that enters power-down from the working filter.
+     - Not built yet: ``power_down`` in ``signoff/pending``.
+   * - 25
+     - Drawing the parents would hide the opamps' loop pins from the stability bench and the filter
+       netlist from the circuit faults, and a search on part of one extracted cell is impossible.
+       Moving every search off the filter would leave no run of the filter and the logic together.
+     - serious
+     - The search runs on a deck of what it uses (bias cell, reference string, replica, comparator,
+       trim_sar), and one search of the whole macro stays at each CI corner without mismatch. The
+       parents, their hierarchical extraction and the paired layout faults are part of the macro's
+       layout.
+     - The trim bench's nominal runs (rows ``function_typical`` and ``bandwidth``) search the whole
+       macro; mismatch samples and the IM3, noise, model and trip benches search the short deck
+       (case 29). The parents are not built yet: ``macro_layout`` in ``signoff/pending``.
+   * - 26
+     - Halving the opamps' bias in the 5 MHz mode would halve the opamp's own I·R reference and put
+       the first stage's tail at the edge of triode at ss_cold; the crossover would fall while the
+       lead zero stays, raising the ratio of the two modes' bandwidths to about 0.51.
+     - serious
+     - The reference resistor doubles with half_bw and a second lead capacitor per input switches
+       with the mode; only the filter's opamps are halved.
+     - Not built yet: ``mode_bias`` in ``signoff/pending``.
+   * - 27
+     - Storing the replica opamp's offset at reset removes only the integrated current's share of
+       the trip error; the output still starts at the offset. The clamp's on-resistance carries the
+       input resistors' current and its drop is stored as offset, and a storage capacitor that is
+       not large against the input pairs' gates changes the replica's loop.
+     - serious
+     - 10 pF a side of storage (about four times the 2.4 pF of gate that the input and feedforward
+       pairs put on each input), one low-threshold clamp across the summing nodes (81 Ohm at tt,
+       126 Ohm at ss, 1.7 V, -40 C: 0.45 mV stored, 0.11 % of the reference), the start term
+       budgeted in ``doc/matching.rst``, and the stored noise taken from ``.noise`` (``make
+       replica-noise``: 90 to 105 uV over the CI corners, 0.021 to 0.029 % of the trip).
+     - ``make mismatch`` at tt, ss_cold and ff_hot, ``make trip``, ``make scaling``, ``make
+       replica-noise``; in CI the mismatch rows and the held and released replica's loop
+       margins in the stability bench.
+   * - 28
+     - With the replica's 2.5 fixed units its span is 2.016:1 while the corners and crossings need
+       about 2.01:1, so re-centring tt alone puts ff_hot_high and ss_cold_low on the ends of the
+       array.
+     - serious
+     - The fixed units are gone, so the replica has the array's whole span (59:28). The unit segment
+       is shortened (l 9.05 um, 2.36 kOhm at tt) so that the filter's code map sits on the geometric
+       middle of what the corners and crossings need, with the lead capacitors scaled to keep their
+       time constant, and the replica's resistor is 23.556 segments (22 in series, then two beside
+       seven), which keeps each CI corner's trip off a code boundary. This undoes the fix of case 21,
+       whose fixed units had held the CI corners' trip together by tilting it with the code.
+     - ``make crossings`` in both modes with the codes printed (``doc/crossings.rst``), ``make trip``
+       (``doc/matching.rst``).
+   * - 29
+     - Every search deck carried the filter's four opamps and twelve arrays through 3.4 us of
+       transient, though the search reads only the replica; the trim bench's runs were the largest
+       share of CI, which missed its CPU budget on one run.
+     - serious
+     - The short search deck (``benches/trim.py``, ``search_deck``) holds the bias cell, the replica
+       with its arrays and drivers, the comparator and trim_sar in Icarus, with the macro's sources
+       and wire loads. The filter follows in the AC deck at the searched code.
+     - ``make short-search`` runs both decks at tt (outside CI): on the circuits of e4e2eba both
+       searched code 13 with the same window and reference figures to the last printed digit, in
+       22.1 s against 120.5 s beside other runs. The README's CI table gives each bench's time.
+   * - 30
+     - The replica opamp's offset split the mismatch samples between two codes at tt and ss_cold,
+       so their mean and three sigma reached -3.7 / +4.3 % and -4.7 / +5.6 %.
+     - serious
+     - Input offset storage (case 27).
+     - ``make mismatch`` at tt, ss_cold and ff_hot (``doc/matching.rst``, section "Offset storage
+       and the centred code map").
+   * - 31
+     - The code map sat low: tt searched code 10, ss_cold 2 and ff_hot 22, and two crossings ended at
+       code 0, ff_hot_high at 9.63 MHz because the array ran out there.
+     - serious
+     - Case 28.
+     - ``make crossings``, ``make trip``.
+   * - 32
+     - The mode-change rows held both inputs at the common mode, so no charge could move when a bank
+       switched and the rows could not fail (3e-6 mV against 10 mV).
+     - serious
+     - The bench drives 300 mV of differential DC, and the rows run on two mismatch samples at tt as
+       well as at every corner. The peak excursion is printed for the datasheet.
+     - Rows ``mode_change_differential``, ``mode_change_common_mode`` and their ``_mismatch`` rows
+       (CI).
+   * - 33
+     - The reference dips by about 80 mV after each strobe at ss_cold and recovers before the next
+       release, with its cause and margin unstated.
+     - minor
+     - Traced to the comparator's outer plates, which leave the replica's outputs (at the common mode
+       once the replica is reset) for the reference when auto-zero begins: comp_az rises 25 ns after
+       the replica's reset closes, and the dip follows it by about 13 ns. The trim bench prints the
+       dip and the margin left before the next release at every run.
+     - Figures ``vref_kick_mv`` and ``vref_margin_ns`` of the trim bench (CI), ``doc/matching.rst``,
+       section "The reference's kick".
