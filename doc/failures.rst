@@ -527,4 +527,98 @@ at most three others), and the benches leave no margin for it. The trim bench's 
 search of the whole macro at 0.5 ns steps, are the largest share. A larger maximum step (1 ns)
 was tried on one search at tt and did not shorten it (2 min wall against 1.5 to 2 min).
 
-Fix: none yet; the item stands in ``signoff/pending`` as ``ci_cpu_time``.
+Fix: the searches of the mismatch samples, the IM3, noise and model benches and their faults run
+on a deck of the trim branch alone (bias cell, replica, comparator and trim_sar), and only the trim
+bench's three nominal runs search the whole macro. CI on a clean clone of e4e2eba took 90.6 CPU
+minutes (16 min 3 s on 8 cores) with the mode-change bench's two new samples, under the 110 that
+the item asked for, and ``ci_cpu_time`` left the pending list.
+
+Released replica's gates left floating in the stability bench
+-------------------------------------------------------------
+
+With the replica's offset stored at reset (``circuits/replica.spice``), the stability bench's
+released replica case failed to read its loop margin at ff_hot.
+
+Cause: once released, each opamp input of the replica reaches the circuit only through its storage
+capacitor, so a DC operating point leaves it floating. ngspice put both gates near 0.35 V at ff_hot,
+where the input pair is cut off and the loop gain never falls through one.
+
+Fix: the bench's released case adds 1 GOhm from each gate to the output that feeds it back in reset
+(``benches/stability.py``, ``gate_paths``), a DC fixture whose pole with the storage capacitors
+lies near 16 Hz, four decades below the sweep. The released replica then read 63.5 degrees worst at
+ff_hot, 64.3 at tt and 68.0 at ss_cold (CI on e4e2eba); the held replica, a follower through its
+storage capacitors, is the bench's worst case at 49.8 degrees at ss_cold.
+
+Mode-change rows that could not fail
+------------------------------------
+
+The mode-change rows read 3e-6 mV against their limit of 10 mV in CI at every corner.
+
+Cause: the bench held both inputs at the common mode, so an idle unit's plates and an active unit's
+plates all sat at the common mode and switching a bank in or out moved no charge. By symmetry the
+outputs could not move, whatever the switches did.
+
+Fix: the bench drives 300 mV of differential DC into the filter, so the integrators hold charge
+when the second bank switches in. The differential output now jumps by up to 191 mV when half_bw
+rises and settles to within 0.0013 mV in 2 us, at tt on the nominal run and on two mismatch
+samples (``signoff sim signoff/lowpass.toml mode_change --corner tt``). The samples are rows of
+their own (``mode_change_differential_mismatch``, ``mode_change_common_mode_mismatch``).
+
+Resistor noise compared with 10 kOhm
+------------------------------------
+
+When the unit segment was shortened to re-centre the code map (R0 9.45 kOhm at tt), the noise
+bench's check that the poly resistors make noise would have read about 0.972 against 1.000, by
+arithmetic (the square root of 9.45 over 10); it was not run so.
+
+Cause: the check divided R0's noise by that of an ideal 10 kOhm resistor, R0's value at tt before,
+and not by that of R0's own resistance at the corner.
+
+Fix: the noise bench's resistor deck takes R0's resistance from a second R0's DC current and
+compares against 4kT times that (``benches/noise.py``).
+
+Trip bench undecided at the edge of its bracket
+-----------------------------------------------
+
+``make trip`` on e864e67 failed at ff_hot: "every decision is high from 99.525 to 100.025 ns".
+
+Cause: each refining pass of the strobe sweep began at the low edge of the bracket that the pass
+before had found. At ff_hot the trip lay within 0.05 ns of that edge, 99.525 ns, whose decision was
+low in the second pass and high as the first window of the third, so the third pass had no low
+window to start from.
+
+Fix: each refining pass starts one step of the pass before below its low window and spans two such
+steps (``benches/trip.py``, ``trip_window``). The same corner then read a trip window of 99.55 ns
+(``signoff sim signoff/lowpass.toml trip --corner ff_hot``); the other seven corners of the failed
+run, whose passes each began low, stand as they read.
+
+ff_hot's mismatch samples split between two codes after offset storage
+----------------------------------------------------------------------
+
+With offset storage and 23.667 segments in the replica's resistor (a working copy, not committed),
+``make mismatch MISMATCH_CORNER=ff_hot`` put 14 of 30 samples at code 24 and 16 at code 25: mean and
+three sigma -1.07 and +4.92 %, over the goal of 4 %, while tt and ss_cold kept every sample on one
+code.
+
+Cause: the nominal part's trip at ff_hot lay 0.06 of a code above the boundary of codes 24 and 25
+(``make trip``: 98.0 ns at code 24).
+
+Fix: the replica's resistor is 23.556 segments, which moved the three CI corners' trips to 0.48,
+0.77 and 0.24 of a code above their boundaries. At ff_hot 6 samples of 30 still end at code 24,
+which reads +3.99 %, inside the goal by 0.01 % ("Matching and the trim's error budget", section
+"Offset storage and the centred code map").
+
+Trip spread over the CI corners lost with the fixed units
+---------------------------------------------------------
+
+``make trip`` on e864e67 spreads by 4.03 % over the CI corners, against 0.26 % on the design before,
+where it had met the project's goal of 0.3 % over those corners.
+
+Cause: the replica's 2.5 fixed units, removed to give it the array's whole span, had tilted its
+trip with the code, and the CI corners pair slow transistors with low codes and fast ones with high
+codes, so the tilt cancelled a spread that in fact follows the transistor corner (the filter acts
+as if it held about one unit more at ss_cold, the replica about two more at ff_hot, ``make
+scaling``). Over every corner the spread was 4.60 % with them and is 4.02 % without.
+
+Fix: none in this design; the goal stays open as ``trim_corner_spread``, with comparing at half the
+swing or a replica opamp whose gain holds at the swing named as the ways at the ff_hot part.
