@@ -15,11 +15,13 @@ figure into ``build/crossings/results.csv``. Each run's exact ``signoff sim`` li
 its log in ``build/crossings/logs/``. The script exits non-zero only when a run crashed. A figure
 that a bench could not make is listed as a failure.
 
-The pass recorded here ran on fafe36a, whose circuits are those of 3888695: the 5 MHz mode's second
-bank, the lead capacitors and the replica's 2.5 fixed units. The drawn opamp is simulated through
-its merged extracted netlist (``doc/layout.rst``) in every bench except ``headroom``, which reads the
-schematic's device names and runs with ``--schematic``. ``make crossings`` took 36.8 minutes on
-2026-12-24 at 2 cores a run, beside other runs on the same machine.
+The pass recorded here ran with the circuits and benches of e4e2eba, those of the CI run: the
+replica stores its opamp's offset at reset, has no fixed units and 23.556 segments in its resistor,
+and the unit segment is 9.05 um long, so the code map sits in the middle of the array. Every leaf
+block but the resistors and the switch drivers is drawn and simulated through its extracted netlist,
+except in ``headroom``, which reads the schematic's device names and runs with ``--schematic``.
+``make crossings`` took 27.2 minutes on 2026-12-25 at 2 cores a run; the trim bench's
+mismatch samples search the trim branch alone.
 
 Corners
 -------
@@ -84,71 +86,72 @@ common-mode loop), and the comparator's flip point and delay from ``comparator``
      - Margins (deg)
      - Flip (mV) / delay (ns)
    * - ss_cold
-     - 2
-     - 9.91
-     - 37.6
-     - -24.9 %
-     - 1.39
+     - 4
+     - 9.83
+     - 38.7
+     - -20.4 %
+     - 1.50
      - 68.2 / 70.6 / 91.5
-     - 0 / 1.35
+     - 0 / 6.01
    * - ff_hot at 1.7 V
-     - 23
-     - 10.10
-     - 41.4
-     - +29.1 %
-     - 1.25
+     - 25
+     - 10.11
+     - 40.8
+     - +34.6 %
+     - 1.18
      - 66.1 / 76.3 / 76.6
-     - 0 / 1.07
+     - 0 / 4.46
    * - ss_hot_high
-     - 0, end of range
-     - 10.08
-     - 37.2
-     - -29.0 %
-     - 1.65
+     - 2
+     - 9.96
+     - 39.0
+     - -24.7 %
+     - 1.54
      - 64.0 / 70.9 / 92.0
-     - 0 / 1.53
+     - 0 / 6.74
    * - ss_hot_high, 8 samples
-     - 0
-     - 10.05 to 10.13
-     - 36.8 to 37.2
+     - 2
+     - 9.94 to 9.99
+     - 38.7 to 39.6
      - -
      - -
      - -
      - -
    * - ff_cold_low
-     - 27
-     - 9.93
-     - 44.4
-     - +36.2 %
-     - 1.02
+     - 29
+     - 9.99
+     - 43.4
+     - +42.0 %
+     - 1.04
      - 69.3 / 68.5 / 87.5
-     - 0 / 0.89
+     - 0 / 3.94
    * - ff_cold_low, 8 samples
-     - 27 to 28
-     - 9.72 to 9.97
-     - 44.0 to 48.9
+     - 29
+     - 9.97 to 10.01
+     - 43.1 to 43.7
      - -
      - -
      - -
      - -
    * - ss_cold_low
-     - 28
-     - 9.93
-     - 44.3
-     - +38.8 %
-     - 1.32
+     - 30
+     - 10.00
+     - 43.3
+     - +44.5 %
+     - 1.34
      - 71.1 / 68.3 / 84.2
-     - 0 / 1.29
+     - 0 / 5.92
    * - ff_hot_high
      - 0, end of range
-     - 9.62
-     - 44.4
-     - -32.1 %
-     - 1.60
+     - 10.20
+     - 36.0
+     - -28.0 %
+     - 1.46
      - 64.2 / 73.1 / 94.1
-     - 0 / 0.97
+     - 0 / 3.79
 
-The 5 MHz mode, at the code of the same search:
+The 5 MHz mode, at the code of the same search, and the mode-change bench (300 mV of differential
+DC at the input, codes 0 and 31):
 
 .. list-table::
    :header-rows: 1
@@ -158,77 +161,79 @@ The 5 MHz mode, at the code of the same search:
      - Ratio to the 10 MHz mode
      - Attenuation at 10 MHz (dB)
      - Ripple, 10 / 5 MHz mode (dB)
-     - Outputs 2 us after half_bw changes (mV)
+     - Differential output 2 us after half_bw changes (mV), and its peak excursion
    * - ss_cold
-     - 5.03
-     - 0.507
-     - 39.1
-     - 0.61 / 0.58
-     - under 0.001
+     - 4.97
+     - 0.506
+     - 40.7
+     - 0.60 / 0.54
+     - 0.0098; 187
    * - ff_hot at 1.7 V
-     - 5.05
-     - 0.500
-     - 42.3
-     - 0.63 / 0.44
-     - under 0.001
-   * - ss_hot_high
      - 5.06
-     - 0.502
-     - 38.2
-     - 0.48 / 0.56
-     - under 0.001
-   * - ss_hot_high, 8 samples
-     - 5.05 to 5.08
-     - 0.502 to 0.503
-     - 37.9 to 38.3
-     - 0.45 to 0.54 / 0.54 to 0.59
-     - -
-   * - ff_cold_low
-     - 5.00
-     - 0.503
-     - 44.6
-     - 0.49 / 0.47
-     - under 0.001
-   * - ff_cold_low, 8 samples
-     - 4.90 to 5.02
-     - 0.503 to 0.504
-     - 44.1 to 49.4
-     - 0.46 to 0.53 / 0.46 to 0.49
-     - -
-   * - ss_cold_low
+     - 0.500
+     - 42.1
+     - 0.67 / 0.44
+     - 0.0004; 178
+   * - ss_hot_high
      - 4.99
+     - 0.501
+     - 40.5
+     - 0.45 / 0.53
+     - 0.021; 190
+   * - ss_hot_high, 8 samples (2 for the mode change)
+     - 4.98 to 5.00
+     - 0.500 to 0.502
+     - 40.3 to 41.0
+     - 0.41 to 0.48 / 0.49 to 0.56
+     - 0.021; 191
+   * - ff_cold_low
+     - 5.03
      - 0.503
-     - 44.6
-     - 0.50 / 0.47
-     - under 0.001
+     - 43.3
+     - 0.52 / 0.47
+     - 0.0015; 184
+   * - ff_cold_low, 8 samples (2 for the mode change)
+     - 5.01 to 5.03
+     - 0.502 to 0.503
+     - 42.9 to 43.9
+     - 0.49 to 0.58 / 0.44 to 0.48
+     - 0.0008; 186
+   * - ss_cold_low
+     - 5.03
+     - 0.503
+     - 43.3
+     - 0.52 / 0.47
+     - 0.0001; 183
    * - ff_hot_high
-     - 4.86
-     - 0.505
-     - 43.7
-     - 0.60 / 0.68
-     - under 0.001
+     - 5.13
+     - 0.503
+     - 36.1
+     - 0.53 / 0.67
+     - 0.013; 173
 
 Every row that these benches judge holds at every crossing, in both modes. Two results miss the
 project's own goals:
 
-- At ss_hot_high and at ff_hot_high the search ends at code 0, the end of the range, and the
-  crossing table marks both missed. ss_hot_high reads 10.08 MHz (every sample at code 0, 10.05 to
-  10.13 MHz). At ff_hot_high the array runs out: the replica's time constant at code 0 is 4.9 %
-  longer than the window (``trip_window_ns`` 104.9, ``make trip``), so the filter reads 9.62 MHz,
-  inside the bandwidth limit by 2.3 %, and 4.86 MHz in the 5 MHz mode. The needed codes now run
-  from about -2 (ff_hot_high) to 28 (ss_cold_low and ff_cold_low), so the array's 32 codes would
-  cover them only if they were centred about 2 codes higher. The replica's 2.5 fixed units, which
-  hold the trip over the CI corners ("Matching and the trim's error budget", section "Decision lag"), moved the
-  needed codes down by about that much at the slow end. Before them ff_hot_high ended at code 0
-  with its trip at code 0.4 and 10.21 MHz.
-- The trip's spread over the crossings, 4.05 % (``make trip``), is above the goal of 0.3 %.
+- At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
+  missed. The array does not run out there: the replica's trip lies 0.73 of a code above code 0
+  (``trip_window_ns`` 97.45, ``make trip``), and the filter reads 10.20 MHz, 5.13 MHz in the 5 MHz
+  mode. The codes that the corners and crossings need run from 0.73 (ff_hot_high) to 30.73
+  (ss_cold_low) in the trip's continuous code, so the array's 32 codes hold them with about a
+  quarter of a code to spare at each end and no whole code; ss_cold_low searches code 30. It stands
+  in ``signoff/pending`` as ``crossing_code_ends``.
+- The trip's spread, 4.02 % over every corner (``make trip``), is above the goal of 0.3 %; it stands
+  in ``signoff/pending`` as ``trim_corner_spread``.
 
-Both stand in ``signoff/pending`` as ``trim_corner_spread``. A part that ends at code 0 or 31 is
-checked with a tone before its fuses are blown (tester procedure, section "Codes at the ends of the
-range").
+On the design before (the circuits of 3888695, with the replica's 2.5 fixed units) two crossings
+ended at code 0 and the array ran out at ff_hot_high, where the filter read 9.62 MHz. A part that
+ends at code 0 or 31 is checked with a tone before its fuses are blown (tester procedure, section
+"Codes at the ends of the range").
 
-The comparator's flip point reads 0 mV at every crossing. Its lag on the ramp is under 0.1 % of the
-window at every corner (``make trip``, ``doc/matching.rst``).
+The comparator's flip point reads 0 mV at every crossing, and its decision delay 3.8 to 6.7 ns (the
+drawn comparator; the pass before read 0.9 to 1.5 ns on its schematic). Its lag on the ramp is 0.21
+to 0.72 % of the window at every corner (``make trip``, ``doc/matching.rst``). The reference's dip
+after each strobe reads 69 to 121 mV over the crossings and their samples, with at least 136 ns left before the next
+window once it is back within 0.1 %.
 
 Input common mode
 -----------------
@@ -244,18 +249,21 @@ At ss_cold, with the input common mode moved from 0.75 V, the figures read:
      - Loop / first / second common-mode margin (deg), 10 MHz mode
      - The same, 5 MHz mode
    * - 0.70 V
-     - 2 / 9.91
-     - -81.6
-     - 63.0 / 70.7 / 80.6 at worst
-     - 62.4 / 70.5 / 85.0 at worst
+     - 4 / 9.83
+     - -83.9
+     - 49.8 / 70.7 / 81.9 at worst
+     - 62.7 / 70.5 / 85.0 at worst
    * - 0.80 V
-     - 2 / 9.91
-     - -81.7
-     - 63.0 / 70.3 / 80.6 at worst
-     - 62.4 / 70.5 / 85.0 at worst
+     - 4 / 9.83
+     - -84.1
+     - 49.8 / 70.3 / 81.9 at worst
+     - 62.7 / 70.4 / 85.0 at worst
 
 The margins are the least of ``stability`` and ``stability_half`` (codes 0 and 31) and
-``opamp_loops``.
+``opamp_loops``. The 10 MHz mode's loop margin of 49.8 degrees is the replica held at reset, a
+follower through its storage capacitors, whose inputs do not see the macro's input common mode; the
+filter's own loops read 63.4 degrees at worst at both input levels, as at 0.75 V (CI). The pass
+before, without offset storage, read 63.0 there.
 
 The headroom of every tail, V_DS - V_DSAT from ``headroom`` with ``--schematic``, is in mV:
 

@@ -75,7 +75,7 @@ and banks, the comparator and the bias cell. The array switch drivers, the paren
 between blocks are schematics with estimated wire loads. "Model" means the Verilog-A opamp in all
 four filter opamps, around the same extracted arrays and bias cell. A run named "CI" is ``signoff
 run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a clean clone of
-c1e5468 (2026-12-24).
+e4e2eba (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -88,49 +88,49 @@ c1e5468 (2026-12-24).
      - Run
    * - Bandwidth after trim, -3 dB
      - 9.4 to 10.6 MHz
-     - 9.89 to 10.08 MHz
-     - ss_cold, tt
+     - 9.83 to 10.10 MHz
+     - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
-     - 9.79 to 10.09 MHz
+     - 9.90 to 9.94 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.87 to 10.10 MHz
+     - 9.81 to 10.30 MHz
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Attenuation at 20 MHz, relative to DC
      - at least 28 dB
-     - 38.1 dB
+     - 38.7 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Bandwidth error before trim (code 12)
      - reported
-     - -24.8 to +26.6 %
+     - -20.4 to +34.3 %
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 59.4 deg
-     - ff_hot
+     - 49.8 deg, the replica held at reset (the filter's own loops: 59.4 deg at ff_hot)
+     - ss_cold
      - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 69.3 deg
+     - 69.4 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.3 deg
+     - 58.5 deg
      - ff_hot
      - extracted leaf blocks
      - CI
@@ -148,13 +148,13 @@ c1e5468 (2026-12-24).
      - CI
    * - IM3 at tt (stretch)
      - at most -60 dBc
-     - -77.2 dBc
+     - -76.9 dBc
      - tt
      - extracted leaf blocks
      - CI
    * - Output noise, 0.1 to 20 MHz
      - at most 500 uV rms
-     - 291 uV
+     - 284 uV
      - tt
      - extracted leaf blocks
      - CI
@@ -166,13 +166,13 @@ c1e5468 (2026-12-24).
      - CI
    * - Output offset, sigma of 30 samples (stretch)
      - at most 5 mV
-     - 3.47 mV
+     - 3.46 mV
      - tt
      - extracted leaf blocks
      - CI
    * - Model IM3 against the transistors
      - within 3 dB
-     - 2.49 dB
+     - 2.43 dB
      - ff_hot
      - model and extracted leaf blocks
      - CI
@@ -220,7 +220,7 @@ c1e5468 (2026-12-24).
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 31.4 to 38.1 ns
+     - 32.0 to 37.7 ns
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
@@ -239,38 +239,38 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - Run
    * - Bandwidth, -3 dB
      - 4.7 to 5.3 MHz
-     - 5.01 to 5.06 MHz
-     - ss_cold, tt
+     - 4.97 to 5.05 MHz
+     - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Bandwidth, 8 mismatch samples
      - 4.7 to 5.3 MHz
-     - 4.92 to 5.07 MHz
+     - 4.97 to 5.00 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth over the 10 MHz mode's, same code
      - 0.49 to 0.51
-     - 0.501 to 0.506
+     - 0.500 to 0.506
      - ff_hot, ss_cold
      - extracted leaf blocks
      - CI
    * - Attenuation at 10 MHz, relative to DC
      - at least 28 dB
-     - 39.8 dB
+     - 40.7 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3
      - at most 0.7 dB
-     - 0.56 dB
+     - 0.54 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 62.7 to 67.9 ns
-     - ss_cold, ff_hot
+     - 64.3 to 68.1 ns
+     - ss_cold, tt
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
@@ -281,32 +281,38 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 68.9 deg
+     - 69.0 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.3 deg
+     - 58.5 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - IM3, tones at 2 and 2.5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -61.0 dBc (-81.0 dBc at tt)
+     - -61.1 dBc (-80.6 dBc at tt)
      - ff_hot
      - extracted leaf blocks
      - CI (tt and ff_hot only)
    * - Output noise, 0.1 to 10 MHz
      - at most 500 uV rms
-     - 198 uV
+     - 194 uV
      - tt
      - extracted leaf blocks
      - CI (tt only)
-   * - Differential and common-mode output 2 us after half_bw changes, inputs quiet
+   * - Differential and common-mode output 2 us after half_bw changes, 300 mV differential DC input
      - within 10 mV of final
-     - under 0.001 mV
-     - every corner, codes 0 and 31
+     - 0.0098 mV differential, 0.00001 mV common mode
+     - ss_cold, every corner and 2 samples at tt, codes 0 and 31
+     - extracted leaf blocks
+     - CI
+   * - Peak excursion from the settled output after half_bw changes, same input
+     - reported
+     - 191 mV differential as half_bw rises, 20 mV as it falls; 17 mV common mode
+     - tt sample (rise), ff_hot (fall and common mode)
      - extracted leaf blocks
      - CI
 
@@ -315,11 +321,11 @@ Frequency response
 
 .. image:: datasheet_response.png
 
-After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.44 dB peak to peak at tt, 0.59 dB at
-ss_cold and 0.65 dB at ff_hot in the 10 MHz mode, and within 0.44 to 0.56 dB in the 5 MHz mode. The
-response falls through -3 dB at 9.89 to 10.08 MHz at the three corners, and at 5.01 to 5.06 MHz with
-half_bw high. The zeros near twice the bandwidth hold the attenuation above 38.1 dB at 20 MHz in the
-10 MHz mode and above 39.8 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
+After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.44 dB peak to peak at tt, 0.60 dB at
+ss_cold and 0.65 dB at ff_hot in the 10 MHz mode, and within 0.44 to 0.54 dB in the 5 MHz mode (CI).
+The response falls through -3 dB at 9.83 to 10.10 MHz at the three corners, and at 4.97 to 5.05 MHz with
+half_bw high. The zeros near twice the bandwidth hold the attenuation above 38.7 dB at 20 MHz in the
+10 MHz mode and above 40.7 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
 about -30 dB relative to DC.
 
 A MIM capacitor across each integrator's input resistors cancels the opamps' excess phase, which
@@ -330,16 +336,16 @@ band edge) and a little too small at ff_hot.
 
 .. image:: datasheet_group_delay.png
 
-The group delay varies by 31.4 to 38.1 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 62.7 to
-67.9 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
+The group delay varies by 32.0 to 37.7 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 64.3 to
+68.1 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
 deviation from its in-band average is 45 ns at 17 MHz and 62 ns at 8.5 MHz ("A High-IIP3
 Third-Order Elliptic Filter With Current-Efficient Feedforward-Compensated Opamps", Section VI).
 
 Trim
 ----
 
-Before trim, at the power-up code 12, the bandwidth is 24.8 % low at ss_cold and 26.6 % high at
-ff_hot (CI). The search then settles at these codes:
+Before trim, at the power-up code 12, the bandwidth is 20.4 % low at ss_cold, 1.6 % high at tt and
+34.3 % high at ff_hot (CI). The search then settles at these codes:
 
 .. list-table::
    :header-rows: 1
@@ -351,68 +357,67 @@ ff_hot (CI). The search then settles at these codes:
      - Codes of 8 mismatch samples
      - Bandwidth of the samples
    * - tt
-     - -4.0 %
-     - 10
-     - 10.08 MHz
-     - 10 (5), 11 (3)
-     - 9.79 to 10.09 MHz
+     - +1.6 %
+     - 13
+     - 9.92 MHz
+     - 13 (8)
+     - 9.90 to 9.94 MHz
    * - ss_cold
-     - -24.8 %
-     - 2
-     - 9.89 MHz
-     - 2 (8)
-     - 9.87 to 9.92 MHz
+     - -20.4 %
+     - 4
+     - 9.83 MHz
+     - 4 (8)
+     - 9.81 to 9.86 MHz
    * - ff_hot
-     - +26.6 %
-     - 22
-     - 10.07 MHz
-     - 22 (5), 23 (3)
-     - 9.88 to 10.10 MHz
+     - +34.3 %
+     - 25
+     - 10.10 MHz
+     - 25 (7), 24 (1)
+     - 10.09 to 10.30 MHz
 
 All from CI, on the extracted leaf blocks. The counts of samples at each code are in parentheses. A
-sample whose search ends one code above the nominal part's reads 1.7 to 2.9 % lower, because a step
-of the array is one unit in 28.5 plus the code; no sample ended below. In the 5 MHz mode the same
-samples read 4.92 to 5.07 MHz.
+sample whose search ends one code below the nominal part's reads about 2 % higher, because a step of
+the array is one unit in 28.5 plus the code. In the 5 MHz mode the same tt samples read 4.97 to
+5.00 MHz.
 
 .. image:: datasheet_mismatch.png
 
-Over 30 mismatch samples at tt (``make mismatch`` on fafe36a, whose circuits are those of
-3888695) the trimmed bandwidth has a mean of 10.03 MHz and a sigma of 134 kHz, so the mean plus or
-minus three sigma is 9.63 to 10.43 MHz (-3.7 % and +4.3 %). The samples split between code 10
-(14 samples, 10.12 to 10.20 MHz) and code 11 (16 samples, 9.86 to 9.97 MHz), because the nominal
-part's trip lies close to the boundary of the two codes, and the replica opamp's offset moves it
-across. At one code the samples spread by a sigma of only 0.27 %, so the sigma is that of a step
-of the array shared between two codes. The same runs at ss_cold give -4.7 % and +5.6 %, and at
-ff_hot -1.9 % and +2.8 % ("Matching and the trim's error budget", section "Trim error budget"). The project's goal
-of 4 % for the mean and three sigma is open in the pending list; every sample lies within
--1.4 % and +2.9 %, inside the bandwidth limit.
+Over 30 mismatch samples (``make mismatch`` on e864e67, whose circuits are those of the CI run) the
+trimmed bandwidth's mean and three sigma lie within -1.47 and -0.05 % at tt (every sample at
+code 13, mean 9.924 MHz, sigma 0.24 %), -2.40 and -0.97 % at ss_cold (every sample at code 4) and
+-1.23 and +3.99 % at ff_hot (24 samples at code 25 and 6 at 24, mean 10.138 MHz, sigma 0.87 %).
+The replica stores its opamp's offset at reset, so the offset no longer splits the samples between
+two codes at tt and ss_cold; at ff_hot the replica's own error still moves a fifth of them one code
+down ("Matching and the trim's error budget", section "Offset storage and the centred code map").
+The project's goal of 4 % for the mean and three sigma is met at all three, at ff_hot by 0.01 %.
 
-A part trimmed at 27 C drifts by +2.3 % at -40 C and -3.3 % at 85 C at tt (``make drift`` on
-fafe36a, code 11, on the model). The tester procedure gives the table and the alternative of a search at power-up.
+A part trimmed at 27 C drifts by +2.2 % at -40 C and -3.2 % at 85 C at tt (``make drift`` on the
+circuits of e4e2eba, code 13, on the model). The tester procedure gives the table and the
+alternative of a search at power-up.
 
 The array covers 70 % to 146 % of the nominal RC product. Over the crossing corners the searched
-codes run from 0 to 28 (``make crossings`` on the circuits of 3888695). Two crossings end at code 0:
-ss, 1.7 V, 85 C with resistors and capacitors high at 10.08 MHz, and ff, 1.9 V, 85 C with resistors
-and capacitors high, where the array runs out and the filter reads 9.62 MHz, inside its limit by
-2.3 %. The lowest codes needed lie about 2 codes below the array's end, so a part at the slow end of
-the passives and the hot end of temperature can end at code 0 with a bandwidth below 10 MHz. The
-tester procedure checks such a part with a tone before its fuses are blown.
+codes run from 0 to 30 (``make crossings`` on the circuits of e4e2eba), with the trip's continuous
+code from 0.73 (ff, 1.9 V, 85 C, resistors and capacitors high, at code 0 and 10.20 MHz) to 30.73
+(ss, 1.7 V, -40 C, resistors and capacitors low), so the needed range sits in the middle of the
+array with about a quarter of a code to spare at each end. The tester procedure checks a part that
+ends at code 0 or 31 with a tone before its fuses are blown.
 
-Without the code's steps, the search trips where the filter reads 9.99 to 10.02 MHz over the three
-corners and 9.79 to 10.25 MHz over the crossings (``make trip`` on the circuits of 8429b54, extracted leaf blocks).
-The drawn comparator lags the replica's crossing by 0.17 to 0.69 % of the window. The same run ends
-at code 0 at ss_hot_high (10.10 MHz) and ff_hot_high (9.63 MHz), as the crossings record above.
+Without the code's steps, the search trips where the filter reads 9.75 to 10.15 MHz over the three
+corners (4.03 %), and every crossing trips inside that range (``make trip`` on e864e67, ff_hot from
+the trip bench as mended, extracted leaf blocks). The spread follows the transistor corner: slow
+transistors trim low and fast ones high. The drawn comparator lags the replica's crossing by 0.21
+to 0.72 % of the window.
 
 Linearity
 ---------
 
 .. image:: datasheet_im3.png
 
-With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -77.2 dBc at tt and
+With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -76.9 dBc at tt and
 -58.1 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
 above the output common mode, so the device on the rising side nears triode at the signal peaks,
 which makes that corner the worst. In the 5 MHz mode, with tones at 2 and 2.5 MHz of the same
-amplitude, IM3 is -81.0 dBc at tt and -61.0 dBc at ff_hot (CI).
+amplitude, IM3 is -80.6 dBc at tt and -61.1 dBc at ff_hot (CI).
 
 ``make iip3-sweep`` moves two tones 1 MHz apart across each mode's passband on the fitted model, as
 the reference design was measured ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient
@@ -456,9 +461,10 @@ transistor benches, the paper's figure of merit, its equation (1), is:
 
 IIP3 is in dBm of the rms tone across 50 Ohm, as in the paper's comparison table, which gives
 0.25 fJ at 17 MHz and 0.3 fJ at 8.5 MHz for the reference design. The IIP3 comes from the model, and
-the noise, power and bandwidth from the extracted-opamp benches. The sweep, the drift record and
-the amplitude record on this page were made with the model's earlier fit, a tanh fitted to each
-whole sweep, and were not run again with the present one (opamp model document, section "Fit"). Our noise in the 5 MHz mode is
+the noise, power and bandwidth from the extracted-opamp benches. The sweep and the amplitude record
+on this page were made with the model's earlier fit, a tanh fitted to each whole sweep, on the
+circuits before the code map moved, and were not run again with the present one (opamp model
+document, section "Fit"); the drift record was made again on the circuits of e4e2eba. Our noise in the 5 MHz mode is
 integrated to 10 MHz, where the paper integrates to 20 MHz in both modes, which favours our 5 MHz
 figure a little. The power is the filter's own with the trim circuits off. The opamp model document
 gives the sweep.
@@ -472,10 +478,10 @@ Noise
 
 .. image:: datasheet_noise.png
 
-The differential output noise integrated from 0.1 to 20 MHz is 291 uV rms at tt after trim (CI,
-``.noise``). In the 5 MHz mode it is 198 uV rms from 0.1 to 10 MHz, because the passband's density
-stays and the band halves. On the plot's run (the circuits of 3888695, which read 286 uV) the
-density is about 59 nV/sqrt(Hz) up to 3 MHz and peaks at about 95 nV/sqrt(Hz) near 9 MHz, at the
+The differential output noise integrated from 0.1 to 20 MHz is 284 uV rms at tt after trim (CI,
+``.noise``). In the 5 MHz mode it is 194 uV rms from 0.1 to 10 MHz, because the passband's density
+stays and the band halves. On the plot's run (``make datasheet`` on the circuits of e4e2eba, 284 uV)
+the density is about 58 nV/sqrt(Hz) up to 3 MHz and peaks at about 94 nV/sqrt(Hz) near 9 MHz, at the
 complex pole pair, before the response rolls off.
 
 Layout and area
@@ -542,16 +548,20 @@ plate with 1 um all round, a transistor twice its fingers' area with contacts. W
      - 322,285
    * - Resistors (estimate)
      - 6,220 (210 segments)
-     - 7,641 (258 segments)
+     - 8,056 (272 segments)
    * - Capacitors and transistors outside the drawn cells (estimate)
-     - 5,092
-     - 5,970
+     - 5,111
+     - 16,694
    * - Wiring (estimate, 40 %)
-     - 96,629
-     - 134,358
+     - 96,637
+     - 138,814
    * - Total
-     - 338,202 (about 0.34 mm2)
-     - 470,253 (about 0.47 mm2)
+     - 338,229 (about 0.34 mm2)
+     - 485,848 (about 0.49 mm2)
+
+The figures are from ``make area`` on the circuits of e4e2eba. The replica's offset-storage
+capacitors, four MIM plates of 50 by 50 um, account for most of the macro's capacitors outside the
+drawn cells (16,694 against 5,970 um2 before them).
 
 .. image:: opamp_layout.png
 
@@ -562,7 +572,8 @@ Plots
 
 Every plot on this page except the layout is made by ``make datasheet`` (``tools/datasheet.py``)
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
-PNG's text. The plots were last made on the circuits of 3888695, with the opamp drawn and the
-other leaf blocks as schematics, and were not made again with the arrays, the comparator and the
-bias cell drawn; the tables on this page are from the later CI run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
+PNG's text. The plots were last made on the circuits of e4e2eba, with every leaf block but the
+resistors and the switch drivers drawn and extracted; the mismatch plot reads the 30 samples of
+``make mismatch`` on e864e67, whose circuits are the same. The tables on this page are from the CI
+run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

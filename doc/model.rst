@@ -434,7 +434,9 @@ Drift after a single trim
 ``make drift`` runs the model bench at tt at 27, -40 and 85 C, then takes the bandwidth by AC
 with the model fitted at each temperature, at the code that the transistor search found at 27 C
 (``tools/drift.py``). The results are in the tester procedure
-(section "Drift after a single trim") and the datasheet: +2.3 % at -40 C and -3.3 % at 85 C (on fafe36a, code 11).
+(section "Drift after a single trim") and the datasheet: +2.2 % at -40 C and -3.2 % at 85 C on the
+circuits of e4e2eba (code 13), where the model bench's IM3 error read 0.15 dB at 27 C, 1.67 dB at -40 C
+and 1.66 dB at 85 C; on fafe36a, with the earlier fit and code 11, +2.3 % and -3.3 %.
 
 What the model leaves out
 -------------------------

@@ -95,12 +95,12 @@ capacitors are at the slow end of the process. Code 31 means the opposite. A par
 code 0 or code 31 may still be inside its bandwidth limit, but the search cannot tell by how much.
 Run the tone check of step 4 on it before you blow its fuses, and reject it if the check fails.
 
-In simulation over the crossing corners (``make crossings`` on the circuits of 3888695, recorded in
-the crossings record of the documentation), two corners ended at code 0. Slow transistors with the
-resistors and capacitors high, at 1.7 V and 85 C, read 10.08 MHz, and every one of 8 mismatch
-samples there ended at code 0 too, at 10.05 to 10.13 MHz. Fast transistors with the resistors and
-capacitors high, at 1.9 V and 85 C, read 9.62 MHz: the array ran out there, and the part is inside
-its limit by only 2.3 %. No simulated part ended at code 31; the highest code was 28.
+In simulation over the crossing corners (``make crossings`` on the circuits of e4e2eba, recorded in
+the crossings record of the documentation), one corner ended at code 0: fast transistors with the
+resistors and capacitors high, at 1.9 V and 85 C, read 10.20 MHz there, with the replica's trip
+about three quarters of a code above code 0, so the array did not run out. The highest code was
+30, at slow transistors with the resistors and capacitors low, 1.7 V and -40 C. A part beyond
+these corners, or one whose own error adds to them, can still end at an end of the range.
 
 Drift after a single trim
 -------------------------
@@ -115,28 +115,28 @@ model fitted at each temperature.
    :header-rows: 1
 
    * - Temperature
-     - Bandwidth at code 11
+     - Bandwidth at code 13
      - Drift
      - Code that a search there would give
      - Bandwidth at that code
    * - 27 C (trimmed)
-     - 10.03 MHz
+     - 10.04 MHz
      -
-     - 11
-     - 10.03 MHz
+     - 13
+     - 10.04 MHz
    * - -40 C
      - 10.26 MHz
-     - +2.3 %
-     - 12
-     - 10.02 MHz
+     - +2.2 %
+     - 14
+     - 10.03 MHz
    * - 85 C
      - 9.71 MHz
-     - -3.3 %
-     - 9
-     - 10.24 MHz
+     - -3.2 %
+     - 11
+     - 10.19 MHz
 
 The model opamps read the bandwidth about 1.2 % higher than the transistor filter does at the
-same code (10.03 against 9.91 MHz at tt, code 11), so read the drift from the third column. Both
+same code (10.04 against 9.92 MHz at tt, code 13), so read the drift from the third column. Both
 ends stay inside the bandwidth limit at tt, but together with a part's own trim error the
 margin at the ends of the temperature range is smaller than after a trim at temperature. The
-figures are from ``make drift`` on commit fafe36a, whose circuits are those of 3888695.
+figures are from ``make drift`` on the circuits of e4e2eba.

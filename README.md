@@ -229,7 +229,7 @@ replica's output is above the reference.
 | benches/ | ngspice decks and Python command benches that signoff runs |
 | measure/ | the measurements of the benches (bandwidth, attenuation, IM3, loop gain) and the model's fits |
 | layout/ | one gdstk script per drawn block (opamp, cap_array with cap_bank, comparator, bias) and the helpers they share (`layout/common.py`), the extracted netlist for the filter's benches (`layout/extract.py`) and the picture script |
-| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget, the model's records, the datasheet's plots |
+| tools/ | gm/ID tables from the PDK's models (`make gmid`, `tools/gmid_lookup.py`), crossing and mismatch runs, the offset budget, the model's records, the datasheet's plots, CI's time by bench |
 | tests/ | unit tests of the measurements, the trim_sar testbench, planted faults |
 | doc/ | the datasheet, the tester procedure, the opamp model, the design review table, the design failures met, crossings, matching and the drawn blocks' layouts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
