@@ -531,7 +531,8 @@ Fix: the searches of the mismatch samples, the IM3, noise and model benches and 
 on a deck of the trim branch alone (bias cell, replica, comparator and trim_sar), and only the trim
 bench's three nominal runs search the whole macro. CI on a clean clone of e4e2eba took 90.6 CPU
 minutes (16 min 3 s on 8 cores) with the mode-change bench's two new samples, under the 110 that
-the item asked for, and ``ci_cpu_time`` left the pending list.
+the item asked for, and ``ci_cpu_time`` left the pending list. A second run, on c5dd44d, took 68.2
+CPU minutes (12 min 0 s).
 
 Released replica's gates left floating in the stability bench
 -------------------------------------------------------------

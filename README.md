@@ -35,7 +35,8 @@ so every bench of the filter simulates the drawn cells (capacitance only) in the
 replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
 drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
-figures are from CI, `signoff run` on each configuration on a clean clone of e4e2eba, 2026-12-24.
+figures are from CI, `signoff run` on each configuration on a clean clone of c5dd44d, 2026-12-25;
+every row's least and greatest value read the same as in the run on e4e2eba that the documents cite.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -90,34 +91,37 @@ code that the one search found for the 10 MHz mode, in the same CI run:
 | Output noise, 0.1 to 10 MHz | at most 500 uV | 194 uV | tt | extracted leaf blocks | CI |
 | Outputs 2 us after half_bw changes, 300 mV differential DC input, codes 0 and 31 | within 10 mV | 0.0098 mV differential, 0.00001 mV common mode, worst; peak excursion 191 mV differential when half_bw rises, 20 mV when it falls, 17 mV common mode | all corners and 2 samples at tt | extracted leaf blocks | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On e4e2eba (2026-12-24, `time .ci/run` with an
-empty HOME) it took 16 min 3 s on 8 cores (90.6 CPU minutes, user plus sys: 88 min 4 s and 2 min 34 s) and
-ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the comparator
-and the bias cell. On 2 cores it would take about 45 minutes, an estimate from the CPU time that
-was not run. Each bench's time in that run, from `make ci-cost` (the sum of its runs' times, each run
-one process on one thread, so about its CPU time):
+CI is `.ci/run` on a clean clone of this repository. On c5dd44d (2026-12-25, `time .ci/run` with an
+empty HOME) it took 12 min 0 s on 8 cores (68.2 CPU minutes, user plus sys: 66 min 4 s and 2 min 7
+s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
+comparator and the bias cell. The run before, on e4e2eba, whose circuits and benches differ only in
+how the noise benches read ngspice's printed values, ended the same, with every row's least and
+greatest value equal, but took 16 min 3 s and 90.6 CPU minutes (88 min 4 s and 2 min 34 s). On 2
+cores CI would take about 34 to 45 minutes, an estimate from the CPU time that was not run. Each
+bench's time in the run on c5dd44d, from `make ci-cost` (the sum of its runs' times, each run one
+process on one thread, so about its CPU time):
 
 | Bench | Runs | Minutes | Share |
 |---|---|---|---|
-| trim (3 searches of the whole macro, 24 samples on the short search) | 27 | 19.4 | 19.2 % |
-| mode_change (3 corners and 2 samples, codes 0 and 31) | 5 | 13.6 | 13.4 % |
-| fault `bank_tie_on_mode_gate` (reruns trim, whole-macro search) | 20 | 9.8 | 9.7 % |
-| fault `sum_bias_on_int3` (reruns model) | 20 | 9.4 | 9.3 % |
-| fault `no_sum_phase_lead` (reruns stability) | 20 | 8.4 | 8.3 % |
-| offset (30 samples) | 30 | 7.8 | 7.7 % |
-| model | 3 | 6.2 | 6.1 % |
-| stability | 3 | 5.4 | 5.3 % |
-| stability_half | 3 | 4.6 | 4.6 % |
-| im3 | 3 | 4.4 | 4.4 % |
-| comparator (`signoff/comparator.toml`) | 3 | 3.8 | 3.7 % |
-| im3_half | 2 | 3.6 | 3.5 % |
-| flow | 1 | 1.4 | 1.3 % |
-| startup | 3 | 0.9 | 0.9 % |
-| noise, noise_half, supply | 3 | 1.3 | 1.3 % |
-| the other configurations' benches, faults, DRC, LVS and extraction, and the filter's cell extractions, logic and `late_strobe` | 59 | 1.3 | 1.3 % |
-| all | 205 | 101.2 | 100 % |
+| trim (3 searches of the whole macro, 24 samples on the short search) | 27 | 14.5 | 19.2 % |
+| mode_change (3 corners and 2 samples, codes 0 and 31) | 5 | 9.2 | 12.2 % |
+| offset (30 samples) | 30 | 7.4 | 9.8 % |
+| fault `no_sum_phase_lead` (reruns stability) | 20 | 6.9 | 9.1 % |
+| fault `bank_tie_on_mode_gate` (reruns trim, whole-macro search) | 20 | 6.8 | 8.9 % |
+| fault `sum_bias_on_int3` (reruns model) | 20 | 6.2 | 8.1 % |
+| model | 3 | 4.3 | 5.7 % |
+| stability | 3 | 4.1 | 5.4 % |
+| stability_half | 3 | 3.8 | 5.1 % |
+| im3 | 3 | 3.2 | 4.2 % |
+| comparator (`signoff/comparator.toml`) | 3 | 3.0 | 4.0 % |
+| im3_half | 2 | 2.7 | 3.6 % |
+| flow | 1 | 1.1 | 1.5 % |
+| noise, noise_half, supply | 3 | 0.8 | 1.1 % |
+| startup | 3 | 0.5 | 0.7 % |
+| the other configurations' benches, faults, DRC, LVS and extraction, and the filter's cell extractions, logic and `late_strobe` | 59 | 1.1 | 1.4 % |
+| all | 205 | 75.6 | 100 % |
 
-The table sums each run's wall time, 101.2 minutes in all against the 90.6 CPU minutes that `time`
+The table sums each run's wall time, 75.6 minutes in all against the 68.2 CPU minutes that `time`
 gave, so a run's share of the CPU is near its share here.
 
 The trim bench searches the whole macro at its three nominal runs, for the rows `function_typical`
