@@ -838,19 +838,20 @@ the scaling table), and the goal stays open in ``signoff/pending`` as ``trim_cor
 The reference's kick
 --------------------
 
-The reference pair (vrefp, vrefn) dips after every strobe of the search and recovers before the
-next window. It was traced on a copy of one ss_cold mismatch sample's search deck with more nodes
-saved (the working copy with 23.667 segments, run by hand outside the project's benches): comp_az
-rises 25 ns after the replica's reset closes, and the dip follows it by about 13 ns. Auto-zero moves the comparator's outer plates
-(249 fF a side, ``circuits/comparator.spice``) from the replica's outputs, which the reset has just
-brought to the common mode, back onto the reference, so each plate shares its charge with a
-reference line: vrefp falls and vrefn rises, by about 28 and 49 mV in the nominal ss_cold search. The string and its 60 fF of
-wire recharge them in a few nanoseconds, then follow a slower tail of about 0.4 mV.
+The reference pair (vrefp, vrefn) dips after every strobe of the search and recovers before the next
+window. It was traced on a copy of one ss_cold mismatch sample's search deck with more nodes saved
+(the working copy with 23.667 segments, run once outside the project's benches): comp_az rises 25 ns
+after the replica's reset closes, and the dip follows it by about 13 ns. Auto-zero moves the
+comparator's outer plates (249 fF a side, ``circuits/comparator.spice``) from the replica's outputs,
+which the reset has just brought to the common mode, back onto the reference, so each plate shares
+its charge with a reference line: vrefp falls and vrefn rises, by about 28 and 49 mV in the nominal
+ss_cold search. The string and its 60 fF of wire recharge them in a few nanoseconds, then follow a
+slower tail of about 0.4 mV.
 
 The trim bench prints both figures at every run: ``vref_kick_mv``, the largest distance of the
 differential reference from its level just before a strobe until the next release, and
-``vref_margin_ns``, the time from the moment that the reference is back within 0.1 % of its level
-at the next release to that release (``measure/settling.py``, ``reference_kick``). In CI they read:
+``vref_margin_ns``, the time from the moment that the reference is back within 0.1 % of its level at
+the next release to that release (``measure/settling.py``, ``reference_kick``). In CI they read:
 
 .. list-table::
    :header-rows: 1
@@ -880,6 +881,7 @@ at the next release to that release (``measure/settling.py``, ``reference_kick``
 corner, ss_cold, leaves the least margin: at least 133 ns of the 250 ns from a strobe to the next
 release, so the reference has recovered more than half a window before the next one begins.
 
-The reference is back within 0.1 % (about 0.4 mV, 0.1 % of the trip) well before each window
-begins, and the window's own figures, ``vref_window_mv`` against ``vref_strobe_mv``, differ by
-under 0.3 mV at every corner, so the kick leaves no error in the trip.
+Since the reference is back within 0.1 % of its level (about 0.4 mV) well before each window
+begins, the kick can move the trip by 0.1 % at most; within the window, ``vref_window_mv`` and
+``vref_strobe_mv`` differ by under 0.3 mV at every corner. Over the crossings and their samples the
+dip reads 69 to 121 mV, with at least 136 ns left (``doc/crossings.rst``).
