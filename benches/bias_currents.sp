@@ -2,6 +2,7 @@ Bias cell output currents and reference string
 * supply, enables, common mode and reference current
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+vhalf half_bw 0 0
 vtrim trim_en 0 {vdd}
 vcm_source vcm 0 0.75
 iref_source vdd iref 10u
@@ -25,7 +26,7 @@ vsense6 load6 ib_cmp 0
 rload_p vrefp vcm 59k
 rload_n vrefn vcm 59k
 
-xdut iref en trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vrefp vrefn vdd 0 bias
+xdut iref en half_bw trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vrefp vrefn vdd 0 bias
 
 .control
 save v(vrefp) v(vrefn) v(vcm) v(vdd) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6)

@@ -21,8 +21,10 @@ rinn in_drive inn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* trim circuits powered down, code 12 on the filter, 10 MHz mode
-rhalf_bw half_bw 0 1k
+* trim circuits powered down, code 12 on the filter, mode from the parameter halfbw
+.param halfbw=0
+vhalf_bw half_drive 0 {halfbw*vdd}
+rhalf_bw half_drive half_bw 1k
 rtrim trim_en 0 1k
 rreset logic rep_reset 1k
 raz logic comp_az 1k

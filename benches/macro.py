@@ -16,12 +16,13 @@ def input_common_mode():
     return float(os.environ.get("SIGNOFF_VINCM", INPUT_COMMON_MODE))
 
 
-def macro(env, trim_on, fuse_code=None, source=None, half_bw=0):
+def macro(env, trim_on, fuse_code=None, source=None, half_bw=0, enable="{vdd}"):
     """The macro with its supply, references, source and load.
 
     With fuse_code the filter's code pins are driven from the bench; otherwise the logic drives them.
     source replaces the default AC source (1 V differential) behind the 50 Ohm resistors. half_bw is
-    the mode pin's level (0 or 1, or a source value), held in the parameter halfbw.
+    the mode pin's level (0 or 1, or a source value), held in the parameter halfbw. enable is the
+    en pin's source value.
     """
     if half_bw in (0, 1):
         mode = [f".param halfbw={half_bw}", "vhalf_bw half_drive 0 {halfbw*vdd}"]
@@ -40,7 +41,7 @@ def macro(env, trim_on, fuse_code=None, source=None, half_bw=0):
         "rcm vcm_drive vcm 50",
         "vref_supply iref_supply 0 {vdd}",
         "iref iref_supply iref 10u",
-        "ven en_drive 0 {vdd}",
+        f"ven en_drive 0 {enable}",
         "ren en_drive en 1k",
         *source,
         "rinp inp_drive inp 50",
@@ -78,7 +79,7 @@ def trim_branch(env, code, inputs, trim="{vdd}", reset="{vdd}", comparator=("{vd
     trim_sar to drive as it does in the macro.
     """
     lines = [env.includes("resistors"),
-             "xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
+             "xbias iref en 0 trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd 0 bias",
              f"xdut {inputs} rep_outp rep_outn vcm ib_rep rep_reset code0 code1 code2 code3 code4 vdd 0 replica",
              "vsupply vdd 0 {vdd}", "vref_supply iref_supply 0 {vdd}", "iref iref_supply iref 10u",
              "vcm_source vcm_drive 0 0.75", "rcm vcm_drive vcm 50",

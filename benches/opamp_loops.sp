@@ -35,7 +35,7 @@ ip1 0 cm1o dc 0 ac 0
 vp2 cm2o cm2g dc 0 ac 0
 ip2 0 cm2o dc 0 ac 0
 
-xdut inp inn outp outn vcm ib cm1o cm1g cm2o cm2g vdd 0 opamp
+xdut inp inn outp outn vcm ib cm1o cm1g cm2o cm2g vdd vdd 0 opamp
 
 .control
 save all

@@ -29,8 +29,8 @@ def probed_parent(text, parent):
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and fields[-1] == "opamp":
             name = fields[0][1:].lower()
-            if len(fields) != 14:
-                raise MeasurementError(f"{parent}: opamp instance {fields[0]} has {len(fields) - 2} pins, not 12")
+            if len(fields) != 15:
+                raise MeasurementError(f"{parent}: opamp instance {fields[0]} has {len(fields) - 2} pins, not 13")
             outp, outn = fields[OUTP], fields[OUTN]
             cm1, cm2 = fields[CM1_OUT], fields[CM2_OUT]
             if fields[CM1_GATE] != cm1 or fields[CM2_GATE] != cm2:

@@ -12,5 +12,13 @@ tran 2n 2u
 meas tran idd avg i(vsupply) from=1u to=2u
 let idd_ma = -idd * 1000
 echo "idd_ma = $&idd_ma"
+
+* 5 MHz mode
+alterparam halfbw=1
+reset
+tran 2n 2u
+meas tran half_idd avg i(vsupply) from=1u to=2u
+let half_idd_ma = -half_idd * 1000
+echo "half_idd_ma = $&half_idd_ma"
 .endc
 .end

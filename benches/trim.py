@@ -36,13 +36,13 @@ def logic(env):
     half = env.vdd / 2
     msb_first = range(CODE_BITS - 1, -1, -1)
     fuse = " ".join(f"fuse{k}" for k in msb_first)
-    inputs = f"clk rst_n trim_start comp_out {fuse} fuse_valid"
+    inputs = f"clk rst_n en trim_start comp_out {fuse} fuse_valid"
     outputs = "trim_en rep_reset comp_az comp_strobe trim_done " + " ".join(
         f"code{k}" for k in msb_first) + " " + " ".join(f"fcode{k}" for k in msb_first)
     return [
-        "* tester: 20 MHz clock, reset, start; no valid fuse",
+        "* tester: 20 MHz clock, reset released before start rises; no valid fuse",
         f"vclk clk 0 pulse(0 {{vdd}} 25n 1n 1n 24n {CLOCK_PERIOD:g})",
-        "vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})",
+        "vrst rst_n 0 pwl(0 0 90n 0 91n {vdd})",
         "vstart trim_start 0 pwl(0 0 300n 0 301n {vdd})",
         "vfuse_valid fuse_valid 0 0",
         "\n".join(f"vfuse{k} fuse{k} 0 0" for k in range(CODE_BITS)),

@@ -1,5 +1,5 @@
 * Elliptic filter core
-.subckt filter inp inn outp outn vcm ib1 ib2 ib3 ib4 c0 c1 c2 c3 c4 half_bw vdd vss
+.subckt filter inp inn outp outn vcm ib1 ib2 ib3 ib4 c0 c1 c2 c3 c4 half_bw en vdd vss
 
 * Every resistor is built from one 2.36 kOhm unit segment, so ratios hold at every corner.
 * R0 is four segments.
@@ -18,10 +18,18 @@ xbank_drive2 c2 half_bw bank_gate2 bank_tie2 vdd vss switch_driver
 xbank_drive3 c3 half_bw bank_gate3 bank_tie3 vdd vss switch_driver
 xbank_drive4 c4 half_bw bank_gate4 bank_tie4 vdd vss switch_driver
 xmode_drive half_bw vdd mode_gate mode_tie vdd vss switch_driver
+* mode_tie is high in the 10 MHz mode, where it gives the four opamps their full bias
+
+* Output hold. With en low every opamp is off, and these switches hold the outputs at vss for the
+* next stage. About 0.5 kOhm against the 10 uA that a 0.9 V input drives through the resistors.
+xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdp outp en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn outn en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INT1, lossy, real pole at 6.03 MHz
 * input and feedback 1.558 R0, built as 6 segments plus 4 in parallel (1.5625 R0)
-xint1 s1p s1n x1p x1n vcm ib1 int1_cm1 int1_cm1 int1_cm2 int1_cm2 vdd vss opamp
+xint1 s1p s1n x1p x1n vcm ib1 int1_cm1 int1_cm1 int1_cm2 int1_cm2 mode_tie vdd vss opamp
 * input, 1.5625 R0
 xrin1p inp s1p vss series6_parallel4
 xrin1n inn s1n vss series6_parallel4
@@ -31,6 +39,12 @@ xrin1n inn s1n vss series6_parallel4
 * between ss_cold (too much lead) and ff_hot (too little): 0.75 ns gave 0.70 and 0.56 dB there.
 xl1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 xl1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+* Second lead in the 5 MHz mode. The opamps' crossover falls with their bias while the first
+* zero stays, so the lead doubles. Its switch sits at the summing node, where the swing is small.
+xl1p2 inp ls1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xl1n2 inn ls1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xls1p ls1p mode_gate s1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls1n ls1n mode_gate s1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * feedback, 1.5625 R0
 xrf1p x1p s1n vss series6_parallel4
 xrf1n x1n s1p vss series6_parallel4
@@ -46,7 +60,7 @@ xh1n s1p x1n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 
 * INT2, damped, band-pass output x2
 * x1 enters crossed (+), x3 straight (-); Q resistor 8 segments (Q 2.0)
-xint2 s2p s2n x2p x2n vcm ib2 int2_cm1 int2_cm1 int2_cm2 int2_cm2 vdd vss opamp
+xint2 s2p s2n x2p x2n vcm ib2 int2_cm1 int2_cm1 int2_cm2 int2_cm2 mode_tie vdd vss opamp
 * from x1, R0
 xra2p x1p s2p vss r0
 xra2n x1n s2n vss r0
@@ -58,6 +72,15 @@ xl2ap x1p s2p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl2an x1n s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl2bp x3p s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl2bn x3n s2p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+* second lead, 5 MHz mode
+xl2ap2 x1p ls2ap sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2an2 x1n ls2an sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2bp2 x3p ls2bn sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2bn2 x3n ls2bp sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xls2ap ls2ap mode_gate s2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls2an ls2an mode_gate s2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls2bn ls2bn mode_gate s2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls2bp ls2bp mode_gate s2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * damping, 2 R0
 xrq2p x2p s2n vss series8
 xrq2n x2n s2p vss series8
@@ -71,13 +94,18 @@ xh2p s2n x2p sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 xh2n s2p x2n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 
 * INT3, lossless, low-pass output x3
-xint3 s3p s3n x3p x3n vcm ib3 int3_cm1 int3_cm1 int3_cm2 int3_cm2 vdd vss opamp
+xint3 s3p s3n x3p x3n vcm ib3 int3_cm1 int3_cm1 int3_cm2 int3_cm2 mode_tie vdd vss opamp
 * from x2, R0
 xr3p x2p s3p vss r0
 xr3n x2n s3n vss r0
 * phase lead, 74 fF
 xl3p x2p s3p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl3n x2n s3n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+* second lead, 5 MHz mode
+xl3p2 x2p ls3p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl3n2 x2n ls3n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xls3p ls3p mode_gate s3p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls3n ls3n mode_gate s3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3p s3n x3p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array
 xb3p s3n x3p mode_gate mode_tie
 + bank_gate0 bank_gate1 bank_gate2 bank_gate3 bank_gate4 bank_tie0 bank_tie1 bank_tie2 bank_tie3 bank_tie4 vss cap_bank
@@ -89,7 +117,7 @@ xh3n s3p x3n sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07
 
 * SUM, y = 0.211 x1 - 0.107 x2 + 0.789 x3
 * feedback R0; inputs 19, 37 and 5 segments (0.2105, 0.1081, 0.800)
-xsum s4p s4n outp outn vcm ib4 sum_cm1 sum_cm1 sum_cm2 sum_cm2 vdd vss opamp
+xsum s4p s4n outp outn vcm ib4 sum_cm1 sum_cm1 sum_cm2 sum_cm2 mode_tie vdd vss opamp
 * feedback, R0
 xrf4p outp s4n vss r0
 xrf4n outn s4p vss r0

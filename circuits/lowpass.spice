@@ -3,10 +3,10 @@
 + code0 code1 code2 code3 code4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd vss
 
 * bias, vref string and trim branch
-xbias iref en trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd vss bias
+xbias iref en half_bw trim_en vcm ib1 ib2 ib3 ib4 ib_rep ib_cmp vrefp vrefn vdd vss bias
 
-* filter on the fuse multiplexer's code, halved bandwidth on half_bw
-xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw vdd vss
+* filter on the fuse multiplexer's code, halved bandwidth and bias on half_bw, held at vss with en low
+xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 fcode0 fcode1 fcode2 fcode3 fcode4 half_bw en vdd vss
 + filter
 
 * replica and comparator on the search register

@@ -1,5 +1,5 @@
 * feedforward opamp
-.subckt opamp inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
+.subckt opamp inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss
 
 * bias input
 * gm/ID 14 at L 0.5 (gmid table, tt): 0.63 uA/um, vdsat 0.11 V, so 16 um per 10 uA unit
@@ -11,7 +11,8 @@ XMPN nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64
 * gm/ID 15 at L 1 (gmid table, tt): 1.6 uA/um, vdsat 0.11 V so the sinks fit under 0.2 V
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* tail-voltage reference, 10 uA into 20 kOhm
+* Tail-voltage reference, one unit into 20 kOhm at full bias. At half bias the lower 20 kOhm
+* joins, so the reference stays at 0.2 V.
 * 1 unit
 XMPR vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XRREF1_1 vref xrref1_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -21,7 +22,17 @@ XRREF1_4 xrref1_3 rref vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF2_1 rref xrref2_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF2_2 xrref2_1 xrref2_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF2_3 xrref2_2 xrref2_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRREF2_4 xrref2_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF2_4 xrref2_3 rref_half vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF3_1 rref_half xrref3_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF3_2 xrref3_1 xrref3_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF3_3 xrref3_2 xrref3_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF3_4 xrref3_3 rref_low vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF4_1 rref_low xrref4_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF4_2 xrref4_1 xrref4_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF4_3 xrref4_2 xrref4_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRREF4_4 xrref4_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+* about 200 Ohm at ss, 1.7 V, -40 C, 1 % of the reference
+XMRS rref_half full_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first stage
 * 12 units, 120 uA

@@ -2,7 +2,7 @@
 .subckt replica vrefp vrefn outp outn vcm ibias reset c0 c1 c2 c3 c4 vdd vss
 
 * opamp, its inputs behind the storage capacitors
-xrep gp gn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vss opamp
+xrep gp gn outp outn vcm ibias rep_cm1 rep_cm1 rep_cm2 rep_cm2 vdd vdd vss opamp
 
 * input resistor 5.889 R0 (23.556 segments), on vref in every phase
 * No fixed units sit beside the arrays, so the replica keeps the array's whole span (59:28). The

@@ -8,7 +8,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Tester and fuse inputs
 # The tester places its edges within 10 ns of the clock and holds them for 2 ns after it. The fuse
 # word is static by the time it is selected, so it takes the tester's budget.
-set tester_inputs [get_ports {rst_n trim_start fuse_valid fuse_code[*]}]
+set tester_inputs [get_ports {rst_n en trim_start fuse_valid fuse_code[*]}]
 set_input_delay -clock clk -max 10 $tester_inputs
 set_input_delay -clock clk -min 2 $tester_inputs
 

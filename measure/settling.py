@@ -66,3 +66,29 @@ def reference_kick(time, value, strobes, releases, tolerance):
         recovered = span[away[-1]] if len(away) else strobe
         margins.append(float(release - recovered))
     return max(dips), min(margins)
+
+
+def settling_time(time, value, change, after, end, tolerance):
+    """Time from change until value stays within tolerance of the final value up to end.
+
+    The final value is settling_error's, from the interval change + after to end, and a record that
+    is still outside the band at the start of that interval's last tenth has not settled.
+    """
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance {tolerance:g} is not positive")
+    time, value, final = _settled(time, value, change, after, end)
+    inside = (time >= change) & (time <= end)
+    span, wave = time[inside], value[inside]
+    away = np.nonzero(np.abs(wave - final) > tolerance)[0]
+    if not len(away):
+        return 0.0
+    last = span[away[-1]]
+    if last >= end - (end - change - after) / 10:
+        raise MeasurementError(f"the record is still {abs(wave[away[-1]] - final):g} from its final value at {last:g} s")
+    # where the last excursion crosses back into the band
+    following = min(away[-1] + 1, len(span) - 1)
+    before, after_value = abs(wave[away[-1]] - final), abs(wave[following] - final)
+    crossing = span[away[-1]]
+    if before != after_value and following != away[-1]:
+        crossing += (before - tolerance) / (before - after_value) * (span[following] - span[away[-1]])
+    return float(crossing - change)

@@ -5,6 +5,7 @@
 module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
     input  logic       trim_start,
     input  logic       comp_out,
     input  logic [4:0] fuse_code,
@@ -34,21 +35,27 @@ module trim_sar (
   logic [2:0] bit_index;
   logic       az_request;
   logic [1:0] reset_sync;
+  logic       reset_request_n;
   logic       reset_n;
   logic [2:0] start_sync;
   logic       start;
 
+  // Power-down resets the search like rst_n, so it never runs with the trim blocks unbiased
+  assign reset_request_n = rst_n & en;
+
   // Synchronise reset release
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= '0;
+  always_ff @(posedge clk or negedge reset_request_n) begin
+    if (!reset_request_n) reset_sync <= '0;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign reset_n = reset_sync[1];
 
   // Synchronise start and detect its rising edge
+  // The register resets high, so a trim_start held through a reset or a power-down starts nothing:
+  // a search waits for an edge that the tester makes after the analog blocks have woken.
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) start_sync <= '0;
+    if (!reset_n) start_sync <= '1;
     else start_sync <= {start_sync[1:0], trim_start};
   end
 

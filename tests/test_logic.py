@@ -83,7 +83,7 @@ def test_missing_summary_fails_the_bench(tmp_path):
     stub = tmp_path / "trim_sar.sv"
     stub.write_text(
         "`timescale 1ns / 1ps\n"
-        "module trim_sar (input logic clk, rst_n, trim_start, comp_out, input logic [4:0] fuse_code,\n"
+        "module trim_sar (input logic clk, rst_n, en, trim_start, comp_out, input logic [4:0] fuse_code,\n"
         "  input logic fuse_valid, output logic trim_en, replica_reset, comp_az, comp_strobe, trim_done,\n"
         "  output logic [4:0] trim_code, filter_code);\n"
         "  initial #10 $finish;\n"

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure.response import MeasurementError
-from measure.settling import peak_excursion, reference_kick, settling_error
+from measure.settling import peak_excursion, reference_kick, settling_error, settling_time
 
 TIME = np.linspace(0, 6e-6, 6001)
 
@@ -118,3 +118,26 @@ def test_reference_kick_rejects_garbled_input():
     garbled[100] = np.nan
     with pytest.raises(MeasurementError):
         reference_kick(TIME, garbled, [0.45e-6], [1e-6], 0.4e-3)
+
+
+def test_settling_time_of_an_exponential():
+    # 100 mV with 0.5 us enters 10 mV of its final value after 0.5 us ln 10 = 1.151 us
+    assert settling_time(TIME, step(0.1, 0.5e-6), 1e-6, 2e-6, 6e-6, 0.01) == pytest.approx(1.151e-6, rel=0.01)
+    assert settling_time(TIME, step(0.1, 0.25e-6), 1e-6, 2e-6, 6e-6, 0.01) == pytest.approx(0.576e-6, rel=0.01)
+    assert settling_time(TIME, step(-0.1, 0.5e-6), 1e-6, 2e-6, 6e-6, 0.01) == pytest.approx(1.151e-6, rel=0.01)
+
+
+def test_settling_time_counts_a_late_glitch():
+    late = step(0.0, 1e-6) + np.where(abs(TIME - 4e-6) < 5e-9, 0.02, 0.0)
+    assert settling_time(TIME, late, 1e-6, 2e-6, 6e-6, 0.01) == pytest.approx(3e-6, abs=1e-8)
+    assert settling_time(TIME, step(0.0, 1e-6), 1e-6, 2e-6, 6e-6, 0.01) == 0.0
+
+
+def test_settling_time_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        settling_time(TIME, step(0.1, 0.5e-6), 1e-6, 2e-6, 6e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        settling_time(TIME[::-1], step(0.1, 0.5e-6), 1e-6, 2e-6, 6e-6, 0.01)
+    # a ramp that never settles
+    with pytest.raises(MeasurementError):
+        settling_time(TIME, TIME * 1e5, 1e-6, 2e-6, 6e-6, 0.01)

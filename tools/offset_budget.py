@@ -25,7 +25,7 @@ xr0p vcm inp 0 sky130_fd_pr__res_high_po w=1.41 l=38.6
 xr0n vcm inn 0 sky130_fd_pr__res_high_po w=1.41 l=38.6
 xrfp outp inn 0 sky130_fd_pr__res_high_po w=1.41 l=38.6
 xrfn outn inp 0 sky130_fd_pr__res_high_po w=1.41 l=38.6
-xdut inp inn outp outn vcm ib cm1 cm1 cm2 cm2 vdd 0 opamp
+xdut inp inn outp outn vcm ib cm1 cm1 cm2 cm2 vdd vdd 0 opamp
 """
 
 

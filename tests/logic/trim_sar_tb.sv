@@ -17,6 +17,7 @@ module trim_sar_tb;
 
   logic       clk = 1'b0;
   logic       rst_n;
+  logic       en = 1'b1;
   logic       trim_start = 1'b0;
   logic       comp_out = 1'bx;
   logic [4:0] fuse_code = '0;
@@ -122,7 +123,7 @@ module trim_sar_tb;
 
   // Check the end of each strobe and the return of comp_az
   always @(negedge comp_strobe) begin
-    if (rst_n) begin
+    if (rst_n && en) begin
       #1;
       check(strobe_fall_time - strobe_rise_time == PERIOD, "strobe not one cycle wide");
       check(reset_time == strobe_fall_time, "replica reset did not return with the strobe end");
@@ -153,7 +154,7 @@ module trim_sar_tb;
 
   // Check the fuse multiplexer every cycle
   always @(negedge clk) begin
-    if (rst_n)
+    if (rst_n && en)
       check(filter_code == (fuse_valid ? fuse_code : trim_code), "filter_code is not the fuse multiplexer");
   end
 
@@ -267,6 +268,40 @@ module trim_sar_tb;
     check_reset_values("reset during a search");
     start_search(17.5);
     finish_search("after reset");
+
+    // Power down during a search, then start a search in power-down with a fuse selected
+    $display("trim_sar_tb: power-down");
+    start_search(5.5);
+    repeat (30) @(posedge clk);
+    #7 en = 1'b0;
+    #1;
+    count_unknowns("power-down");
+    check_reset_values("power-down during a search");
+    fuse_code = 5'd19;
+    fuse_valid = 1'b1;
+    search_time = 1.0e9;
+    @(negedge clk) trim_start = 1'b1;
+    repeat (4) @(negedge clk);
+    trim_start = 1'b0;
+    repeat (SEARCH_WAIT) @(posedge clk);
+    #1;
+    check(enable_rise_time < $realtime - SEARCH_WAIT * PERIOD, "power-down: trim_en rose");
+    check_reset_values("start in power-down");
+    check(filter_code == 5'd19, "power-down: filter_code left the fuse");
+    count_unknowns("power-down");
+    fuse_valid = 1'b0;
+
+    // Wake with trim_start held high, which must not start a search
+    @(negedge clk) trim_start = 1'b1;
+    repeat (3) @(negedge clk);
+    en = 1'b1;
+    repeat (SEARCH_WAIT) @(posedge clk);
+    #1;
+    check(enable_rise_time < $realtime - SEARCH_WAIT * PERIOD, "wake with trim_start high: trim_en rose");
+    check_reset_values("after power-down");
+    @(negedge clk) trim_start = 1'b0;
+    start_search(14.5);
+    finish_search("after power-down");
 
     $display("trim_sar_tb: done, failures %0d, reset unknowns %0d", failures, reset_unknowns);
     $finish;
