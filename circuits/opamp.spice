@@ -31,8 +31,9 @@ XRREF4_1 rref_low xrref4_1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF4_2 xrref4_1 xrref4_2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF4_3 xrref4_2 xrref4_3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRREF4_4 xrref4_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-* about 200 Ohm at ss, 1.7 V, -40 C, 1 % of the reference
-XMRS rref_half full_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 200 Ohm at ss, 1.7 V, -40 C, 1 % of the reference. Two fingers as drawn, their diffusions
+* 0.4 um long because the layout stretches the finger pitch to fit a gate contact at both ends.
+XMRS rref_half full_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.4 as=0.8 pd=2.8 ps=5.6
 
 * first stage
 * 12 units, 120 uA

@@ -1,8 +1,8 @@
 """A drawn block's netlist for the filter's simulations: Magic's devices and wiring capacitance,
 each array of parallel fingers merged into one device.
 
-Magic extracts every finger and dummy as a transistor of its own: 438 in the drawn opamp against the
-schematic's 33, and the filter's benches spend their time in those devices' model equations. With
+Magic extracts every finger and dummy as a transistor of its own: 444 in the drawn opamp against the
+schematic's 34, and the filter's benches spend their time in those devices' model equations. With
 capacitance only, the fingers of an array share all four nets, so one device with their count as nf,
 their summed width and their summed junction areas is the same circuit: the kit's models bin on the
 finger width and scale mismatch with the whole gate area, as for separate fingers. A dummy with all

@@ -42,6 +42,7 @@ MOS = {
     "ME2B": ("pfet_01v8_lvt", 36, 0.5, "cm2_out vcm tail5 tail5"),
     "MD2A": ("nfet_01v8_lvt", 4, 0.5, "mirror2 mirror2 vss vss"),
     "MD2B": ("nfet_01v8_lvt", 4, 0.5, "cm2_out mirror2 vss vss"),
+    "MRS": ("nfet_01v8", 2, 0.15, "rref_half full_bias vss vss"),
 }
 SEGMENT = {"w": 1.41, "l": 9.65}
 CAP = {"CC1A": 16.4, "CC1B": 16.4, "CC2A": 11.03, "CC2B": 11.03}
@@ -50,7 +51,8 @@ CAP_NETS = {"CC1A": "mid_n cm1_out", "CC1B": "mid_p cm1_out", "CC2A": "outp cm2_
 # Resistor rows, top to bottom: chains of unit segments, left to right, each from its first net to its last
 CHAINS = {
     "outputs": [("outp", 8, "sa2"), ("sense_n", 4, "sense1"), ("sense1", 4, "sense_p"), ("sb2", 8, "outn")],
-    "references": [("sa2", 8, "sense2"), ("vref", 4, "rref"), ("rref", 4, "vss"), ("sense2", 8, "sb2")],
+    "references": [("sa2", 8, "sense2"), ("vref", 4, "rref"), ("rref", 4, "rref_half"), ("rref_half", 4, "rref_low"),
+                   ("rref_low", 4, "vss"), ("sense2", 8, "sb2")],
 }
 
 # Transistor rows, top to bottom: name, net shared by the units' outer stripes, pairs, single devices
@@ -71,17 +73,22 @@ ROWS = [
     ("cm1_mirror", "vss", [("MD1A", "MD1B")], [], 1),
     ("second_tail", "vss", [], ["MT4"], 7.5),
     ("cm2_mirror", "vss", [("MD2A", "MD2B")], [], 1),
+    ("reference_switch", "vss", [], ["MRS"], 1),
 ]
+
+# Below this gate length (um) the generator alternates the gate contacts between the fingers' two
+# ends. Such a row gets its finger pitch stretched instead, so that every finger keeps both contacts.
+SHORT_GATE = 0.26
 
 # Rows placed side by side, each wired to its own side's channel only
 BESIDE = {"cm1_pair": "cm2_pair", "cm1_mirror": "cm2_mirror"}
 
-PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss".split()
+PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss".split()
 
 # Channel of each net's trunk, left unless listed; mirrored nets sit at equal distances from the centre
 SIDES = {
     "vdd": "LR", "vss": "LR", "cm1_out": "LR", "cm2_out": "LR", "sense2": "LR",
-    "nbias": "R", "tail5": "R", "cm2_gate": "R", "vcm": "R", "mirror2": "R",
+    "nbias": "R", "tail5": "R", "cm2_gate": "R", "vcm": "R", "mirror2": "R", "full_bias": "R",
 }
 MIRRORED = {"inp": "inn", "mid_n": "mid_p", "outp": "outn", "sense_n": "sense_p", "sa2": "sb2"}
 POWER = {"vdd", "vss"}
@@ -149,6 +156,8 @@ class Row:
         self.order = pattern(self.pairs, self.singles, self.units)
         self.cell_name = f"opamp_{self.name}"
         self.params = guarded({"w": self.finger, "l": self.length, "nf": 2 * len(self.order)})
+        if self.length < SHORT_GATE:
+            self.params |= {"min_allc": 0, "min_effl": SHORT_GATE}
 
     def terminals(self, device):
         drain, gate, source, bulk = MOS[device][3].split()
