@@ -18,7 +18,7 @@ from measure.fit import slope, small_signal_tanh, triode_fit  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spectrum import im3_dbc  # noqa: E402
 
-PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss".split()
+PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss".split()
 BIAS_CURRENT = 10e-6
 OUTPUT_COMMON_MODE = 0.75
 CAPACITANCE_FREQUENCY = 10e6

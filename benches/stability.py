@@ -12,7 +12,7 @@ from measure.loop import phase_margin, tian_loop_gain  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
 CODES = (0, 31)
-# opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
+# opamp pins by position: inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss
 INP, INN, OUTP, OUTN, CM1_OUT, CM1_GATE, CM2_OUT, CM2_GATE = 1, 2, 3, 4, 7, 8, 9, 10
 LOOPS = ("loop", "cm1", "cm2")
 TRIM_AFTER_SUPPLY = "vtrim trim_drive 0 pwl(0 0 1u 0 1.01u {vdd})"
