@@ -30,9 +30,9 @@ xdut iref en half_bw trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vr
 
 .control
 save v(vrefp) v(vrefn) v(vcm) v(vdd) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6)
-op
 
-* output currents in uA, and the worst error against 10 uA in percent
+* full bias: output currents in uA, and the worst error against 10 uA in percent
+op
 let i_int1 = i(vsense1)*1e6
 let i_int2 = i(vsense2)*1e6
 let i_int3 = i(vsense3)*1e6
@@ -45,27 +45,14 @@ echo "i_int3_ua = $&i_int3"
 echo "i_sum_ua = $&i_sum"
 echo "i_rep_ua = $&i_rep"
 echo "i_cmp_ua = $&i_cmp"
-let worst = abs(i_int1 - 10)*10
-let error = abs(i_int2 - 10)*10
-if error > worst
-  let worst = error
-end
-let error = abs(i_int3 - 10)*10
-if error > worst
-  let worst = error
-end
-let error = abs(i_sum - 10)*10
-if error > worst
-  let worst = error
-end
-let error = abs(i_rep - 10)*10
-if error > worst
-  let worst = error
-end
-let error = abs(i_cmp - 10)*10
-if error > worst
-  let worst = error
-end
+let errors = vector(6)
+let errors[0] = abs(i_int1 - 10)*10
+let errors[1] = abs(i_int2 - 10)*10
+let errors[2] = abs(i_int3 - 10)*10
+let errors[3] = abs(i_sum - 10)*10
+let errors[4] = abs(i_rep - 10)*10
+let errors[5] = abs(i_cmp - 10)*10
+let worst = vecmax(errors)
 echo "worst_error_pct = $&worst"
 
 * reference string halves in mV
@@ -73,5 +60,31 @@ let upper = (v(vrefp) - v(vcm))*1000
 let lower = (v(vcm) - v(vrefn))*1000
 echo "vrefp_vcm_mv = $&upper"
 echo "vcm_vrefn_mv = $&lower"
+
+* half bias: the filter outputs against 5 uA, the trim outputs still against 10 uA
+let supply = v(vdd)
+alter vhalf dc = supply
+op
+let i_int1 = i(vsense1)*1e6
+let i_int2 = i(vsense2)*1e6
+let i_int3 = i(vsense3)*1e6
+let i_sum = i(vsense4)*1e6
+let i_rep = i(vsense5)*1e6
+let i_cmp = i(vsense6)*1e6
+echo "half_i_int1_ua = $&i_int1"
+echo "half_i_int2_ua = $&i_int2"
+echo "half_i_int3_ua = $&i_int3"
+echo "half_i_sum_ua = $&i_sum"
+echo "half_i_rep_ua = $&i_rep"
+echo "half_i_cmp_ua = $&i_cmp"
+let errors = vector(6)
+let errors[0] = abs(i_int1 - 5)*20
+let errors[1] = abs(i_int2 - 5)*20
+let errors[2] = abs(i_int3 - 5)*20
+let errors[3] = abs(i_sum - 5)*20
+let errors[4] = abs(i_rep - 10)*10
+let errors[5] = abs(i_cmp - 10)*10
+let worst = vecmax(errors)
+echo "half_worst_error_pct = $&worst"
 .endc
 .end

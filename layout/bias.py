@@ -4,62 +4,97 @@ import sys
 
 import gdstk
 
-from common import M1, M2, M3, Drawing, finger_row, guarded, magic_cells, resistor_pads, snap, spread, write
+from common import M1, M2, M3, ROOT, Drawing, finger_row, guarded, magic_cells, resistor_pads, snap, spread, write
 
 # Transistors as in circuits/bias.spice: model, finger width and length (um), fingers, terminals d g s b
 MOS = {
-    "XM": ("nfet_01v8_lvt", 1, 2, 3, "tail gate vss vss"),
-    "XM1": ("nfet_01v8_lvt", 1, 2, 3, "tail1 gate vss vss"),
-    "XM2": ("nfet_01v8_lvt", 1, 2, 3, "tail2 gate vss vss"),
-    "XM3": ("nfet_01v8_lvt", 1, 2, 3, "tail3 gate vss vss"),
-    "XM4": ("nfet_01v8_lvt", 1, 2, 3, "tail4 gate vss vss"),
-    "XM5": ("nfet_01v8_lvt", 1, 2, 3, "tail5 gate vss vss"),
-    "XM6": ("nfet_01v8_lvt", 1, 2, 3, "tail6 gate vss vss"),
-    "XM8": ("nfet_01v8_lvt", 1, 2, 3, "tail8 gate vss vss"),
-    "XM7": ("nfet_01v8_lvt", 1, 2, 13, "tail7 gate vss vss"),
-    "XMC": ("nfet_01v8_lvt", 1, 0.5, 3, "gate iref tail vss"),
-    "XC1": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int1 cascode_on tail1 vss"),
-    "XC2": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int2 cascode_on tail2 vss"),
-    "XC3": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int3 cascode_on tail3 vss"),
-    "XC4": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_sum cascode_on tail4 vss"),
-    "XC5": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_rep cascode_trim tail5 vss"),
-    "XC6": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_cmp cascode_trim tail6 vss"),
-    "XC8": ("nfet_01v8_lvt", 1, 0.5, 3, "source_gate cascode_trim tail8 vss"),
-    "XC7": ("nfet_01v8_lvt", 1, 0.5, 13, "vrefn cascode_trim tail7 vss"),
+    "XM": ("nfet_01v8_lvt", 1, 2, 6, "tail gate vss vss"),
+    "XM1A": ("nfet_01v8_lvt", 1, 2, 3, "tail1a gate vss vss"),
+    "XM1B": ("nfet_01v8_lvt", 1, 2, 3, "tail1b gate vss vss"),
+    "XM2A": ("nfet_01v8_lvt", 1, 2, 3, "tail2a gate vss vss"),
+    "XM2B": ("nfet_01v8_lvt", 1, 2, 3, "tail2b gate vss vss"),
+    "XM3A": ("nfet_01v8_lvt", 1, 2, 3, "tail3a gate vss vss"),
+    "XM3B": ("nfet_01v8_lvt", 1, 2, 3, "tail3b gate vss vss"),
+    "XM4A": ("nfet_01v8_lvt", 1, 2, 3, "tail4a gate vss vss"),
+    "XM4B": ("nfet_01v8_lvt", 1, 2, 3, "tail4b gate vss vss"),
+    "XM5": ("nfet_01v8_lvt", 1, 2, 6, "tail5 gate vss vss"),
+    "XM6": ("nfet_01v8_lvt", 1, 2, 6, "tail6 gate vss vss"),
+    "XM8": ("nfet_01v8_lvt", 1, 2, 6, "tail8 gate vss vss"),
+    "XM7": ("nfet_01v8_lvt", 1, 2, 26, "tail7 gate vss vss"),
+    "XMC": ("nfet_01v8_lvt", 1, 0.5, 6, "gate iref tail vss"),
+    "XC1A": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int1 cascode_on tail1a vss"),
+    "XC1B": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int1 cascode_full tail1b vss"),
+    "XC2A": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int2 cascode_on tail2a vss"),
+    "XC2B": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int2 cascode_full tail2b vss"),
+    "XC3A": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int3 cascode_on tail3a vss"),
+    "XC3B": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_int3 cascode_full tail3b vss"),
+    "XC4A": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_sum cascode_on tail4a vss"),
+    "XC4B": ("nfet_01v8_lvt", 1, 0.5, 3, "ib_sum cascode_full tail4b vss"),
+    "XC5": ("nfet_01v8_lvt", 1, 0.5, 6, "ib_rep cascode_trim tail5 vss"),
+    "XC6": ("nfet_01v8_lvt", 1, 0.5, 6, "ib_cmp cascode_trim tail6 vss"),
+    "XC8": ("nfet_01v8_lvt", 1, 0.5, 6, "source_gate cascode_trim tail8 vss"),
+    "XC7": ("nfet_01v8_lvt", 1, 0.5, 26, "vrefn cascode_trim tail7 vss"),
     "XPD": ("pfet_01v8_lvt", 4, 1, 3, "source_gate source_gate vdd vdd"),
     "XPS": ("pfet_01v8_lvt", 4, 1, 13, "vrefp source_gate vdd vdd"),
+    "XEP": ("pfet_01v8", 0.84, 0.15, 1, "en_n en vdd vdd"),
+    "XTP1": ("pfet_01v8", 0.42, 0.15, 1, "trim_n trim_en vdd vdd"),
+    "XTP2": ("pfet_01v8", 0.42, 0.15, 1, "trim_n en vdd vdd"),
+    "XTIP": ("pfet_01v8", 0.84, 0.15, 1, "trim_on trim_n vdd vdd"),
+    "XFP1": ("pfet_01v8", 0.84, 0.15, 1, "full_mid en_n vdd vdd"),
+    "XFP2": ("pfet_01v8", 0.84, 0.15, 1, "full_on half_bw full_mid vdd"),
+    "XFIP": ("pfet_01v8", 0.84, 0.15, 1, "full_n full_on vdd vdd"),
+    "XENPP": ("pfet_01v8", 0.42, 0.15, 1, "iref en_n cascode_on vdd"),
+    "XFUPP": ("pfet_01v8", 0.42, 0.15, 1, "iref full_n cascode_full vdd"),
+    "XTRPP": ("pfet_01v8", 0.42, 0.15, 1, "iref trim_n cascode_trim vdd"),
+    "XPOFF": ("pfet_01v8", 0.42, 0.15, 1, "source_gate trim_on vdd vdd"),
+    "XPU1": ("pfet_01v8", 0.84, 0.15, 1, "ib_int1 en vdd vdd"),
+    "XPU2": ("pfet_01v8", 0.84, 0.15, 1, "ib_int2 en vdd vdd"),
+    "XPU3": ("pfet_01v8", 0.84, 0.15, 1, "ib_int3 en vdd vdd"),
+    "XPU4": ("pfet_01v8", 0.84, 0.15, 1, "ib_sum en vdd vdd"),
+    "XPU5": ("pfet_01v8", 0.84, 0.15, 1, "ib_rep trim_on vdd vdd"),
+    "XPU6": ("pfet_01v8", 0.84, 0.15, 1, "ib_cmp trim_on vdd vdd"),
     "XEN": ("nfet_01v8", 0.42, 0.15, 1, "en_n en vss vss"),
-    "XTN": ("nfet_01v8", 0.42, 0.15, 1, "trim_n trim_en vss vss"),
+    "XTN1": ("nfet_01v8", 0.42, 0.15, 1, "trim_n trim_en trim_mid vss"),
+    "XTN2": ("nfet_01v8", 0.42, 0.15, 1, "trim_mid en vss vss"),
+    "XTIN": ("nfet_01v8", 0.42, 0.15, 1, "trim_on trim_n vss vss"),
+    "XFN1": ("nfet_01v8", 0.42, 0.15, 1, "full_on en_n vss vss"),
+    "XFN2": ("nfet_01v8", 0.42, 0.15, 1, "full_on half_bw vss vss"),
+    "XFIN": ("nfet_01v8", 0.42, 0.15, 1, "full_n full_on vss vss"),
+    "XIOFF": ("nfet_01v8", 1, 0.15, 1, "iref en_n vss vss"),
     "XENPN": ("nfet_01v8", 0.42, 0.15, 1, "iref en cascode_on vss"),
     "XENOFF": ("nfet_01v8", 0.42, 0.15, 1, "cascode_on en_n vss vss"),
-    "XTRPN": ("nfet_01v8", 0.42, 0.15, 1, "iref trim_en cascode_trim vss"),
+    "XFUPN": ("nfet_01v8", 0.42, 0.15, 1, "iref full_on cascode_full vss"),
+    "XFUOFF": ("nfet_01v8", 0.42, 0.15, 1, "cascode_full full_n vss vss"),
+    "XTRPN": ("nfet_01v8", 0.42, 0.15, 1, "iref trim_on cascode_trim vss"),
     "XTROFF": ("nfet_01v8", 0.42, 0.15, 1, "cascode_trim trim_n vss vss"),
-    "XEP": ("pfet_01v8", 0.84, 0.15, 1, "en_n en vdd vdd"),
-    "XTP": ("pfet_01v8", 0.84, 0.15, 1, "trim_n trim_en vdd vdd"),
-    "XENPP": ("pfet_01v8", 0.42, 0.15, 1, "iref en_n cascode_on vdd"),
-    "XTRPP": ("pfet_01v8", 0.42, 0.15, 1, "iref trim_n cascode_trim vdd"),
-    "XPOFF": ("pfet_01v8", 0.42, 0.15, 1, "source_gate trim_en vdd vdd"),
 }
 SEGMENT = {"w": 1.41, "l": 9.65}
+
+# Mirror and cascode arrays, each filter output in its two legs
+LEGS = [f"{output}{leg}" for output in "1234" for leg in "AB"]
+MIRRORS = ["XM"] + [f"XM{leg}" for leg in LEGS] + ["XM5", "XM6", "XM8", "XM7"]
+CASCODES = ["XMC"] + [f"XC{leg}" for leg in LEGS] + ["XC5", "XC6", "XC8", "XC7"]
+
+# Logic and switches, one device to a ring, pfets first
+SINGLES = sorted((name for name, (model, *_) in MOS.items() if model in ("pfet_01v8", "nfet_01v8")),
+                 key=lambda name: MOS[name][0] != "pfet_01v8")
 
 # Finger arrays: name, devices and dummy fingers at each end. Devices of an array share model, width
 # and length; every finger is a diffusion of its own, so devices of any finger count interleave.
 ARRAYS = [
-    ("mirror", ["XM", "XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XM8", "XM7"], 2),
-    ("cascodes", ["XMC", "XC1", "XC2", "XC3", "XC4", "XC5", "XC6", "XC8", "XC7"], 2),
+    ("mirror", MIRRORS, 2),
+    ("cascodes", CASCODES, 2),
     ("sources", ["XPD", "XPS"], 2),
-] + [(name.lower(), [name], 0) for name in ("XEP", "XTP", "XENPP", "XTRPP", "XPOFF",
-                                            "XEN", "XTN", "XENPN", "XENOFF", "XTRPN", "XTROFF")]
+] + [(name.lower(), [name], 0) for name in SINGLES]
 
 # Resistor chains left to right, each from its first net to its last. The reference string's halves
 # alternate so that both have the same centroid.
 CHAINS = [("iref", 12, "gate"), ("vrefp", 4, "vcm"), ("vcm", 4, "vrefn"), ("vrefn", 4, "vcm"), ("vcm", 4, "vrefp")]
 
 # Bands, bottom to top, each a row of cells left to right
-BANDS = [["resistors"], ["mirror"], ["cascodes"],
-         ["sources", "xep", "xtp", "xenpp", "xtrpp", "xpoff", "xen", "xtn", "xenpn", "xenoff", "xtrpn", "xtroff"]]
+BANDS = [["resistors"], ["mirror"], ["cascodes"], ["sources"] + [name.lower() for name in SINGLES]]
 
-PORTS = "iref en trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vrefp vrefn vdd vss".split()
+PORTS = "iref en half_bw trim_en vcm ib_int1 ib_int2 ib_int3 ib_sum ib_rep ib_cmp vrefp vrefn vdd vss".split()
 POWER = {"vdd", "vss"}
 
 # Wiring, um
@@ -197,6 +232,22 @@ class Resistors:
         return risers, drops
 
 
+def check_schematic():
+    """Stop unless the schematic has exactly the transistors of MOS, with their nets, finger size and fingers."""
+    found = {}
+    for line in (ROOT / "circuits/bias.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 6 and fields[0][0] in "Xx" and "fet_" in fields[5]:
+            values = dict(field.split("=", 1) for field in fields[6:])
+            fingers = int(values.get("nf", 1))
+            found[fields[0]] = (fields[5].removeprefix("sky130_fd_pr__"), round(float(values["w"]) / fingers, 4),
+                                float(values["l"]), fingers, " ".join(fields[1:5]))
+    drawn = {name: (model, width, length, fingers, nets) for name, (model, width, length, fingers, nets) in MOS.items()}
+    differ = sorted(name for name in found.keys() | drawn.keys() if found.get(name) != drawn.get(name))
+    if differ:
+        sys.exit(f"layout: transistors drawn otherwise than in circuits/bias.spice: {' '.join(differ)}")
+
+
 def ordered(connections):
     nets = []
     for net, *_ in connections:
@@ -243,6 +294,7 @@ def place_band(top, drawing, cells, generated, x_start, y_base, lines):
 
 
 def main():
+    check_schematic()
     arrays = [Fingers(*spec) for spec in ARRAYS]
     resistors = Resistors("resistors", CHAINS)
     blocks = {block.name: block for block in arrays + [resistors]}
