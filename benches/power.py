@@ -36,10 +36,10 @@ def standby_deck(env):
         macro(env, trim_on=False, fuse_code=CODE, source=held_input(), enable=enable),
         ".control",
         "set wr_singlescale", "set wr_vecnames",
-        "save v(outp) v(outn) v(iref) i(vsupply)",
+        "save v(outp) v(outn) v(iref) v(comp_out) i(vsupply)",
         f"tran 2n {STANDBY_TO:g}",
         "let idd = -i(vsupply)",
-        "wrdata standby.dat v(outp) v(outn) v(iref) idd",
+        "wrdata standby.dat v(outp) v(outn) v(iref) v(comp_out) idd",
         ".endc", ".end",
     ])
 
@@ -77,6 +77,9 @@ def standby(env):
     time = wave["time"]
     current = window_mean(time, wave["idd"], STANDBY_FROM, STANDBY_TO)
     iref = window_mean(time, wave["v(iref)"], STANDBY_FROM, STANDBY_TO)
+    # the comparator's output feeds trim_sar's gates, so it must rest at a rail
+    decision = window_mean(time, wave["v(comp_out)"], STANDBY_FROM, STANDBY_TO)
+    rail = min(abs(decision), abs(env.vdd - decision))
     asleep = time >= ENTER + SLEEP_WAIT
     if not asleep.any():
         raise MeasurementError("the record ends before the outputs are judged")
@@ -86,6 +89,7 @@ def standby(env):
     ngspice.figure("standby_ua", current * 1e6)
     ngspice.figure("iref_mv", iref * 1e3)
     ngspice.figure("sleep_mv", level * 1e3)
+    ngspice.figure("comp_out_rail_mv", rail * 1e3)
 
 
 def wake(env):

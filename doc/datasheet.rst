@@ -34,13 +34,13 @@ Pins
      - 10 uA reference current into the pin
    * - en
      - in
-     - filter enable
+     - high to run; low powers the macro down (see `Modes`_)
    * - clk
      - in
      - tester clock, 20 MHz, during trim only
    * - rst_n
      - in
-     - asynchronous reset, active low; the code is then 12
+     - asynchronous reset, active low; the code is then 12. en low resets the same way
    * - trim_start
      - in
      - a rising edge starts a search
@@ -55,7 +55,8 @@ Pins
      - fused code; the filter takes it while fuse_valid is high
    * - half_bw
      - in
-     - static mode pin; high selects the 5 MHz bandwidth, low the 10 MHz bandwidth
+     - static mode pin; high selects the 5 MHz bandwidth at half the opamps' bias, low the 10 MHz
+       bandwidth
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V

@@ -19,6 +19,11 @@ made by reading and arithmetic before any of it was built. Cases 29 to 33 are th
 review of the 5 MHz mode and the drawn leaves asked for, measured on the landed design (7b35f91)
 from CI's tables and waveforms.
 
+Cases 34 to 38 came from a review of the built design's change for power-down and the mode's bias
+(en low as a whole power-down, the bias cell's filter outputs in two legs, the opamp's switched
+reference resistor, the second lead capacitors, trim_sar reset by en), made by reading and arithmetic
+from the specification and the changed plan alone, before the change was simulated.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -240,7 +245,12 @@ from CI's tables and waveforms.
      - serious
      - en low steers iref to vss, pulls every bias line to its rail and holds trim_sar in reset;
        the standby current is read from a transient that enters power-down from the working filter.
-     - Not built yet: ``power_down`` in ``signoff/pending``.
+     - Rows ``standby_supply`` (tt) and ``standby_supply_hot`` (ff_hot), read 10 us after en falls
+       from the working filter with the iref pin's voltage printed, ``sleep_output_level``, the wake
+       rows in both modes at every corner, the logic bench's power-down cases (CI), and the bias
+       cell's own power-down rows (``signoff/bias.toml``). Before the change the standby bench read
+       4.05 uA at tt with iref at 1.0 V and the outputs at 1.15 V. The planted fault
+       ``floating_bias_line`` leaves INT2's line floating and is caught by ``standby_supply``.
    * - 25
      - Drawing the parents would hide the opamps' loop pins from the stability bench and the filter
        netlist from the circuit faults, and a search on part of one extracted cell is impossible.
@@ -260,7 +270,11 @@ from CI's tables and waveforms.
      - serious
      - The reference resistor doubles with half_bw and a second lead capacitor per input switches
        with the mode; only the filter's opamps are halved.
-     - Not built yet: ``mode_bias`` in ``signoff/pending``.
+     - Rows ``half_bw_ratio``, ``half_passband_ripple``, ``half_im3`` (now at tt, ss_cold and
+       ff_hot), the 5 MHz loop margins, ``half_model_agreement`` and ``half_supply_current`` (CI); the
+       headroom bench prints every tail in both modes, and runs with ``--schematic`` at ss_cold in
+       ``make crossings``. With the second lead capacitor equal to the first the ratio reads 0.498 at
+       tt, 0.499 at ss_cold and 0.497 at ff_hot (trim bench, extracted leaf blocks, at fc523cb).
    * - 27
      - Storing the replica opamp's offset at reset removes only the integrated current's share of
        the trip error; the output still starts at the offset. The clamp's on-resistance carries the
@@ -330,3 +344,45 @@ from CI's tables and waveforms.
        dip and the margin left before the next release at every run.
      - Figures ``vref_kick_mv`` and ``vref_margin_ns`` of the trim bench (CI), ``doc/matching.rst``,
        section "The reference's kick".
+   * - 34
+     - At half bias each opamp delivers the same output current as in the 10 MHz mode (the resistors
+       are the same, and the doubled capacitors at half the frequency draw the same current), so
+       the signal current is twice the fraction of the feedforward tail and a tanh stage's third
+       order grows about 12 dB, to about -46 dBc in the 5 MHz mode.
+     - serious
+     - No change before measuring. A schematic trial on 7b35f91 had read -54.4 dBc at ff_hot, and
+       the loop gain at the halved tones is higher. The row ``half_im3`` now holds at ss_cold too,
+       and a bias of three quarters was kept as the fallback.
+     - Row ``half_im3`` at tt, ss_cold and ff_hot (CI); ``make iip3-sweep`` in both modes.
+   * - 35
+     - With en low and the 20 MHz tester clock still running, trim_sar's flip-flops and clock
+       buffers draw about 4 to 5 uA, four times the standby limit at tt.
+     - serious
+     - The tester stops the clock while en is low, and the standby figure is given for a stopped
+       clock. trim_sar runs in Icarus in every bench, so its current is not in any simulated figure.
+     - ``doc/tester_procedure.rst`` (standby test) and the datasheet's modes table.
+   * - 36
+     - With en low the comparator is unbiased, so its output could rest between the rails and make
+       trim_sar's first gate conduct through both devices.
+     - minor
+     - None needed: the comparator's output is a static latch and inverter, and with comp_strobe
+       low (trim_sar in reset) the latch's reset pfets hold both its inputs high, so the output rests
+       at a rail.
+     - Row ``standby_comparator_output``: comp_out's distance from the nearer rail 10 us after en
+       falls, at every corner (CI).
+   * - 37
+     - en low resets trim_code, so a searched code that has not been fused is lost when the tester
+       powers the macro down before reading it.
+     - minor
+     - The tester reads trim_code and blows the fuses before it takes en low; the datasheet says
+       that en low resets the search.
+     - ``doc/tester_procedure.rst`` (order of en, half_bw and trim_start); the logic bench's case of
+       en falling during a search (CI).
+   * - 38
+     - A trim_start held high through a power-down restarted the search two cycles after en rose,
+       since the start synchroniser reset low and saw the held level as an edge, before the bias
+       cell and the replica had woken.
+     - minor
+     - The start synchroniser resets high, so only an edge that the tester makes after reset starts a
+       search, and the tester waits for the wake-up time before it raises trim_start.
+     - The logic bench's case of waking with trim_start held high (CI).

@@ -623,3 +623,29 @@ scaling``). Over every corner the spread was 4.60 % with them and is 4.02 % with
 
 Fix: none in this design; the goal stays open as ``trim_corner_spread``, with comparing at half the
 swing or a replica opamp whose gain holds at the swing named as the ways at the ff_hot part.
+
+en low left the macro drawing current
+-------------------------------------
+
+Before power-down was built, the standby bench (``signoff sim signoff/lowpass.toml standby --corner
+tt`` on the circuits of 23d62b9, with the bench added) read 4.05 uA 10 us after en fell, with the
+iref pin at 1.0 V and both outputs at 1.15 V.
+
+Cause: en turned off only the bias cell's filter outputs. Their lines, each a diode-connected pfet
+with the gates of an opamp's mirrors on it, floated and decayed through their own diodes, the
+tester's 10 uA still flowed through the bias core, and nothing held the outputs.
+
+Fix: en low steers iref to vss, pulls every output line to vdd and every cascode gate to vss, holds
+the filter's outputs at vss and trim_sar in reset. The same bench reads 0.015 uA at tt and 1.59 uA
+at ff_hot on fc523cb, with iref at 8 mV and the outputs at 11 to 12 mV.
+
+A stale trim_sar image searched code 31
+---------------------------------------
+
+The first search after en was added to trim_sar's ports ended at code 31 (6.97 MHz) at tt although
+the comparator decided low at every strobe.
+
+Cause: the bench ran the Icarus image built before the change. d_cosim maps the ports by position,
+so en landed on trim_start and trim_start on comp_out, which then read high at every bit.
+
+Fix: ``make rtl`` before the bench, as ``make all`` and CI do. The search then found code 13.

@@ -23,7 +23,7 @@ item ``macro_layout`` in ``signoff/pending`` says so.
    * - Opamp
      - ``layout/opamp.py``
      - ``signoff/opamp.toml``
-     - 99.6 by 280.2
+     - 115.3 by 286.7
      - ``cm_phase_margin`` (a locked row)
    * - Capacitor arrays (``cap_array``, ``cap_bank``)
      - ``layout/cap_array.py``
@@ -38,8 +38,9 @@ item ``macro_layout`` in ``signoff/pending`` says so.
    * - Bias cell
      - ``layout/bias.py``
      - ``signoff/bias.toml``
-     - 148.2 by 81.1
-     - ``output_current_error``
+     - 262.6 by 101.0
+     - ``output_current_error``, ``half_output_current_error``, ``standby_output_current``,
+       ``standby_line_drop``, ``standby_iref_level``
 
 The cell sizes are the bounding boxes of the written top cells, as printed by ``make area``.
 
@@ -52,7 +53,15 @@ cells into ``build/layout/cells/opamp/`` at build time, and the script places an
 in one table at the top of the script, which must agree with ``circuits/opamp.spice``. The script
 chooses each row's finger width, and the schematic states the drawn W, L and nf of every array with
 junctions for those fingers, because LVS merges parallel devices and would not see a schematic whose
-finger count differs. The cell is 99.6 um by 280.2 um (27,915 um2).
+finger count differs. The cell is 115.3 um by 286.7 um (33,057 um2).
+
+The tail-voltage reference is 16 segments in the middle of the references row, between the two
+8-segment halves of the output common-mode sense, and the switch MRS that shorts its lower 8 at full
+bias has a row of its own above the resistor rows. Magic's generator gives a 0.15 um gate one
+contact only, so rows with gates shorter than 0.26 um are drawn at a stretched finger pitch
+(0.55 um) that leaves every finger contacted at both ends, and MRS is two fingers with the drawn
+junctions in the schematic. The reference and the switch made the cell 15.7 um wider and 6.5 um
+taller than before (99.6 um by 280.2 um).
 
 .. image:: opamp_layout.png
 
@@ -81,8 +90,9 @@ Sign-off
 
 ``signoff/opamp.toml`` holds the drawn opamp to DRC (the kit's KLayout deck and Magic's rules), LVS
 against ``circuits/opamp.spice``, and the row ``cm_phase_margin`` on the extracted netlist
-(capacitance only) in the integrator bench ``benches/opamp_loops.sp``. ``signoff run
-signoff/opamp.toml`` took 23 s and passed, with these margins:
+(capacitance only) in the integrator bench ``benches/opamp_loops.sp``, with full_bias tied high.
+``signoff run signoff/opamp.toml`` on the redrawn cell (the switched reference, at f9d5e8b with
+its fault built from the opamp alone) passed with these margins:
 
 .. list-table::
    :header-rows: 1
@@ -92,13 +102,13 @@ signoff/opamp.toml`` took 23 s and passed, with these margins:
      - Output common-mode loop
    * - tt
      - 69.7 deg
-     - 92.4 deg
+     - 93.1 deg
    * - ss_cold
-     - 70.5 deg
-     - 91.4 deg
+     - 70.6 deg
+     - 91.8 deg
    * - ff_hot
-     - 74.1 deg
-     - 79.3 deg
+     - 74.0 deg
+     - 80.1 deg
 
 The filter's configuration, ``signoff/lowpass.toml``, gives the opamp its layout key, so every bench
 simulates the drawn opamp in the filter and the replica, through the netlist described below.
@@ -646,20 +656,23 @@ The cell is built in four bands, from the bottom up:
 
 - the resistor row, with the 30 kOhm chain from iref to the mirror gate and the 16 segments of the
   reference string,
-- the mirror row (XM, XM1 to XM8 and the 13-finger XM7),
-- the cascode row (XMC, XC1 to XC8 and the 13-finger XC7),
-- the string source mirror (XPD and XPS), with the eleven enable-logic devices to its right, each in a
+- the mirror row: the 6-finger diode XM, the two 3-finger legs of each filter output (XM1A and XM1B
+  to XM4A and XM4B), the 6-finger trim outputs XM5, XM6 and XM8 and the 26-finger string sink XM7,
+- the cascode row, in the same order,
+- the string source mirror (XPD and XPS), then the 31 logic, switch and pull-up devices, each in a
   ring of its own.
 
-Every finger of the mirror, cascode and source arrays is drawn on a diffusion of its own. This keeps
-the schematic's 1 um fingers and lets the 3-finger and 13-finger devices interleave, which a shared
-diffusion would not allow, since an odd finger count ends on a drain that the next device cannot
-share. The schematic's junction areas are those of separate fingers (0.29 um2 and 2.58 um a side for
-a 1 um finger, 1.16 um2 and 8.58 um for a 4 um one).
+The diode has 6 fingers so that every output keeps its current in whole fingers: 10 uA is 6
+fingers, and a filter output is two legs of 3 (5 uA each), of which the second turns off with
+half_bw. Every finger of the mirror, cascode and source arrays is drawn on a diffusion of its own,
+which lets devices of any finger count interleave. The schematic's junction areas are those of
+separate fingers (0.29 um2 and 2.58 um a side for a 1 um finger, 1.16 um2 and 8.58 um for a 4 um
+one). The script stops when a transistor of ``circuits/bias.spice`` differs from its table in nets,
+finger size or finger count, since LVS merges fingers and would not see a wrong nf.
 
 Each finger's two stripes rise on metal 2 to horizontal metal-3 lines above its row, and each gate
 drops from its bottom contact to metal-3 lines below the row. A net that appears in more than one
-line, and every port, has a vertical metal-2 trunk in a 30 um channel on the left edge. The ports are
+line, and every port, has a vertical metal-2 trunk in a channel on the left edge. The ports are
 labelled on their trunks:
 
 .. list-table::
@@ -668,15 +681,19 @@ labelled on their trunks:
    * - Port
      - Use
    * - iref
-     - 10 uA reference current in
-   * - en, trim_en
-     - enables of the filter outputs and of the trim outputs
+     - 10 uA reference current in; steered to vss while en is low
+   * - en
+     - power-down when low: every output off, every output line pulled to vdd, cascode gates to vss
+   * - half_bw
+     - turns the second leg of each filter output off, halving the filter opamps' bias
+   * - trim_en
+     - turns the trim outputs and the string on, while en is high
    * - vcm
      - centre tap of the reference string
    * - ib_int1, ib_int2, ib_int3, ib_sum
-     - 10 uA sinks for the filter's opamps, on with en
+     - 10 uA sinks for the filter's opamps (5 uA with half_bw), on with en
    * - ib_rep, ib_cmp
-     - 10 uA sinks for the replica and the comparator, on with trim_en
+     - 10 uA sinks for the replica and the comparator, on with en and trim_en
    * - vrefp, vrefn
      - ends of the reference string
    * - vdd, vss
@@ -686,12 +703,10 @@ Matching
 ~~~~~~~~
 
 - Each mirror device's fingers are spread evenly along the mirror row, and the order is mirrored
-  about the row's centre. XM7's middle finger is at the centre and the other middle fingers
-  alternate outwards, so every device's centroid lies within 1.33 finger pitches (3.8 um) of the
-  centre.
+  about the row's centre, so every device's centroid lies near the centre, the two legs of a filter
+  output included.
 - The cascode row uses the same order, so each cascode sits where its mirror device sits.
-- XPD's three fingers are spread among XPS's thirteen in the same way. Their centroids are 0.17 and
-  0.04 finger pitches from the centre.
+- XPD's three fingers are spread among XPS's thirteen in the same way.
 - In the resistor row, the two halves of the reference string alternate (vrefp to vcm, vcm to vrefn,
   vrefn to vcm, vcm to vrefp), so both halves have the same centroid.
 - The mirror, cascode and source rows end in two dummy fingers at each side, and the resistor row
@@ -701,59 +716,76 @@ Matching
 Size
 ~~~~
 
-The cell is 148.25 um by 81.13 um (12,028 um2). The schematic holds 31 transistors and 28 resistor
-segments. Magic extracts 113 transistor fingers (12 of them dummies with all four terminals on one
-net) and 32 segments.
+The cell is 262.6 um by 101.0 um (26,532 um2, ``bias.area_um2`` of the sign-off run), against
+148.2 um by 81.1 um before the two legs and the power-down devices were added. The schematic holds
+59 transistors and 28 resistor segments. Magic extracts 207 transistor fingers (12 of them dummies
+with all four terminals on one net).
 
 Sign-off
 ~~~~~~~~
 
 ``signoff/bias.toml`` holds the drawn cell to DRC (the kit's KLayout deck and Magic's rules), LVS
-against ``circuits/bias.spice``, capacitance-only extraction, and one row on the extracted cell at
-every corner, from the testbench ``benches/bias_currents.sp``. The testbench feeds 10 uA into iref
-with en and trim_en high and vcm held at 0.75 V by a source. Each output sinks from the diode-connected
-pfet that biases it in the macro (the opamp's pfet_01v8, W 16 um, L 0.5 um, on five outputs and the
-comparator's pfet_01v8_lvt, W 12 um, L 1 um, on ib_cmp), and 59 kOhm loads each end of the string as
-the replica does. The row is the worst error of the six output currents against 10 uA, at most 5 %.
-
-``signoff run signoff/bias.toml`` passed in 4.5 s (9.0 s CPU) with no DRC errors and a matched LVS:
+against ``circuits/bias.spice``, capacitance-only extraction, and five rows on the extracted cell at
+every corner. The testbench ``benches/bias_currents.sp`` feeds 10 uA into iref with en and trim_en
+high and vcm held at 0.75 V by a source, first with half_bw low and then high. Each output sinks from
+the diode-connected pfet that biases it in the macro (the opamp's pfet_01v8, W 16 um, L 0.5 um, on
+five outputs and the comparator's pfet_01v8_lvt, W 12 um, L 1 um, on ib_cmp), and 59 kOhm loads each
+end of the string as the replica does. ``benches/bias_standby.sp`` starts from the same state, drops
+en at 1 us with trim_en still high and the 10 uA still forced into iref, and reads the cell at 11 us
+from the transient, with Gear integration, since the default method left the held lines ringing by
+a few nA.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Worst error
-     - ib_int1 to ib_rep
-     - ib_cmp
-     - vrefp - vcm
-     - vcm - vrefn
-   * - tt
-     - 0.095 %
-     - 10.002 uA
-     - 10.010 uA
-     - 206.8 mV
-     - 199.7 mV
-   * - ss_cold
-     - 0.060 %
-     - 9.994 uA
-     - 10.003 uA
-     - 215.4 mV
-     - 217.8 mV
-   * - ff_hot
-     - 0.212 %
-     - 10.011 uA
-     - 10.021 uA
-     - 193.2 mV
-     - 178.7 mV
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``output_current_error``, the six outputs against 10 uA
+     - 5 %
+     - 0.101 %
+     - 0.040 %
+     - 0.172 %
+   * - ``half_output_current_error``, filter outputs against 5 uA, trim outputs against 10 uA
+     - 5 %
+     - 0.101 %
+     - 0.040 %
+     - 0.172 %
+   * - ``standby_output_current``, largest current into an output pin with en low
+     - 10 nA
+     - 4.3e-6 nA
+     - 3.3e-8 nA
+     - 1.1e-4 nA
+   * - ``standby_line_drop``, largest distance of an output line below vdd
+     - 20 mV
+     - 2.7e-4 mV
+     - 4.9e-5 mV
+     - 5.3e-4 mV
+   * - ``standby_iref_level``, the iref pin with en low
+     - 50 mV
+     - 8.20 mV
+     - 7.88 mV
+     - 8.09 mV
 
-The five outputs with the opamp's load agree to 0.1 nA at each corner. The block has no planted
-fault of its own.
+The reference string reads 206.8 and 199.7 mV per half at tt (215.5 and 217.8 at ss_cold, 193.1
+and 178.8 at ff_hot). These are from ``signoff run signoff/bias.toml`` on fc523cb, which passed in
+7.5 s (15.7 s of user CPU) with no DRC errors and a matched LVS.
+
+The power-down rows were checked against the faults that they guard, each planted by hand in the
+schematic and simulated with ``--schematic``, none of them committed. Without the pull-up on
+ib_int1 the line drop read 508 mV at tt, 693 mV at ss_cold and 350 mV at ff_hot. With the second
+legs switched by en instead of by en and half_bw, the half-bias row read 100.06 %. The steering
+switch removed alone left the pin at 925.7 mV, which the iref row now catches. The filter's own
+planted fault ``floating_bias_line`` removes INT2's pull-up from both the schematic and the layout,
+so that LVS still matches.
 
 The merged netlist
 ~~~~~~~~~~~~~~~~~~
 
 ``make build/layout/bias_extracted.spice`` runs ``layout/extract.py`` on the cell. It leaves out the
-12 shorted dummies and merges the rest into 31 devices, with 346 wiring capacitances (822 fF in all).
-At tt the row reads 0.0951999 % on the merged netlist and 0.0952097 % on Magic's own, from
-``signoff sim CONFIG bias_currents --corner tt`` on ``signoff/bias.toml`` and on a copy under
-``build/`` that sets ``extracted`` to the merged netlist.
+12 shorted dummies and merges the rest into 59 devices, with 602 wiring capacitances (1871 fF in
+all). On the merged netlist the full-bias current error at ss_cold read 0.62 %, against 0.04 % on
+Magic's own, from a copy of the configuration under ``build/`` that sets ``extracted`` to the merged
+netlist. The cause of the difference was not traced. Both are far inside the 5 % limit.

@@ -24,7 +24,7 @@ Apply these before you release reset, and keep them for the whole procedure.
    * - iref
      - 10 uA into the pin
    * - en
-     - high
+     - high, at least 2 us before trim_start rises (see `Power-down and standby current`_)
    * - inp, inn
      - 0.75 V common mode, no signal needed during the search
    * - clk
@@ -34,7 +34,7 @@ Apply these before you release reset, and keep them for the whole procedure.
    * - rst_n
      - low, then high (below)
    * - half_bw
-     - either level; the search does not use it
+     - either level, set before en rises; the search does not use it
 
 The integration window is two clock periods, so the clock's accuracy enters the trim one for one:
 a clock 1 % slow leaves the filter 1 % high in bandwidth. A tester clock within 100 ppm adds nothing
@@ -48,11 +48,14 @@ Search
 2. Release rst_n. The release is synchronised, so allow two clock cycles before the next step.
 3. Raise trim_start and keep it high for at least three clock cycles. The search starts on its
    rising edge, which is synchronised to clk; trim_en rises on the third rising clock edge that sees
-   trim_start high.
+   trim_start high. Only an edge counts: a trim_start that is already high when reset or en is
+   released starts nothing, so lower it and raise it again.
 4. Wait for trim_done. It rises 51 clock cycles after trim_en, so 54 cycles (2.7 us) after
    trim_start is first sampled high. Allow 60 cycles (3.0 us) before you treat a missing trim_done
    as a failure.
-5. Read trim_code[4:0]. It holds until the next reset or the next rising edge of trim_start.
+5. Read trim_code[4:0]. It holds until the next reset, the next rising edge of trim_start, or
+   en falling. en low resets the search like rst_n, so read the code and blow the fuses before you
+   power the macro down.
 
 During the search the replica, the comparator and the reference string draw current from vdd
 (trim_en high). They turn off with trim_done, so supply current measured afterwards is the filter's
@@ -85,6 +88,26 @@ With the fuses selected, raise half_bw and repeat the tone check. The gain at 4.
 within 3 dB of the gain at 100 kHz, and the gain at 5.3 MHz must be more than 3 dB below it. A part
 that passes the 10 MHz check and fails this one has a fault in its second capacitor bank and is
 rejected.
+
+Power-down and standby current
+------------------------------
+
+en low powers the whole macro down: the bias cell steers the iref pin's current to vss and holds
+every bias line at its rail, the filter's outputs are held at vss, and trim_sar is held in reset.
+Keep forcing the 10 uA into iref. The pin then sits at about 8 mV.
+
+1. With the fuses selected and the filter working, lower en.
+2. Stop clk (held low) while en is low. trim_sar's flip-flops are clocked even in reset, and at
+   20 MHz they draw microamps, more than the macro's standby limit.
+3. Wait 10 us, then measure the current into vdd. It must be at most 1 uA at 27 C (own row
+   ``standby_supply``, tt) and 10 uA at 85 C (``standby_supply_hot``, ff_hot, 1.9 V). Both outputs
+   read below 50 mV from 1 us after en fell.
+4. Restart clk, raise en and wait 2 us. The outputs are then within 10 mV of their settled values in
+   either mode (own rows ``wake_differential``, ``wake_common_mode`` and their 5 MHz twins).
+
+The order of the control pins is therefore: half_bw set while en is low, en high, 2 us for the
+bias to wake, rst_n released, then trim_start raised. A change of half_bw while en is high is
+allowed, and needs the 2 us of the 5 MHz mode section.
 
 Codes at the ends of the range
 ------------------------------

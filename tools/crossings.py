@@ -14,7 +14,7 @@ CONFIG = Path("signoff/lowpass.toml")
 LIMITS = Path("signoff/lowpass.limits.toml")
 CORES = 2
 
-SHORTEST = ["opamp_loops", "comparator", "startup", "trim", "mode_change"]
+SHORTEST = ["opamp_loops", "comparator", "startup", "trim", "mode_change", "standby", "wake"]
 OPAMPS = ["int1", "int2", "int3", "sum"]
 TAILS = ["mt1", "mt2", "mt4", "mt3", "mt5"]
 EXPECTED = {
@@ -29,7 +29,9 @@ EXPECTED = {
     "im3": ["code", "im3_dbc"],
     "stability": ["pm_loop_deg", "pm_cm1_deg", "pm_cm2_deg"],
     "stability_half": ["half_pm_loop_deg", "half_pm_cm1_deg", "half_pm_cm2_deg"],
-    "headroom": [f"headroom_{opamp}_{tail}_mv" for opamp in OPAMPS for tail in TAILS],
+    "headroom": [f"{mode}headroom_{opamp}_{tail}_mv" for mode in ("", "half_") for opamp in OPAMPS for tail in TAILS],
+    "standby": ["standby_ua", "iref_mv", "sleep_mv", "comp_out_rail_mv"],
+    "wake": [f"{mode}wake_{signal}_{unit}" for mode in ("", "half_") for signal in ("diff", "cm") for unit in ("mv", "ns")],
 }
 LAST_CODE = 31
 

@@ -207,12 +207,12 @@ every configuration in `signoff/`, then the pending list):
 | outp, outn | out | signal, common mode 0.75 V, into 1 pF per side |
 | vcm | in | 0.75 V common-mode reference |
 | iref | in | 10 uA reference current into the pin |
-| en | in | filter enable |
+| en | in | high to run; low powers the macro down: bias off, outputs held at vss, trim_sar in reset |
 | trim_en, rep_reset, comp_az, comp_strobe | in | trim controls from trim_sar |
 | comp_out | out | comparator decision to trim_sar |
 | code0 to code4 | in | search register to the replica's arrays |
 | fcode0 to fcode4 | in | fuse multiplexer output to the filter's arrays |
-| half_bw | in | static mode pin: high doubles the filter's integrating capacitors for a 5 MHz bandwidth |
+| half_bw | in | static mode pin: high doubles the filter's integrating capacitors and halves its opamps' bias for a 5 MHz bandwidth |
 | vdd, vss | supply | 1.7 to 1.9 V, -40 to 85 C |
 
 trim_sar takes `clk`, `rst_n`, `trim_start`, `comp_out`, `fuse_code[4:0]` and `fuse_valid`, and
