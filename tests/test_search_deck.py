@@ -24,7 +24,7 @@ def env(tmp_path):
 
 def logic_lines(deck):
     lines = deck.splitlines()
-    return lines[lines.index("* tester: 20 MHz clock, reset, start; no valid fuse"):lines.index(".control")]
+    return lines[lines.index("* tester: 20 MHz clock, reset released before start rises; no valid fuse"):lines.index(".control")]
 
 
 def test_both_decks_share_the_logic(env):
