@@ -2,7 +2,7 @@ CONFIG := signoff/lowpass.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling mismatch offset-budget im3-amplitude drift replica-noise short-search test unit signoff ci-cost clean
+.PHONY: all rtl model layout area layout-png flow gmid typical comparator crossings trip scaling headroom mismatch offset-budget im3-amplitude drift replica-noise short-search test unit signoff ci-cost clean
 
 # build everything from source
 all: rtl layout model
@@ -95,6 +95,12 @@ replica-noise: all
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) replica_noise --corner $$corner --samples 0 -j 1 --out $(REPLICA_NOISE_RUN)/$$corner || exit 1; \
 	done
+
+# tail headroom of every filter opamp in both modes at ss_cold, on the schematic, whose device names
+# the deck reads, outside CI
+HEADROOM_RUN ?= build/headroom
+headroom: all
+	signoff sim $(CONFIG) headroom --corner ss_cold --schematic --out $(HEADROOM_RUN)
 
 # the search on the trim branch's deck against the whole macro's, at tt, outside CI
 short-search: all
