@@ -160,8 +160,9 @@ im3-amplitude: all
 	    --out $(RECORDS)/im3_$$corner || exit 1; \
 	done
 
-# worst in-band IIP3 of each mode at tt and ff_hot, and the figure of merit with the same corner's
-# noise, supply power and bandwidth
+# worst in-band IIP3 of each mode at tt and ff_hot, each on the model card fitted at that mode's
+# opamp bias, and the figure of merit with the same corner's noise, bandwidth and supply power (the
+# supply bench's idd_ma and half_idd_ma)
 # Each run folder is emptied first so that a bench that stops early leaves no old figures. The
 # benches' status is ignored, and the tool fails instead when a run printed no figures.
 .PHONY: iip3-sweep

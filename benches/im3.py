@@ -21,7 +21,7 @@ RECORD = 1e-6
 HALF_RECORD = 2e-6
 
 
-def two_tone_deck(env, code, amplitude=AMPLITUDE, tones=TONES, record=RECORD, half_bw=0):
+def two_tone_deck(env, code, amplitude=AMPLITUDE, tones=TONES, record=RECORD, half_bw=0, step="0.5n"):
     # Each tone's amplitude is its peak differential value, split between the two sides. The sine's
     # own offset sets the common mode in the transient, because its dc value holds only at the
     # operating point.
@@ -40,7 +40,7 @@ def two_tone_deck(env, code, amplitude=AMPLITUDE, tones=TONES, record=RECORD, ha
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save v(outp) v(outn)",
-        f"tran 0.5n {SETTLE + record:g} 0 0.5n",
+        f"tran {step} {SETTLE + record:g} 0 {step}",
         "let out = v(outp) - v(outn)",
         "wrdata tones.dat out",
         ".endc", ".end",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: fit the opamp model at the corner, then IM3 with transistor and model opamps."""
+"""Model bench: the opamp model fitted at both bias levels, and its IM3 against the transistors."""
+import copy
 import json
 import math
 import re
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.im3 import RECORD, SETTLE, TONES, two_tone_deck  # noqa: E402
+from benches.im3 import HALF_RECORD, HALF_TONES, RECORD, SETTLE, TONES, two_tone_deck  # noqa: E402
 from benches.macro import input_common_mode  # noqa: E402
 from benches.trim import search  # noqa: E402
 from measure import ngspice  # noqa: E402
@@ -19,12 +20,33 @@ from measure.response import MeasurementError  # noqa: E402
 from measure.spectrum import im3_dbc  # noqa: E402
 
 PORTS = "inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss".split()
-BIAS_CURRENT = 10e-6
 OUTPUT_COMMON_MODE = 0.75
 CAPACITANCE_FREQUENCY = 10e6
 # the span round zero, in volts, in which the tanh takes the sweep's first- and third-order terms
 SMALL_SIGNAL = 0.04
 OSDI = Path("build") / "model" / "opamp.osdi"
+# The 5 MHz mode's tones run at twice the 10 MHz mode's step, so each tone period holds as many
+# points at half the cost of a 0.5 ns step. Both of that mode's IM3 figures moved by under 0.01 dB
+# against 0.5 ns (tt, code 13).
+HALF_STEP = "1n"
+
+
+class Bias:
+    """One bias level of the filter opamps: the current into ibias, the full_bias pin's node and the
+    half_bw level of the mode that runs at it."""
+
+    def __init__(self, name, current, full_bias, half_bw, prefix, netlist):
+        self.name = name
+        self.current = current
+        self.full_bias = full_bias
+        self.half_bw = half_bw
+        self.prefix = prefix
+        self.netlist = netlist
+
+
+# The 10 MHz mode's card keeps the figures' and files' old names, and the 5 MHz mode's take half.
+FULL = Bias("full", 10e-6, "vdd", 0, "", "model_netlist.spice")
+HALF = Bias("half", 5e-6, "0", 1, "half_", "model_netlist_half.spice")
 
 
 def osdi_init(root):
@@ -126,23 +148,23 @@ def values(log, names):
     return found
 
 
-def operating_point(env, vicm):
+def operating_point(env, vicm, bias):
     """The opamp's operating point in unity-gain inverting feedback at the filter's common modes."""
     nodes = ["midn", "midp", "tailff", "cm1", "cm2", "outp", "outn", "ibias"]
     deck = "\n".join([
         "opamp operating point",
         env.includes(), ".include probe.spice",
-        "vsupply vdd 0 {vdd}", f"vcm vcm 0 {OUTPUT_COMMON_MODE}", f"iib ibias 0 {BIAS_CURRENT:g}",
+        "vsupply vdd 0 {vdd}", f"vcm vcm 0 {OUTPUT_COMMON_MODE}", f"iib ibias 0 {bias.current:g}",
         f"vdrive drive 0 {vicm:g}",
         "rinp drive inp 10k", "rinn drive inn 10k", "rfp outp inn 10k", "rfn outn inp 10k",
-        "x1 inp inn outp outn vcm ibias cm1 cm1 cm2 cm2 vdd 0 midn midp tailff opamp_probe",
+        f"x1 inp inn outp outn vcm ibias cm1 cm1 cm2 cm2 {bias.full_bias} vdd 0 midn midp tailff opamp_probe",
         ".control", "op", *[f"print v({node})" for node in nodes], ".endc", ".end"])
-    log = ngspice.run(env.folder, "model_op", deck)
+    log = ngspice.run(env.folder, f"model_op_{bias.name}", deck)
     found = values(log, [f"v({node})" for node in nodes])
     return {node: found[f"v({node})"] for node in nodes}
 
 
-def characterisation_deck(env, vicm, point):
+def characterisation_deck(env, vicm, point, bias):
     """The opamp with every port and both mid nodes held by sources, for sweeps and admittances."""
     midcm = (point["midn"] + point["midp"]) / 2
     outcm = (point["outp"] + point["outn"]) / 2
@@ -161,17 +183,17 @@ def characterisation_deck(env, vicm, point):
     ]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for name, sweep, saved in sweeps:
-        control += [f"dc {sweep}", f"wrdata dc_{name}.dat {saved}"]
+        control += [f"dc {sweep}", f"wrdata {bias.name}_dc_{name}.dat {saved}"]
     for source in ("vvd", "vvm", "vvo", "vc1o", "vc2o"):
         control += [f"alter @{source}[acmag]=1",
                     f"ac lin 3 {CAPACITANCE_FREQUENCY:g} {2 * CAPACITANCE_FREQUENCY:g}",
-                    f"wrdata ac_{source}.dat i(eip) i(emp) i(emn) i(eop) i(eon) i(vc1o) i(vc2o)",
+                    f"wrdata {bias.name}_ac_{source}.dat i(eip) i(emp) i(emn) i(eop) i(eon) i(vc1o) i(vc2o)",
                     f"alter @{source}[acmag]=0"]
     return "\n".join([
         "opamp characterisation",
         env.includes(), ".include probe.spice",
-        "vsupply vdd 0 {vdd}", f"vcm vcm 0 {OUTPUT_COMMON_MODE}", f"iib ibias 0 {BIAS_CURRENT:g}",
-        "x1 ip in op on vcm ibias c1o c1g c2o c2g vdd 0 mn mp tff opamp_probe",
+        "vsupply vdd 0 {vdd}", f"vcm vcm 0 {OUTPUT_COMMON_MODE}", f"iib ibias 0 {bias.current:g}",
+        f"x1 ip in op on vcm ibias c1o c1g c2o c2g {bias.full_bias} vdd 0 mn mp tff opamp_probe",
         "* inputs, mid nodes and outputs, each as common mode plus half the difference",
         f"vicm icm 0 {vicm:g}", "vvd vd 0 dc 0 ac 0", "eip ip icm vd 0 0.5", "ein in icm vd 0 -0.5",
         f"vmcm mcm 0 {midcm:.6g}", "vvm vm 0 dc 0 ac 0", "emp mp mcm vm 0 0.5", "emn mn mcm vm 0 -0.5",
@@ -179,23 +201,24 @@ def characterisation_deck(env, vicm, point):
         "* common-mode loops open, each pin at its operating point",
         f"vc1o c1o 0 dc {cm1:.6g} ac 0", f"vc1g c1g 0 {cm1:.6g}",
         f"vc2o c2o 0 dc {cm2:.6g} ac 0", f"vc2g c2g 0 {cm2:.6g}",
-        *control, ".endc", ".end"]), [f"dc_{name}.dat" for name, _, _ in sweeps] + [
-        f"ac_{source}.dat" for source in ("vvd", "vvm", "vvo", "vc1o", "vc2o")]
+        *control, ".endc", ".end"]), [f"{bias.name}_dc_{name}.dat" for name, _, _ in sweeps] + [
+        f"{bias.name}_ac_{source}.dat" for source in ("vvd", "vvm", "vvo", "vc1o", "vc2o")]
 
 
-def fit(env, vicm, point):
+def fit(env, vicm, point, bias):
     """Model parameters from the sweeps and admittances of the held opamp.
 
     A source's current is the current that the opamp drives into that node.
     """
-    deck, outputs = characterisation_deck(env, vicm, point)
-    ngspice.run(env.folder, "model_fit", deck, expect=outputs)
+    deck, outputs = characterisation_deck(env, vicm, point, bias)
+    ngspice.run(env.folder, f"model_fit_{bias.name}", deck, expect=outputs)
 
     def table(name):
-        return ngspice.read_table(env.folder / name)
+        return ngspice.read_table(env.folder / f"{bias.name}_{name}")
 
     def susceptance(source, current):
-        return float(np.imag(ngspice.read_table(env.folder / f"ac_{source}.dat", complex_columns=True)[current][0]))
+        path = env.folder / f"{bias.name}_ac_{source}.dat"
+        return float(np.imag(ngspice.read_table(path, complex_columns=True)[current][0]))
 
     omega = 2 * math.pi * CAPACITANCE_FREQUENCY
     parameters = {}
@@ -246,7 +269,7 @@ def fit(env, vicm, point):
     parameters["v1cm"] = midcm
     parameters["vg1"] = point["cm1"]
     parameters["vg2"] = point["cm2"]
-    parameters["ib"] = BIAS_CURRENT
+    parameters["ib"] = bias.current
     parameters["vb"] = env.vdd - point["ibias"]
 
     for name, value in parameters.items():
@@ -257,54 +280,83 @@ def fit(env, vicm, point):
             raise MeasurementError(f"fitted {name} = {parameters[name]:g} S is not positive")
     for name in ("c1", "c2", "cc1", "cc2", "ce1", "ce2", "cin"):
         if parameters[name] < 0:
-            ngspice.progress(f"model: {name} fitted negative ({parameters[name]:g} F), set to 0")
+            ngspice.progress(f"model: {name} fitted negative ({parameters[name]:g} F) at {bias.name} bias, set to 0")
             parameters[name] = 0.0
     return parameters, {"stage1": spread1, "feedforward": spread_ff, "stage2": spread2, "output": spread_out}
 
 
-def tones(env, code, name, init=""):
-    ngspice.run(env.folder, name, two_tone_deck(env, code), expect=["tones.dat"], init=init)
+def tones(env, code, name, half_bw, init=""):
+    """IM3 of the two tones of the mode that half_bw selects."""
+    if half_bw:
+        tone_pair, record, step = HALF_TONES, HALF_RECORD, HALF_STEP
+    else:
+        tone_pair, record, step = TONES, RECORD, "0.5n"
+    deck = two_tone_deck(env, code, tones=tone_pair, record=record, half_bw=half_bw, step=step)
+    ngspice.run(env.folder, name, deck, expect=["tones.dat"], init=init)
     wave = ngspice.read_table(env.folder / "tones.dat")
-    return im3_dbc(wave["time"], wave["out"], SETTLE, RECORD, *TONES)
+    return im3_dbc(wave["time"], wave["out"], SETTLE, record, *tone_pair)
+
+
+def open_loop(parameters):
+    """DC gain in dB and the two stages' poles in MHz of a fitted card."""
+    missing = [name for name in ("i1", "v1", "g1", "i2", "v2", "g2", "c1", "cc1", "c2", "cc2")
+               if name not in parameters]
+    if missing:
+        raise MeasurementError("the card has no " + ", ".join(missing))
+    gain = parameters["i1"] / parameters["v1"] / parameters["g1"] * (
+        parameters["i2"] / parameters["v2"] / parameters["g2"])
+    pole1 = parameters["g1"] / (2 * math.pi * (parameters["c1"] + parameters["cc1"]))
+    pole2 = parameters["g2"] / (2 * math.pi * (parameters["c2"] + parameters["cc2"]))
+    return 20 * math.log10(gain), pole1 / 1e6, pole2 / 1e6
 
 
 def main():
     env = ngspice.Environment()
     init = osdi_init(env.root)
     vicm = input_common_mode()
+    transistor_netlist = env.netlist.read_text()
 
-    # characterise the opamp as signoff hands it
-    ngspice.progress(f"model: characterising the opamp at {env.corner}")
-    (env.folder / "probe.spice").write_text(probe_netlist(env.netlist.read_text()) + "\n")
-    point = operating_point(env, vicm)
-    parameters, spreads = fit(env, vicm, point)
-    (env.folder / "model_parameters.json").write_text(json.dumps(
-        {"corner": env.corner, "parameters": parameters, "fit_spread": spreads}, indent=2) + "\n")
-    for name, value in parameters.items():
-        ngspice.progress(f"model: {name} = {value:.4g}")
+    # characterise the opamp as signoff hands it, at both bias levels
+    (env.folder / "probe.spice").write_text(probe_netlist(transistor_netlist) + "\n")
+    cards, record = {}, {"corner": env.corner}
+    for bias in (FULL, HALF):
+        ngspice.progress(f"model: characterising the opamp at {env.corner}, {bias.current * 1e6:g} uA, "
+                         f"full_bias on {bias.full_bias}")
+        point = operating_point(env, vicm, bias)
+        parameters, spreads = fit(env, vicm, point, bias)
+        cards[bias.name] = parameters
+        record[bias.name] = {"bias_current": bias.current, "full_bias": bias.full_bias,
+                             "parameters": parameters, "fit_spread": spreads}
+        for name, value in parameters.items():
+            ngspice.progress(f"model: {bias.name} bias, {name} = {value:.4g}")
+    (env.folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
 
-    # transistor reference
+    # transistor reference, one search for both modes
     ngspice.progress(f"model: search at {env.corner}")
     code = search(env, short=True)["code"]
-    ngspice.progress(f"model: two tones at code {code}, transistor opamps")
-    transistor = tones(env, code, "tones_transistor")
+    transistor, model = {}, {}
+    for bias in (FULL, HALF):
+        ngspice.progress(f"model: two tones at code {code}, half_bw {bias.half_bw}, transistor opamps")
+        transistor[bias.name] = tones(env, code, f"tones_{bias.name}_transistor", bias.half_bw)
 
-    # same tones with the model in every opamp
-    ngspice.progress(f"model: two tones at code {code}, model opamps")
-    netlist = env.folder / "model_netlist.spice"
-    netlist.write_text(model_netlist(env.netlist.read_text(), parameters))
-    env.netlist = netlist
-    model = tones(env, code, "tones_model", init=init)
+    # same tones with the model in every opamp, each mode on the card of its bias
+    for bias in (FULL, HALF):
+        ngspice.progress(f"model: two tones at code {code}, half_bw {bias.half_bw}, model opamps")
+        model_env = copy.copy(env)
+        model_env.netlist = env.folder / bias.netlist
+        model_env.netlist.write_text(model_netlist(transistor_netlist, cards[bias.name]))
+        model[bias.name] = tones(model_env, code, f"tones_{bias.name}_model", bias.half_bw, init=init)
 
-    gain = parameters["i1"] / parameters["v1"] / parameters["g1"] * (
-        parameters["i2"] / parameters["v2"] / parameters["g2"])
     ngspice.figure("code", code)
-    ngspice.figure("dc_gain_db", 20 * math.log10(gain))
-    ngspice.figure("pole1_mhz", parameters["g1"] / (2 * math.pi * (parameters["c1"] + parameters["cc1"])) / 1e6)
-    ngspice.figure("pole2_mhz", parameters["g2"] / (2 * math.pi * (parameters["c2"] + parameters["cc2"])) / 1e6)
-    ngspice.figure("im3_transistor_dbc", transistor)
-    ngspice.figure("im3_model_dbc", model)
-    ngspice.figure("im3_error_db", abs(model - transistor))
+    for bias in (FULL, HALF):
+        gain_db, pole1, pole2 = open_loop(cards[bias.name])
+        ngspice.figure(f"{bias.prefix}dc_gain_db", gain_db)
+        ngspice.figure(f"{bias.prefix}pole1_mhz", pole1)
+        ngspice.figure(f"{bias.prefix}pole2_mhz", pole2)
+    for bias in (FULL, HALF):
+        ngspice.figure(f"{bias.prefix}im3_transistor_dbc", transistor[bias.name])
+        ngspice.figure(f"{bias.prefix}im3_model_dbc", model[bias.name])
+        ngspice.figure(f"{bias.prefix}im3_error_db", abs(model[bias.name] - transistor[bias.name]))
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@
 
 `include "disciplines.vams"
 
-module opamp_model(inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, vdd, vss);
-    inout inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, vdd, vss;
-    electrical inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, vdd, vss;
+module opamp_model(inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, full_bias, vdd, vss);
+    inout inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, full_bias, vdd, vss;
+    electrical inp, inn, outp, outn, vcm, ibias, cm1_out, cm1_gate, cm2_out, cm2_gate, full_bias, vdd, vss;
     electrical mid_n, mid_p;
 
     // first stage: input pair into the mid nodes

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import inner_nets, model_netlist, probe_netlist  # noqa: E402
+from benches.model import FULL, HALF, inner_nets, model_netlist, open_loop, probe_netlist  # noqa: E402
 from measure.fit import drain_factor, odd_part, slope, small_signal_tanh, triode_fit  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 
@@ -108,7 +108,7 @@ def test_triode_bad_input_fails():
 
 
 OPAMP = """* some opamp
-.subckt opamp inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate vdd vss
+.subckt opamp inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss
 XM2 a_1 inp a_tail a_well sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5
 XM3 a_tail inn
 + a_2 a_well sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5
@@ -142,3 +142,42 @@ def test_probe_and_model_netlists():
     assert ".model opamp_fit opamp_model i1=0.00012 v1=0.1" in model
     with pytest.raises(MeasurementError, match="no complete subcircuit"):
         probe_netlist(OPAMP.replace(".subckt opamp", ".subckt amp"))
+    with pytest.raises(MeasurementError, match="ports are not"):
+        probe_netlist(OPAMP.replace(" full_bias vdd", " vdd"))
+
+
+def test_model_takes_every_port():
+    model = model_netlist(OPAMP, {"i1": 1.2e-4})
+    assert "nmodel inp inn outp outn vcm ibias cm1_out cm1_gate cm2_out cm2_gate full_bias vdd vss opamp_fit" in model
+
+
+def test_bias_levels():
+    # the 5 MHz mode's card: half the current, full_bias low
+    assert HALF.current == pytest.approx(FULL.current / 2)
+    assert (FULL.full_bias, HALF.full_bias) == ("vdd", "0")
+    assert (FULL.half_bw, HALF.half_bw) == (0, 1)
+    assert (FULL.prefix, HALF.prefix) == ("", "half_")
+    assert (FULL.netlist, HALF.netlist) == ("model_netlist.spice", "model_netlist_half.spice")
+
+
+CARD = {"i1": 100e-6, "v1": 0.1, "g1": 10e-6, "i2": 500e-6, "v2": 0.1, "g2": 50e-6,
+        "c1": 100e-15, "cc1": 100e-15, "c2": 200e-15, "cc2": 200e-15}
+
+
+def test_open_loop_known_answer():
+    # 1 mS / 10 uS times 5 mS / 50 uS is 80 dB; 10 uS on 200 fF and 50 uS on 400 fF
+    gain_db, pole1, pole2 = open_loop(CARD)
+    assert gain_db == pytest.approx(80.0, abs=1e-9)
+    assert pole1 == pytest.approx(10e-6 / (2 * np.pi * 200e-15) / 1e6, rel=1e-12)
+    assert pole2 == pytest.approx(50e-6 / (2 * np.pi * 400e-15) / 1e6, rel=1e-12)
+    # halving g2 doubles the gain and halves the second pole only
+    halved = open_loop({**CARD, "g2": 25e-6})
+    assert halved[0] - gain_db == pytest.approx(6.02, abs=0.01)
+    assert halved[1] == pytest.approx(pole1) and halved[2] == pytest.approx(pole2 / 2)
+
+
+def test_open_loop_missing_parameter_fails():
+    card = dict(CARD)
+    del card["cc2"]
+    with pytest.raises(MeasurementError, match="no cc2"):
+        open_loop(card)

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.im3 import SETTLE, two_tone_deck  # noqa: E402
-from benches.model import osdi_init  # noqa: E402
+from benches.model import FULL, HALF, osdi_init  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.merit import (figure_of_merit, intercept_from_im3, intermodulation_snr_db, printed_figure,  # noqa: E402
                            rms_dbm, tone_dbm, worst)
@@ -34,7 +34,7 @@ CHECK_LIMIT_DB = 1.0
 
 
 class Mode:
-    def __init__(self, half_bw, label, last_upper_tone, bandwidth, noise_bench, paper_fom):
+    def __init__(self, half_bw, label, last_upper_tone, bandwidth, noise_bench, paper_fom, netlist, supply):
         self.half_bw = half_bw
         self.label = label
         count = round((last_upper_tone - SPACING - FIRST_LOW_TONE) / GRID) + 1
@@ -42,11 +42,15 @@ class Mode:
         self.bandwidth = bandwidth
         self.noise_bench = noise_bench
         self.paper_fom = paper_fom
+        self.netlist = netlist
+        self.supply = supply
 
 
+# Each mode runs on the model card fitted at its own opamp bias, and takes the supply bench's
+# current in that mode.
 MODES = [
-    Mode(0, "10 MHz", 10e6, "bw_mhz", "noise", 0.25e-15),
-    Mode(1, "5 MHz", 5e6, "half_bw_mhz", "noise_half", 0.3e-15),
+    Mode(0, "10 MHz", 10e6, "bw_mhz", "noise", 0.25e-15, FULL.netlist, "idd_ma"),
+    Mode(1, "5 MHz", 5e6, "half_bw_mhz", "noise_half", 0.3e-15, HALF.netlist, "half_idd_ma"),
 ]
 
 
@@ -72,33 +76,23 @@ def supply_voltage(deck):
     return float(found.pop())
 
 
-def supply_power(runs, corner, half_bw, out):
-    """Supply power in watts from the supply bench's run, with the mode pin held as given."""
+def supply_power(runs, corner, mode):
+    """Supply power in watts in the given mode, from the supply bench's run."""
     folder = bench_folder(runs, corner, "supply")
     deck_path = folder / "run.sp"
     if not deck_path.is_file():
         raise MeasurementError(f"{deck_path} is missing; run the supply bench there first")
-    deck = deck_path.read_text()
-    vdd = supply_voltage(deck)
-    if not half_bw:
-        return printed_figure(folder / "run.log", "idd_ma") * 1e-3 * vdd
+    vdd = supply_voltage(deck_path.read_text())
+    return printed_figure(folder / "run.log", mode.supply) * 1e-3 * vdd
 
-    # Run the bench's own deck again with half_bw tied high, because the bench holds it low.
-    tie = re.compile(r"^rhalf_bw half_bw 0 1k\s*$", re.MULTILINE)
-    if len(tie.findall(deck)) != 1:
-        raise MeasurementError(f"{deck_path} no longer ties half_bw low through rhalf_bw")
-    deck = tie.sub("rhalf_bw logic half_bw 1k", deck)
-    cells = re.compile(r"^\.include cells\.spice\s*$", re.MULTILINE)
-    if len(cells.findall(deck)) != 1:
-        raise MeasurementError(f"{deck_path} does not include its cells once")
-    deck = cells.sub(f".include {(folder / 'cells.spice').resolve()}", deck)
-    folder = Path(out) / corner / "supply_half"
-    ngspice.run(folder, "supply", deck)
-    return printed_figure(folder / "supply.log", "idd_ma") * 1e-3 * vdd
+
+def model_environment(run, mode, folder):
+    """The model bench run's environment with the model card of the mode's opamp bias."""
+    return ngspice.Environment.from_run(run, folder, mode.netlist)
 
 
 def tone_pair(run, code, mode, low_tone, amplitude, folder, init):
-    env = ngspice.Environment.from_run(run, folder)
+    env = model_environment(run, mode, folder)
     tones = (low_tone, low_tone + SPACING)
     deck = two_tone_deck(env, code, amplitude, tones, RECORD, mode.half_bw)
     ngspice.run(env.folder, "tones", deck, expect=["tones.dat"], init=init)
@@ -126,13 +120,13 @@ def pair_text(low_tone):
     return f"{low_tone / 1e6:g} and {(low_tone + SPACING) / 1e6:g}"
 
 
-def merit_inputs(runs, corner, mode, code, out):
+def merit_inputs(runs, corner, mode, code):
     """Noise, supply power and bandwidth of one corner and mode, and the failures among them."""
     def noise():
         return bench_figure(runs, corner, mode.noise_bench, "noise_uv") * 1e-6
 
     def power():
-        return supply_power(runs, corner, mode.half_bw, out)
+        return supply_power(runs, corner, mode)
 
     def bandwidth():
         return bench_figure(runs, corner, "trim", mode.bandwidth) * 1e6
@@ -202,7 +196,7 @@ def main():
     failures, inputs, incomplete = [], {}, set()
     for corner in args.corners:
         for mode in MODES:
-            found, missing = merit_inputs(args.runs, corner, mode, codes[corner], args.out)
+            found, missing = merit_inputs(args.runs, corner, mode, codes[corner])
             inputs[corner, mode.half_bw] = found
             failures += [f"{corner}, {mode.label} mode: {text}" for text in missing]
             if missing:
