@@ -27,7 +27,7 @@ SMALL_SIGNAL = 0.04
 OSDI = Path("build") / "model" / "opamp.osdi"
 # The 5 MHz mode's tones run at twice the 10 MHz mode's step, so each tone period holds as many
 # points at half the cost of a 0.5 ns step. Both of that mode's IM3 figures moved by under 0.01 dB
-# against 0.5 ns (tt, code 13).
+# against 0.5 ns (tt, code 13, and ff_hot, code 25).
 HALF_STEP = "1n"
 
 
