@@ -38,7 +38,7 @@ def two_tone_deck(env, code, amplitude=AMPLITUDE, tones=TONES, record=RECORD, ha
         macro(env, trim_on=False, fuse_code=code, source=source, half_bw=half_bw),
         ".options reltol=1e-4",
         ".control",
-        "set wr_singlescale", "set wr_vecnames",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn)",
         f"tran {step} {SETTLE + record:g} 0 {step}",
         "let out = v(outp) - v(outn)",

@@ -31,7 +31,7 @@ def deck(env, code):
         f"mode change at code {code}",
         macro(env, trim_on=False, fuse_code=code, source=held, half_bw=mode),
         ".control",
-        "set wr_singlescale", "set wr_vecnames",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn)",
         f"tran 1n {END:g}",
         "let diff = v(outp) - v(outn)",

@@ -77,6 +77,7 @@ def search_deck(env, short):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         f"save {signals}",
         f"tran 0.5n {SEARCH_END:g}",
         f"wrdata search.dat {signals}",

@@ -65,7 +65,7 @@ def replica_deck(env, title, code, reset, comparator, signals, stop, output):
                         comparator=comparator)
     replica = f".include {env.root / 'circuits' / 'replica.spice'}"
     return "\n".join([title, replica, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
-                      f"save {signals}", f"tran 0.1n {stop:g}", f"wrdata {output} {signals}", ".endc", ".end"])
+                      "set numdgt=12", f"save {signals}", f"tran 0.1n {stop:g}", f"wrdata {output} {signals}", ".endc", ".end"])
 
 
 def sweep(env, code, offsets, name):

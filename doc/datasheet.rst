@@ -503,8 +503,8 @@ macro's area is an estimate built on the drawn cells. The table is printed by ``
      - In the filter core
      - In the macro
    * - Opamp
-     - 99.6 by 280.2
-     - 27,915
+     - 115.3 by 286.7
+     - 33,057
      - 4
      - 5
    * - Capacitor array (``cap_array``)
@@ -523,8 +523,8 @@ macro's area is an estimate built on the drawn cells. The table is printed by ``
      - 0
      - 1
    * - Bias cell
-     - 148.2 by 81.1
-     - 12,028
+     - 262.6 by 101.0
+     - 26,532
      - 0
      - 1
    * - Array switch drivers (schematic, counted with the transistors below)
@@ -545,24 +545,25 @@ plate with 1 um all round, a transistor twice its fingers' area with contacts. W
      - Filter core (um2)
      - Macro (um2)
    * - Drawn cells
-     - 230,261
-     - 322,285
+     - 250,799
+     - 362,461
    * - Resistors (estimate)
      - 6,220 (210 segments)
      - 8,056 (272 segments)
    * - Capacitors and transistors outside the drawn cells (estimate)
-     - 5,111
-     - 16,694
+     - 5,689
+     - 17,271
    * - Wiring (estimate, 40 %)
-     - 96,637
-     - 138,814
+     - 105,083
+     - 155,115
    * - Total
-     - 338,229 (about 0.34 mm2)
-     - 485,848 (about 0.49 mm2)
+     - 367,790 (about 0.37 mm2)
+     - 542,904 (about 0.54 mm2)
 
-The figures are from ``make area`` on the circuits of e4e2eba. The replica's offset-storage
-capacitors, four MIM plates of 50 by 50 um, account for most of the macro's capacitors outside the
-drawn cells (16,694 against 5,970 um2 before them).
+The figures are from ``make area`` on the circuits of 47e7573, with the redrawn opamp and bias cell
+and the filter's second lead capacitors, output hold switches and mode switches. The replica's
+offset-storage capacitors, four MIM plates of 50 by 50 um, account for most of the macro's
+capacitors outside the drawn cells.
 
 .. image:: opamp_layout.png
 

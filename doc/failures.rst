@@ -649,3 +649,15 @@ Cause: the bench ran the Icarus image built before the change. d_cosim maps the 
 so en landed on trim_start and trim_start on comp_out, which then read high at every bit.
 
 Fix: ``make rtl`` before the bench, as ``make all`` and CI do. The search then found code 13.
+
+Repeated time points in a search record
+---------------------------------------
+
+In ``make crossings`` at ff_cold_low, mismatch sample 4 of the trim bench stopped with "time must
+rise": its search record held four pairs of equal time points.
+
+Cause: ngspice's wrdata prints six significant digits by default, so time points less than 1 ps
+apart near the logic's edges (the smallest step was 2.5 fs) were written as the same time.
+
+Fix: every bench that reads a transient record sets ``numdgt=12``. The same sample's record then
+rises at every point.

@@ -2,10 +2,12 @@ Opamp model
 ===========
 
 ``model/opamp.va`` is a behavioural model of the feedforward opamp in Verilog-A, with the same
-twelve pins as ``circuits/opamp.spice``. ``make`` compiles it with OpenVAF into
+thirteen pins as ``circuits/opamp.spice``. ``make`` compiles it with OpenVAF into
 ``build/model/opamp.osdi``. Its parameters are fitted at each corner by the model bench
 (``benches/model.py``) from the opamp that signoff hands the bench, which is the drawn opamp's
-extraction. The filter with four model opamps runs about four times faster than with transistor
+extraction. The bench fits two cards, one at the 10 MHz mode's bias (10 uA into ibias, full_bias
+high) and one at the 5 MHz mode's (5 uA, full_bias low, so the tail reference is 40 kOhm). The model
+does not read full_bias: each mode's netlist carries the card of its own bias level. The filter with four model opamps runs about four times faster than with transistor
 opamps, so records that are too long for CI use it.
 
 Equations
