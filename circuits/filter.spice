@@ -39,10 +39,12 @@ xrin1n inn s1n vss series6_parallel4
 * between ss_cold (too much lead) and ff_hot (too little): 0.75 ns gave 0.70 and 0.56 dB there.
 xl1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 xl1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-* Second lead in the 5 MHz mode. The opamps' crossover falls with their bias while the first
-* zero stays, so the lead doubles. Its switch sits at the summing node, where the swing is small.
-xl1p2 inp ls1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xl1n2 inn ls1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+* Second lead in the 5 MHz mode, three quarters of the first. The opamps' crossover falls with
+* their bias while the first zero stays. An equal second lead drooped the 5 MHz passband to 0.74 dB
+* at ff, 1.9 V, 85 C with res and cap high, and half of it to 0.67 dB at ff_hot. Its switch sits at
+* the summing node, where the swing is small.
+xl1p2 inp ls1p sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
+xl1n2 inn ls1n sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
 xls1p ls1p mode_gate s1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls1n ls1n mode_gate s1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * feedback, 1.5625 R0
@@ -73,10 +75,10 @@ xl2an x1n s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl2bp x3p s2n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl2bn x3n s2p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 * second lead, 5 MHz mode
-xl2ap2 x1p ls2ap sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-xl2an2 x1n ls2an sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-xl2bp2 x3p ls2bn sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-xl2bn2 x3n ls2bp sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl2ap2 x1p ls2ap sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+xl2an2 x1n ls2an sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+xl2bp2 x3p ls2bn sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+xl2bn2 x3n ls2bp sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 xls2ap ls2ap mode_gate s2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls2an ls2an mode_gate s2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls2bn ls2bn mode_gate s2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +104,8 @@ xr3n x2n s3n vss r0
 xl3p x2p s3p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xl3n x2n s3n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 * second lead, 5 MHz mode
-xl3p2 x2p ls3p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-xl3n2 x2n ls3n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xl3p2 x2p ls3p sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+xl3n2 x2n ls3n sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 xls3p ls3p mode_gate s3p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls3n ls3n mode_gate s3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3p s3n x3p gate0 gate1 gate2 gate3 gate4 tie0 tie1 tie2 tie3 tie4 vss cap_array

@@ -661,3 +661,19 @@ apart near the logic's edges (the smallest step was 2.5 fs) were written as the 
 
 Fix: every bench that reads a transient record sets ``numdgt=12``. The same sample's record then
 rises at every point.
+
+The 5 MHz passband drooped at ff_hot_high with an equal second lead
+-------------------------------------------------------------------
+
+With the second lead capacitor of each integrator input equal to the first, ``make crossings`` read
+0.74 dB of ripple in the 5 MHz mode at ff_hot_high (ff, 1.9 V, 85 C, resistors and capacitors high),
+over the project's 0.7 dB, while every CI corner held (0.42 to 0.63 dB).
+
+Cause: the passband fell monotonically to its edge there, too much lead for a fast opamp against the
+slowest RC. The lead that the half bias needs depends on how far the opamp's crossover lies above
+the filter's poles, which the corner moves.
+
+Fix: three trials of the trim bench at tt, ss_cold, ff_hot and ff_hot_high (``signoff sim``, 5 MHz
+ripple and ratio): an equal lead gave 0.42 / 0.63 / 0.55 / 0.74 dB and ratios 0.497 to 0.499, half
+of it 0.53 / 0.44 / 0.67 / 0.52 dB and 0.501 to 0.506, three quarters 0.45 / 0.52 / 0.61 / 0.63 dB
+and 0.498 to 0.502. The second lead is three quarters of the first.

@@ -2,7 +2,7 @@
 import tomllib
 from pathlib import Path
 
-from tools.crossings import EXPECTED, EXTRA_CORNERS, collect, write_limits_copy
+from tools.crossings import EXPECTED, EXTRA_CORNERS, collect, complete_lines, write_limits_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = {"spec": [
@@ -75,3 +75,26 @@ def test_limits_copy_adds_the_corners(tmp_path, monkeypatch):
     assert names[:3] == ["tt", "ss_cold", "ff_hot"]
     assert names[3:] == list(EXTRA_CORNERS)
     assert tomllib.loads(config.read_text())["include"] == str(tmp_path / "lowpass.limits.toml")
+
+
+def write_log(folder, bench, corner, text):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
+def test_a_cut_line_is_completed_from_the_log(tmp_path):
+    write_log(tmp_path, "startup", "ss_cold", "Circuit: x\ncm_int1 = 1.5\ncm_error_mv = 1.25\ncm_error_mv = 2.5\n")
+    output = "startup ss_cold: cm_int1=1.5, cm_error_mv=1.25 and 1 more\nrow startup, met: 2.5 mV at ss_cold"
+    completed = complete_lines(output, tmp_path)
+    assert completed.splitlines()[0] == "startup ss_cold: cm_int1=1.5, cm_error_mv=1.25, cm_error_mv=2.5"
+    results, crashed = collect("ss_cold", completed, ["startup"], LIMITS, samples=False)
+    assert not crashed
+    assert [r.least for r in results if r.figure == "cm_error_mv"] == ["1.25", "2.5"]
+
+
+def test_a_cut_line_without_its_log_fails(tmp_path):
+    output = "startup ss_cold: cm_int1=1.5, cm_error_mv=1.25 and 1 more"
+    assert complete_lines(output, tmp_path) == output
+    _, crashed = collect("ss_cold", complete_lines(output, tmp_path), ["startup"], LIMITS, samples=False)
+    assert crashed

@@ -204,6 +204,37 @@ def write_limits_copy(folder):
     return config
 
 
+TRUNCATED = re.compile(r"^(\w+) ([^:]+): .* and \d+ more$")
+LOGGED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+
+
+def logged_figures(folder, bench):
+    """Every figure that a nominal run of the bench printed into its own log, in order."""
+    runs = [path for path in sorted((folder / "spec" / bench).glob("*"))
+            if path.is_dir() and "sample" not in path.name]
+    if len(runs) != 1:
+        return []
+    figures = []
+    for name in ("run.log", "command.log"):
+        log = runs[0] / name
+        if log.is_file():
+            figures += [found.groups() for found in map(LOGGED.match, log.read_text().splitlines()) if found]
+    return figures
+
+
+def complete_lines(output, folder):
+    """The output with each summary line that signoff cut short ('and N more') written out whole from
+    its run's own log. A line that the log cannot complete is left as it was, and fails as a crash."""
+    lines = []
+    for line in output.splitlines():
+        found = TRUNCATED.match(line)
+        figures = logged_figures(folder, found.group(1)) if found else []
+        if figures:
+            line = f"{found.group(1)} {found.group(2)}: " + ", ".join(f"{name}={value}" for name, value in figures)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def simulate(command, log):
     started = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
@@ -230,6 +261,7 @@ def run_crossing(crossing, copy, runs, logs, limits):
             command += ["--samples", "0"]
         print(f"crossings: {crossing.name}: {' '.join(command)}", flush=True)
         output, code, seconds = simulate(command, logs / f"{crossing.name}{suffix}.log")
+        output = complete_lines(output, runs / f"{crossing.name}{suffix}")
         rows, failed = collect(crossing.name, output, benches, limits, crossing.samples)
         if code not in (0, 1):
             failed = True
