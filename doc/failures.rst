@@ -674,6 +674,6 @@ slowest RC. The lead that the half bias needs depends on how far the opamp's cro
 the filter's poles, which the corner moves.
 
 Fix: three trials of the trim bench at tt, ss_cold, ff_hot and ff_hot_high (``signoff sim``, 5 MHz
-ripple and ratio): an equal lead gave 0.42 / 0.63 / 0.55 / 0.74 dB and ratios 0.497 to 0.499, half
-of it 0.53 / 0.44 / 0.67 / 0.52 dB and 0.501 to 0.506, three quarters 0.45 / 0.52 / 0.61 / 0.63 dB
+ripple and ratio): an equal lead gave 0.42 / 0.63 / 0.55 / 0.74 dB and ratios 0.494 to 0.499, half
+of it 0.53 / 0.44 / 0.67 / 0.52 dB and 0.500 to 0.506, three quarters 0.45 / 0.52 / 0.61 / 0.63 dB
 and 0.498 to 0.502. The second lead is three quarters of the first.
