@@ -273,8 +273,10 @@ from the specification and the changed plan alone, before the change was simulat
      - Rows ``half_bw_ratio``, ``half_passband_ripple``, ``half_im3`` (now at tt, ss_cold and
        ff_hot), the 5 MHz loop margins, ``half_model_agreement`` and ``half_supply_current`` (CI); the
        headroom bench prints every tail in both modes, and runs with ``--schematic`` at ss_cold in
-       ``make crossings``. With the second lead capacitor equal to the first the ratio reads 0.498 at
-       tt, 0.499 at ss_cold and 0.497 at ff_hot (trim bench, extracted leaf blocks, at fc523cb).
+       ``make crossings``. The second lead capacitor is three quarters of the first: an equal one
+       drooped the 5 MHz passband to 0.74 dB at ff_hot_high ("Design failures"), three quarters
+       read 0.45 to 0.61 dB over the CI corners and 0.63 dB there, with ratios of 0.498 to 0.502
+       (trim bench, extracted leaf blocks).
    * - 27
      - Storing the replica opamp's offset at reset removes only the integrated current's share of
        the trip error; the output still starts at the offset. The clamp's on-resistance carries the

@@ -207,7 +207,8 @@ Feedforward-Compensated Opamps", Section VI), with two tones 1 MHz apart moved a
 and gives the paper's figure of merit from it. At each corner it first runs the model bench (for the
 fit and the searched code) and the trim, noise, noise_half and supply benches on transistors, each
 into its own folder under ``build/records/iip3``. ``tools/iip3_sweep.py`` then runs the tones with
-model opamps and writes the record to ``build/records/iip3/sweep/record.md``.
+model opamps, the 10 MHz mode on the card fitted at full bias and the 5 MHz mode on the card fitted
+at half bias, and writes the record to ``build/records/iip3/sweep/record.md``.
 
 Each tone is 100 mV peak differential. The tones lie on a 0.5 MHz grid, so a 2 us record after the
 2 us settle holds whole periods of both. The lower tone starts at 1.5 MHz, because below that its
@@ -232,8 +233,9 @@ with ``n = 3`` and every figure taken at the same corner and mode:
      - Integrated differential output noise in dBm across 50 Ohm, from the noise bench (0.1 to
        20 MHz) in the 10 MHz mode and the noise_half bench (0.1 to 10 MHz) in the 5 MHz mode
    * - P_d
-     - Supply bench current with the trim circuits powered down, times the corner's supply. For the
-       5 MHz mode the tool runs the bench's own deck again with half_bw high.
+     - Supply bench current with the trim circuits powered down, times the corner's supply
+       (``idd_ma`` in the 10 MHz mode, ``half_idd_ma`` with half_bw high and the opamps at half
+       bias)
    * - f_B
      - Trim bench's -3 dB bandwidth of the mode (``bw_mhz``, ``half_bw_mhz``)
 
