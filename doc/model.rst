@@ -244,8 +244,9 @@ or an unparsed one, and when a bench searched a different code from the model be
 17 MHz column (1.8 mW, 28.2 dBm and 790 uV) gives 0.25 fJ, which ``tests/test_merit.py`` checks.
 Its 8.5 MHz column gives 0.275 fJ by the same equation, which the paper rounds to 0.3 fJ.
 
-The record below was made on 2026-12-24 with ``make iip3-sweep``. The codes were 11 at tt and 23 at
-ff_hot. IIP3 in dBm for each pair:
+The record below was made on 2026-12-25 with ``make iip3-sweep`` on the circuits of 68908a3, with
+the 5 MHz mode at half bias on the card fitted there. The codes were 13 at tt and 25 at ff_hot.
+IIP3 in dBm for each pair:
 
 .. list-table::
    :header-rows: 1
@@ -256,78 +257,78 @@ ff_hot. IIP3 in dBm for each pair:
      - tt, 5 MHz mode
      - ff_hot, 5 MHz mode
    * - 1.5 and 2.5
-     - 33.5
-     - 25.6
-     - 33.0
-     - 25.2
+     - 33.6
+     - 25.7
+     - 27.3
+     - 22.2
    * - 2 and 3
+     - 33.5
+     - 25.5
+     - 25.9
+     - 20.8
+   * - 2.5 and 3.5
      - 33.3
      - 25.5
-     - 31.8
      - 24.1
-   * - 2.5 and 3.5
-     - 33.1
-     - 25.4
-     - 30.3
-     - 22.8
+     - 19.2
    * - 3 and 4
-     - 32.9
+     - 33.1
      - 25.3
-     - 29.1
-     - 21.6
+     - 22.7
+     - 17.8
    * - 3.5 and 4.5
-     - 32.6
-     - 25.0
-     - 28.6
-     - 21.1
+     - 32.8
+     - 25.1
+     - 22.0
+     - 17.1
    * - 4 and 5
-     - 32.1
+     - 32.3
      - 24.7
-     - 28.8
-     - 21.3
+     - 22.1
+     - 17.3
    * - 4.5 and 5.5
-     - 31.5
-     - 24.1
+     - 31.7
+     - 24.2
      - (outside the band)
      - (outside the band)
    * - 5 and 6
-     - 30.7
+     - 30.8
      - 23.4
      - (outside the band)
      - (outside the band)
    * - 5.5 and 6.5
-     - 29.7
+     - 29.8
      - 22.5
      - (outside the band)
      - (outside the band)
    * - 6 and 7
-     - 28.6
-     - 21.5
+     - 28.7
+     - 21.4
      - (outside the band)
      - (outside the band)
    * - 6.5 and 7.5
      - 27.6
-     - 20.4
+     - 20.3
      - (outside the band)
      - (outside the band)
    * - 7 and 8
      - 26.6
-     - 19.4
+     - 19.3
      - (outside the band)
      - (outside the band)
    * - 7.5 and 8.5
-     - 25.8
-     - 18.6
+     - 25.9
+     - 18.5
      - (outside the band)
      - (outside the band)
    * - 8 and 9
      - 25.4
-     - 18.2
+     - 18.1
      - (outside the band)
      - (outside the band)
    * - 8.5 and 9.5
      - 25.3
-     - 18.1
+     - 18.0
      - (outside the band)
      - (outside the band)
    * - 9 and 10
@@ -350,27 +351,27 @@ The worst pair of each corner and mode, with its intercept at 50 mV:
    * - tt
      - 10 MHz mode
      - 8.5 and 9.5
-     - -70.5
+     - -70.6
      - 25.3
      - 25.5
    * - tt
      - 5 MHz mode
      - 3.5 and 4.5
-     - -77.2
-     - 28.6
-     - 28.8
+     - -64.1
+     - 22.0
+     - 22.2
    * - ff_hot
      - 10 MHz mode
      - 8.5 and 9.5
-     - -56.2
-     - 18.1
+     - -56.0
+     - 18.0
      - 18.9
    * - ff_hot
      - 5 MHz mode
      - 3.5 and 4.5
-     - -62.2
-     - 21.1
-     - 21.7
+     - -54.3
+     - 17.1
+     - 18.0
 
 The figure of merit at each corner and mode, beside the paper's for the matching mode:
 
@@ -388,49 +389,52 @@ The figure of merit at each corner and mode, beside the paper's for the matching
      - Paper's FOM (fJ)
    * - tt
      - 10 MHz mode
-     - 286
+     - 284
      - -57.9
      - 5.61
-     - 9.91
-     - 55.4
-     - 0.54
+     - 9.92
+     - 55.5
+     - 0.53
      - 0.25
    * - tt
      - 5 MHz mode
-     - 196
-     - -61.1
-     - 5.61
-     - 4.99
-     - 59.8
-     - 0.39
+     - 229
+     - -59.8
+     - 2.81
+     - 4.97
+     - 54.6
+     - 0.66
      - 0.3
    * - ff_hot
      - 10 MHz mode
-     - 314
-     - -57.1
-     - 6.13
-     - 10.08
+     - 310
+     - -57.2
+     - 6.16
+     - 10.09
      - 50.1
      - 1.98
      - 0.25
    * - ff_hot
      - 5 MHz mode
-     - 211
-     - -60.5
-     - 6.13
-     - 5.04
-     - 54.4
-     - 1.47
+     - 247
+     - -59.1
+     - 3.10
+     - 5.03
+     - 50.8
+     - 1.69
      - 0.3
 
 In both modes the worst pair sits at the upper band edge, where the internal nodes peak, as the
-paper found. At ff_hot the intercept is 7 to 8 dB below tt across the band, because the feedforward
+paper found. At ff_hot the intercept is 5 to 8 dB below tt across the band, because the feedforward
 pair's drain factor bends harder there, and IM3 rises a little faster than 2 dB per dB below 100 mV,
-so the 100 mV figure is the lower of the two. At tt the figure of merit is 2.2 times the paper's in
-the 10 MHz mode and 1.3 times in the 5 MHz mode. The macro draws 3.1 times the paper's 1.8 mW for
-0.58 times its bandwidth in the 10 MHz mode, and its 3.9 dB higher ``2/3 (IIP3 - N)`` makes up only
-part of that. Note that IIP3 comes from the model while N, P_d and f_B come
-from transistors, and that the paper integrates the noise to 20 MHz in both modes.
+so the 100 mV figure is the lower of the two. Halving the opamps' bias in the 5 MHz mode halves its
+power and costs 6.6 dB of IIP3 at tt (4.0 dB at ff_hot) and 1.4 dB of noise against the record
+before, made on 2026-12-24 with the 5 MHz mode at full bias (28.6 dBm and 196 uV at tt), so its
+figure of merit rises from 0.39 to 0.66 fJ at tt and from 1.47 to 1.69 fJ at ff_hot. The mode
+saves power and does not improve the figure of merit. At tt the 10 MHz mode's figure is 2.1 times
+the paper's: the macro draws 3.1 times the paper's 1.8 mW for 0.58 times its bandwidth, and its
+higher ``2/3 (IIP3 - N)`` makes up only part of that. Note that IIP3 comes from the model while N,
+P_d and f_B come from transistors, and that the paper integrates the noise to 20 MHz in both modes.
 
 Drift after a single trim
 -------------------------
