@@ -118,9 +118,9 @@ capacitors are at the slow end of the process. Code 31 means the opposite. A par
 code 0 or code 31 may still be inside its bandwidth limit, but the search cannot tell by how much.
 Run the tone check of step 4 on it before you blow its fuses, and reject it if the check fails.
 
-In simulation over the crossing corners (``make crossings`` on the circuits of e4e2eba, recorded in
+In simulation over the crossing corners (``make crossings`` on the circuits of 6eaf4bd, recorded in
 the crossings record of the documentation), one corner ended at code 0: fast transistors with the
-resistors and capacitors high, at 1.9 V and 85 C, read 10.20 MHz there, with the replica's trip
+resistors and capacitors high, at 1.9 V and 85 C, read 10.17 MHz there, with the replica's trip
 about three quarters of a code above code 0, so the array did not run out. The highest code was
 30, at slow transistors with the resistors and capacitors low, 1.7 V and -40 C. A part beyond
 these corners, or one whose own error adds to them, can still end at an end of the range.

@@ -176,7 +176,7 @@ Runs outside CI are make targets, and their results are in `doc/`:
 | `make datasheet` | the trim bench at every corner, IM3 and noise at tt, and the mismatch run's bandwidths | `doc/datasheet_*.png`, `doc/datasheet.rst` |
 | `make ci-cost` | each bench's time in the last `signoff run` of every configuration, from its runs' start and end files | this README, CI section |
 | `make short-search` | the search in the trim branch's deck against the whole macro's at tt: codes, window figures and time | `doc/design_review.rst` (case 29) |
-| `make headroom` | the headroom bench at ss_cold on the schematic, every filter opamp's tails in both modes; in CI its device queries find no device in the extracted netlists, so it prints no figure there and no row reads it | `doc/crossings.rst` |
+| `make headroom` | the headroom bench at ss_cold on the schematic, whose device names it reads, every filter opamp's tails in both modes; no row reads it, so CI does not run it | `doc/crossings.rst` |
 | `make replica-noise` | `.noise` of the voltage that the replica stores with its offset at reset, at the CI corners | `doc/matching.rst` |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
