@@ -35,61 +35,77 @@ so every bench of the filter simulates the drawn cells (capacitance only) in the
 replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
 drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
-figures are from CI, `signoff run` on each configuration on a clean clone of c5dd44d, 2026-12-25;
-every row's least and greatest value read the same as in the run on e4e2eba that the documents cite.
+figures are from CI, `signoff run` on each configuration on a clean clone of 6eaf4bd, 2026-12-25,
+with the power-down, the 5 MHz mode's half bias, and the redrawn opamp and bias cell.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Bandwidth after trim, typical | 9.4 to 10.6 MHz | 9.92 MHz (code 13) | tt | extracted leaf blocks | CI |
-| Bandwidth after trim | 9.4 to 10.6 MHz | 9.83 to 10.10 MHz (codes 4 to 25) | all corners | extracted leaf blocks | CI |
-| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.90 to 9.94 MHz (all at code 13) | tt | extracted leaf blocks | CI |
-| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.81 to 10.30 MHz | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Bandwidth after trim | 9.4 to 10.6 MHz | 9.83 to 10.09 MHz (codes 4 to 25) | all corners | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples | 9.4 to 10.6 MHz | 9.88 to 9.95 MHz (all at code 13) | tt | extracted leaf blocks | CI |
+| Bandwidth after trim, 8 mismatch samples (own row) | 9.4 to 10.6 MHz | 9.79 to 10.31 MHz | ss_cold, ff_hot | extracted leaf blocks | CI |
 | Attenuation at 20 MHz | at least 28 dB | 38.7 dB worst | ss_cold | extracted leaf blocks | CI |
-| Bandwidth error before trim (code 12) | reported | -20.4 to +34.3 % (+1.6 at tt) | ss_cold, ff_hot | extracted leaf blocks | CI |
-| Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.65 dB worst (0.44 at tt) | ff_hot | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 32.0 to 37.7 ns | all corners | extracted leaf blocks | CI |
-| Differential loop phase margin | at least 45 deg | 49.8 deg worst, the replica held at reset (a follower through its storage capacitors); the filter's own loops 59.4 | ss_cold (filter: ff_hot) | extracted leaf blocks | CI |
-| First-stage common-mode loop margin | at least 45 deg | 69.4 deg worst | tt | extracted leaf blocks | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.5 deg worst | ff_hot | extracted leaf blocks | CI |
+| Bandwidth error before trim (code 12) | reported | -20.4 to +34.2 % (+1.6 at tt) | ss_cold, ff_hot | extracted leaf blocks | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.64 dB worst (0.44 at tt) | ff_hot | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 32.1 to 37.7 ns | all corners | extracted leaf blocks | CI |
+| Differential loop phase margin | at least 45 deg | 49.8 deg worst, the replica held at reset (a follower through its storage capacitors); the filter's own loops 59.5 | ss_cold (filter: ff_hot) | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 69.3 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 58.8 deg worst | ff_hot | extracted leaf blocks | CI |
 | Common-mode loops of the opamp alone | at least 45 deg | 69.7 deg worst | tt | drawn opamp (Magic's netlist) | CI (`signoff/opamp.toml`) |
-| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.50 mV worst | ss_cold | extracted leaf blocks | CI |
-| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.1 dBc worst | ff_hot | extracted leaf blocks | CI |
-| IM3 at typical (stretch) | at most -60 dBc | -76.9 dBc | tt | extracted leaf blocks | CI |
+| Start-up, common-mode error 2 us after the ramp | at most 50 mV | 1.42 mV worst | ss_cold | extracted leaf blocks | CI |
+| IM3, 4 and 5 MHz, 150 mV peak each | at most -50 dBc | -58.0 dBc worst | ff_hot | extracted leaf blocks | CI |
+| IM3 at typical (stretch) | at most -60 dBc | -76.7 dBc | tt | extracted leaf blocks | CI |
 | Output noise, 0.1 to 20 MHz | at most 500 uV | 284 uV | tt | extracted leaf blocks | CI |
 | Supply current, trim off | at most 6 mA | 3.12 mA | tt | extracted leaf blocks | CI |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.46 mV | tt | extracted leaf blocks | CI |
-| Model IM3 against transistors | within 3 dB | 2.43 dB worst (-60.6 against -58.1 dBc) | ff_hot | model against extracted leaf blocks | CI |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 3.17 mV | tt | extracted leaf blocks | CI |
+| Model IM3 against transistors | within 3 dB | 2.42 dB worst (-60.4 against -58.0 dBc) | ff_hot | model against extracted leaf blocks | CI |
 | trim_sar testbench failures, around a replica that ramps with its time constant | 0 | 0 | Icarus | RTL | CI |
 | trim_sar outputs unknown after reset | 0 | 0 | Icarus | RTL | CI |
-| trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.85 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
-| trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.088 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
+| trim_sar setup slack, OpenROAD flow, 5 % derate | at least 0 ns | 11.83 ns | slow (ss, 1.60 V, -40 C) | routed sky130hd | CI |
+| trim_sar hold slack, OpenROAD flow, 5 % derate | at least 0 ns | 0.091 ns | fast (ff, 1.95 V, -40 C) | routed sky130hd | CI |
 | trim_sar routing and design-rule violations | 0 | 0 | | routed sky130hd | CI |
 | Capacitor array and bank, worst code error against C_u (28 + code), the bank with its mode on against C_u (29.5 + code) | at most 0.25 LSB | 0.154 LSB worst (0.134 at tt) | CI corners | drawn arrays (Magic's netlist) | CI (`signoff/cap_array.toml`) |
 | Capacitor array and bank, idle load on the output side | at most 250 fF | 241.7 fF worst (238.1 at tt) | CI corners | drawn arrays (Magic's netlist) | CI (`signoff/cap_array.toml`) |
 | Comparator flip point, 0.4 V reference | within 1 mV | 0 mV (flips between -0.25 and +0.25 mV) | CI corners | drawn comparator (Magic's netlist) | CI (`signoff/comparator.toml`) |
-| Bias cell output currents, 10 uA into iref | within 5 % of 10 uA | 0.21 % worst (0.10 % at tt) | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
+| Bias cell output currents, 10 uA into iref | within 5 % of 10 uA | 0.17 % worst (0.10 % at tt) | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
+| Bias cell with half_bw high, filter outputs against 5 uA, trim outputs against 10 uA | within 5 % | 0.17 % worst | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
+| Bias cell with en low: current into any output pin, output lines below vdd, iref pin | at most 10 nA, 20 mV, 50 mV | 1.1e-4 nA, 5.3e-4 mV, 8.2 mV worst | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
 | Comparator lag on the replica's ramp | reported | 0.21 to 0.72 % of the window | CI corners and crossings | extracted leaf blocks | `make trip` |
 | Spread of the search's trip (own goal) | at most 0.3 % | 4.03 % over the CI corners, 4.02 % over every corner (open) | CI corners and crossings | extracted leaf blocks | `make trip` |
 | Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -1.47 / -0.05 %, ss_cold -2.40 / -0.97 %, ff_hot -1.23 / +3.99 % | tt, ss_cold, ff_hot | extracted leaf blocks | `make mismatch` on e864e67 |
-| Reference's dip after each strobe, and time left once it is back within 0.1 % before the next window | reported | 68 to 99 mV; at least 133 ns | CI corners, with the samples | extracted leaf blocks | CI |
+| Reference's dip after each strobe, and time left once it is back within 0.1 % before the next window | reported | 68 to 97 mV; at least 139 ns | CI corners, with the samples | extracted leaf blocks | CI |
 
 The 5 MHz mode (half_bw high) is judged by the project's own rows in `signoff/lowpass.toml`, at the
 code that the one search found for the 10 MHz mode, in the same CI run:
 
 | Row (5 MHz mode) | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Bandwidth | 4.7 to 5.3 MHz | 4.97 to 5.05 MHz | all corners | extracted leaf blocks | CI |
-| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.97 to 5.00 MHz | tt | extracted leaf blocks | CI |
-| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.500 to 0.506 | all corners | extracted leaf blocks | CI |
-| Attenuation at 10 MHz | at least 28 dB | 40.7 dB worst | ss_cold | extracted leaf blocks | CI |
-| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.54 dB worst | ss_cold | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 64.3 to 68.1 ns | all corners | extracted leaf blocks | CI |
-| Differential loop phase margin, codes 0 and 31 | at least 45 deg | 58.8 deg worst | ff_hot | extracted leaf blocks | CI |
-| First-stage common-mode loop margin | at least 45 deg | 69.0 deg worst | tt | extracted leaf blocks | CI |
-| Second-stage common-mode loop margin | at least 45 deg | 58.5 deg worst | ff_hot | extracted leaf blocks | CI |
-| IM3, 2 and 2.5 MHz, 150 mV peak each | at most -50 dBc | -61.1 dBc worst (-80.6 at tt) | tt and ff_hot | extracted leaf blocks | CI |
-| Output noise, 0.1 to 10 MHz | at most 500 uV | 194 uV | tt | extracted leaf blocks | CI |
-| Outputs 2 us after half_bw changes, 300 mV differential DC input, codes 0 and 31 | within 10 mV | 0.0098 mV differential, 0.00001 mV common mode, worst; peak excursion 191 mV differential when half_bw rises, 20 mV when it falls, 17 mV common mode | all corners and 2 samples at tt | extracted leaf blocks | CI |
+| Bandwidth | 4.7 to 5.3 MHz | 4.93 to 5.03 MHz | all corners | extracted leaf blocks | CI |
+| Bandwidth, 8 mismatch samples | 4.7 to 5.3 MHz | 4.95 to 4.98 MHz | tt | extracted leaf blocks | CI |
+| Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.499 to 0.502 | all corners | extracted leaf blocks | CI |
+| Attenuation at 10 MHz | at least 28 dB | 40.1 dB worst | ss_cold | extracted leaf blocks | CI |
+| Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.61 dB worst (0.45 at tt) | ff_hot | extracted leaf blocks | CI |
+| Group delay spread over the same band | reported | 65.9 to 75.7 ns | all corners | extracted leaf blocks | CI |
+| Differential loop phase margin, codes 0 and 31 | at least 45 deg | 62.9 deg worst | tt | extracted leaf blocks | CI |
+| First-stage common-mode loop margin | at least 45 deg | 72.2 deg worst | tt | extracted leaf blocks | CI |
+| Second-stage common-mode loop margin | at least 45 deg | 64.2 deg worst | ff_hot | extracted leaf blocks | CI |
+| IM3, 2 and 2.5 MHz, 150 mV peak each, opamps at half bias | at most -50 dBc | -53.7 dBc worst (-70.5 at tt, -73.9 at ss_cold) | tt, ss_cold and ff_hot | extracted leaf blocks | CI |
+| Model IM3 against transistors, model fitted at half bias | within 3 dB | 2.83 dB worst (-56.5 against -53.7 dBc) | ff_hot | model against extracted leaf blocks | CI |
+| Output noise, 0.1 to 10 MHz | at most 500 uV | 229 uV | tt | extracted leaf blocks | CI |
+| Supply current, trim off | at most 2 mA | 1.56 mA | tt | extracted leaf blocks | CI |
+| Outputs 2 us after half_bw changes, 300 mV differential DC input, codes 0 and 31 | within 10 mV | 0.0084 mV differential, 0.00001 mV common mode, worst; peak excursion 188 mV differential when half_bw rises, 39 mV when it falls, 24 mV common mode | all corners and 2 samples at tt | extracted leaf blocks | CI |
+
+Power-down (en low) is judged by the project's own rows, in the same CI run. The standby benches
+enter power-down from the working filter with 300 mV of differential DC at the input and the
+tester's 10 uA still forced into iref; trim_sar runs in Icarus and its current is in no figure.
+
+| Row (power-down) | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Supply current 10 us after en falls | at most 1 uA at tt, 10 uA at ff_hot | 0.015 uA at tt, 1.59 uA at ff_hot (0.009 at ss_cold), iref pin at 7.9 to 8.2 mV | tt, ff_hot | extracted leaf blocks | CI |
+| Outputs from 1 us after en falls | below 50 mV | 12.1 mV worst | ff_hot | extracted leaf blocks | CI |
+| comp_out's distance from the nearer rail with en low | at most 50 mV | 0.0006 mV worst | tt | extracted leaf blocks | CI |
+| Differential and common-mode output 2 us after en rises, 10 MHz mode | within 10 mV | 0.00001 mV worst; within 10 mV after 649 ns at worst | all corners | extracted leaf blocks | CI |
+| The same, 5 MHz mode | within 10 mV | 0.041 mV worst; within 10 mV after 1170 ns at worst | all corners | extracted leaf blocks | CI |
 
 CI is `.ci/run` on a clean clone of this repository. On c5dd44d (2026-12-25, `time .ci/run` with an
 empty HOME) it took 12 min 0 s on 8 cores (68.2 CPU minutes, user plus sys: 66 min 4 s and 2 min 7
