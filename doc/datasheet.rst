@@ -8,8 +8,8 @@ their two stages has its own common-mode loop. The RC time constant is trimmed o
 5-bit capacitor code, which a replica integrator, an auto-zeroed comparator and a
 successive-approximation search (trim_sar) find from the tester's clock. The code is then blown
 into fuses and selected with fuse_valid. The static pin half_bw switches a second capacitor bank
-into every integrator, which halves the bandwidth to 5 MHz with the same code and the same passband
-noise density.
+into every integrator, which halves the bandwidth to 5 MHz with the same code, and halves the
+filter opamps' bias, so the mode draws half the current. en low powers the whole macro down.
 
 Pins
 ----
@@ -61,9 +61,58 @@ Pins
      - supply
      - 1.7 to 1.9 V
 
-The operating range is 1.7 to 1.9 V and -40 to 85 C. The filter draws 3.1 mA at 1.8 V (tt) with
-the trim circuits off, measured in the 10 MHz mode. half_bw switches only capacitors and changes
-no bias current.
+The operating range is 1.7 to 1.9 V and -40 to 85 C.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Pins
+     - Supply at tt, trim off
+     - Noise at tt
+     - Worst in-band IIP3, tt / ff_hot
+     - Figure of merit, tt / ff_hot
+   * - 10 MHz
+     - en high, half_bw low
+     - 3.12 mA
+     - 284 uV (0.1 to 20 MHz)
+     - 25.3 / 18.0 dBm
+     - 0.53 / 1.98 fJ
+   * - 5 MHz
+     - en high, half_bw high
+     - 1.56 mA
+     - 229 uV (0.1 to 10 MHz)
+     - 22.0 / 17.1 dBm
+     - 0.66 / 1.69 fJ
+   * - Power-down
+     - en low
+     - 0.015 uA (1.59 uA at ff_hot)
+     - outputs held at vss
+     - -
+     - -
+
+Supply, noise and the power-down figures are from CI on 61676e9 (extracted leaf blocks); the IIP3
+and the figure of merit (the reference paper's equation (1)) from ``make iip3-sweep`` on the model,
+described in `Linearity`_. The 5 MHz mode runs the four filter opamps at half their bias through a
+switched ratio in the bias cell, with each opamp's tail reference resistor doubled so that the
+reference keeps its 0.2 V, and a second lead capacitor on each integrator input. It saves half the
+power, and its lower IIP3 and higher noise take back the gain in the figure of merit, so the mode
+is chosen for power.
+
+With en low the bias cell steers the iref pin's current to vss (the pin sits at 7.9 to 8.2 mV with
+10 uA forced into it), holds every bias line at its rail, the filter's outputs are held at vss
+(below 12.1 mV from 1 us after en falls, with 300 mV of differential DC at the input), and trim_sar
+is held in reset, which clears the search register. The standby current excludes trim_sar, whose
+clock must be stopped while en is low (tester procedure). Note that the inputs still see the
+filter's resistors to the held outputs, about 85 kOhm a side, in power-down.
+
+Wake-up: after en rises the outputs are within 10 mV of their settled values, differential and
+common mode, after 649 ns at worst in the 10 MHz mode and 1170 ns in the 5 MHz mode (ss_cold), and
+2 us after en rises they are within 0.041 mV (own rows ``wake_differential``, ``wake_common_mode``
+and their 5 MHz twins, every corner, CI). Allow 2 us before you use the outputs or start a search.
 
 Performance
 -----------
@@ -76,7 +125,7 @@ and banks, the comparator and the bias cell. The array switch drivers, the paren
 between blocks are schematics with estimated wire loads. "Model" means the Verilog-A opamp in all
 four filter opamps, around the same extracted arrays and bias cell. A run named "CI" is ``signoff
 run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a clean clone of
-e4e2eba (2026-12-24).
+61676e9 (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -89,19 +138,19 @@ e4e2eba (2026-12-24).
      - Run
    * - Bandwidth after trim, -3 dB
      - 9.4 to 10.6 MHz
-     - 9.83 to 10.10 MHz
+     - 9.83 to 10.09 MHz
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples
      - 9.4 to 10.6 MHz
-     - 9.90 to 9.94 MHz
+     - 9.88 to 9.95 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth after trim, 8 mismatch samples (project's own row)
      - 9.4 to 10.6 MHz
-     - 9.81 to 10.30 MHz
+     - 9.79 to 10.31 MHz
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
@@ -113,43 +162,43 @@ e4e2eba (2026-12-24).
      - CI
    * - Bandwidth error before trim (code 12)
      - reported
-     - -20.4 to +34.3 %
+     - -20.4 to +34.2 %
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 49.8 deg, the replica held at reset (the filter's own loops: 59.4 deg at ff_hot)
+     - 49.8 deg, the replica held at reset (the filter's own loops: 59.5 deg at ff_hot)
      - ss_cold
      - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 69.4 deg
+     - 69.3 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.5 deg
+     - 58.8 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - Common-mode error 2 us after a 1 us supply ramp
      - at most 50 mV
-     - 1.50 mV
+     - 1.42 mV
      - ss_cold
      - extracted leaf blocks
      - CI
    * - IM3, tones at 4 and 5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -58.1 dBc
+     - -58.0 dBc
      - ff_hot
      - extracted leaf blocks
      - CI
    * - IM3 at tt (stretch)
      - at most -60 dBc
-     - -76.9 dBc
+     - -76.7 dBc
      - tt
      - extracted leaf blocks
      - CI
@@ -167,13 +216,13 @@ e4e2eba (2026-12-24).
      - CI
    * - Output offset, sigma of 30 samples (stretch)
      - at most 5 mV
-     - 3.46 mV
+     - 3.17 mV
      - tt
      - extracted leaf blocks
      - CI
    * - Model IM3 against the transistors
      - within 3 dB
-     - 2.43 dB
+     - 2.42 dB
      - ff_hot
      - model and extracted leaf blocks
      - CI
@@ -191,13 +240,13 @@ e4e2eba (2026-12-24).
      - CI
    * - trim_sar setup slack, 5 % derate
      - at least 0 ns
-     - 11.85 ns
+     - 11.83 ns
      - slow Liberty (1.60 V, -40 C)
      - routed, sky130hd
      - CI
    * - trim_sar hold slack, 5 % derate
      - at least 0 ns
-     - 0.088 ns
+     - 0.091 ns
      - fast Liberty (1.95 V, -40 C)
      - routed, sky130hd
      - CI
@@ -215,19 +264,19 @@ e4e2eba (2026-12-24).
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3 (project's own row)
      - at most 0.7 dB
-     - 0.65 dB
+     - 0.64 dB
      - ff_hot
      - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 32.0 to 37.7 ns
+     - 32.1 to 37.7 ns
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
 
 The 5 MHz mode is held by the project's own rows, at the code that the search found for the
-10 MHz mode.
+10 MHz mode, with the filter opamps at half bias.
 
 .. list-table::
    :header-rows: 1
@@ -240,79 +289,91 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - Run
    * - Bandwidth, -3 dB
      - 4.7 to 5.3 MHz
-     - 4.97 to 5.05 MHz
+     - 4.93 to 5.03 MHz
      - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Bandwidth, 8 mismatch samples
      - 4.7 to 5.3 MHz
-     - 4.97 to 5.00 MHz
+     - 4.95 to 4.98 MHz
      - tt
      - extracted leaf blocks
      - CI
    * - Bandwidth over the 10 MHz mode's, same code
      - 0.49 to 0.51
-     - 0.500 to 0.506
+     - 0.499 to 0.502
      - ff_hot, ss_cold
      - extracted leaf blocks
      - CI
    * - Attenuation at 10 MHz, relative to DC
      - at least 28 dB
-     - 40.7 dB
+     - 40.1 dB
      - ss_cold
      - extracted leaf blocks
      - CI
    * - Passband ripple, 0.1 MHz to 0.85·f3
      - at most 0.7 dB
-     - 0.54 dB
-     - ss_cold
+     - 0.61 dB
+     - ff_hot
      - extracted leaf blocks
      - CI
    * - Group delay, largest minus smallest over the same band
      - reported
-     - 64.3 to 68.1 ns
-     - ss_cold, tt
+     - 65.9 to 75.7 ns
+     - ss_cold, ff_hot
      - extracted leaf blocks
      - CI
    * - Differential loop phase margin, codes 0 and 31
      - at least 45 deg
-     - 58.8 deg
-     - ff_hot
+     - 62.9 deg
+     - tt
      - extracted leaf blocks
      - CI
    * - First-stage common-mode loop margin
      - at least 45 deg
-     - 69.0 deg
+     - 72.2 deg
      - tt
      - extracted leaf blocks
      - CI
    * - Second-stage common-mode loop margin
      - at least 45 deg
-     - 58.5 deg
+     - 64.2 deg
      - ff_hot
      - extracted leaf blocks
      - CI
    * - IM3, tones at 2 and 2.5 MHz, 150 mV peak differential each
      - at most -50 dBc
-     - -61.1 dBc (-80.6 dBc at tt)
+     - -53.7 dBc (-70.5 dBc at tt, -73.9 dBc at ss_cold)
      - ff_hot
      - extracted leaf blocks
-     - CI (tt and ff_hot only)
+     - CI
+   * - Model IM3 against the transistors, model fitted at half bias
+     - within 3 dB
+     - 2.83 dB
+     - ff_hot
+     - model and extracted leaf blocks
+     - CI
    * - Output noise, 0.1 to 10 MHz
      - at most 500 uV rms
-     - 194 uV
+     - 229 uV
+     - tt
+     - extracted leaf blocks
+     - CI (tt only)
+   * - Supply current, trim circuits off
+     - at most 2 mA
+     - 1.56 mA
      - tt
      - extracted leaf blocks
      - CI (tt only)
    * - Differential and common-mode output 2 us after half_bw changes, 300 mV differential DC input
      - within 10 mV of final
-     - 0.0098 mV differential, 0.00001 mV common mode
+     - 0.0084 mV differential, 0.00001 mV common mode
      - ss_cold, every corner and 2 samples at tt, codes 0 and 31
      - extracted leaf blocks
      - CI
    * - Peak excursion from the settled output after half_bw changes, same input
      - reported
-     - 191 mV differential as half_bw rises, 20 mV as it falls; 17 mV common mode
+     - 188 mV differential as half_bw rises, 39 mV as it falls; 24 mV common mode
      - tt sample (rise), ff_hot (fall and common mode)
      - extracted leaf blocks
      - CI
@@ -322,11 +383,11 @@ Frequency response
 
 .. image:: datasheet_response.png
 
-After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.44 dB peak to peak at tt, 0.60 dB at
-ss_cold and 0.65 dB at ff_hot in the 10 MHz mode, and within 0.44 to 0.54 dB in the 5 MHz mode (CI).
-The response falls through -3 dB at 9.83 to 10.10 MHz at the three corners, and at 4.97 to 5.05 MHz with
+After trim the gain from 0.1 MHz to 0.85·f3 stays within 0.44 dB peak to peak at tt, 0.59 dB at
+ss_cold and 0.64 dB at ff_hot in the 10 MHz mode, and within 0.45 to 0.61 dB in the 5 MHz mode (CI).
+The response falls through -3 dB at 9.83 to 10.09 MHz at the three corners, and at 4.93 to 5.03 MHz with
 half_bw high. The zeros near twice the bandwidth hold the attenuation above 38.7 dB at 20 MHz in the
-10 MHz mode and above 40.7 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
+10 MHz mode and above 40.1 dB at 10 MHz in the 5 MHz mode. Beyond them the response rises again to
 about -30 dB relative to DC.
 
 A MIM capacitor across each integrator's input resistors cancels the opamps' excess phase, which
@@ -346,7 +407,7 @@ Trim
 ----
 
 Before trim, at the power-up code 12, the bandwidth is 20.4 % low at ss_cold, 1.6 % high at tt and
-34.3 % high at ff_hot (CI). The search then settles at these codes:
+34.2 % high at ff_hot (CI). The search then settles at these codes:
 
 .. list-table::
    :header-rows: 1
@@ -362,35 +423,37 @@ Before trim, at the power-up code 12, the bandwidth is 20.4 % low at ss_cold, 1.
      - 13
      - 9.92 MHz
      - 13 (8)
-     - 9.90 to 9.94 MHz
+     - 9.88 to 9.95 MHz
    * - ss_cold
      - -20.4 %
      - 4
      - 9.83 MHz
      - 4 (8)
-     - 9.81 to 9.86 MHz
+     - 9.79 to 9.87 MHz
    * - ff_hot
-     - +34.3 %
+     - +34.2 %
      - 25
-     - 10.10 MHz
-     - 25 (7), 24 (1)
-     - 10.09 to 10.30 MHz
+     - 10.09 MHz
+     - 25 (3), 24 (5)
+     - 10.06 to 10.31 MHz
 
 All from CI, on the extracted leaf blocks. The counts of samples at each code are in parentheses. A
 sample whose search ends one code below the nominal part's reads about 2 % higher, because a step of
-the array is one unit in 28.5 plus the code. In the 5 MHz mode the same tt samples read 4.97 to
-5.00 MHz.
+the array is one unit in 28.5 plus the code. In the 5 MHz mode the same tt samples read 4.95 to
+4.98 MHz. At ff_hot five of the eight samples now end one code below the nominal part, against one
+on the circuits before the redrawn opamp and bias cell (CI on c5dd44d).
 
 .. image:: datasheet_mismatch.png
 
-Over 30 mismatch samples (``make mismatch`` on e864e67, whose circuits are those of the CI run) the
-trimmed bandwidth's mean and three sigma lie within -1.47 and -0.05 % at tt (every sample at
-code 13, mean 9.924 MHz, sigma 0.24 %), -2.40 and -0.97 % at ss_cold (every sample at code 4) and
--1.23 and +3.99 % at ff_hot (24 samples at code 25 and 6 at 24, mean 10.138 MHz, sigma 0.87 %).
-The replica stores its opamp's offset at reset, so the offset no longer splits the samples between
-two codes at tt and ss_cold; at ff_hot the replica's own error still moves a fifth of them one code
-down ("Matching and the trim's error budget", section "Offset storage and the centred code map").
-The project's goal of 4 % for the mean and three sigma is met at all three, at ff_hot by 0.01 %.
+Over 30 mismatch samples on the circuits of 68908a3 (``make datasheet`` at tt, ``make mismatch``
+at ss_cold and ff_hot) the trimmed bandwidth's mean and three sigma lie within -1.56 and -0.06 % at
+tt (every sample at code 13, mean 9.919 MHz, sigma 0.25 %), -3.56 and -0.05 % at ss_cold (29
+samples at code 4 and one at 5) and -1.43 and +4.54 % at ff_hot (19 samples at code 25 and 11 at 24,
+mean 10.156 MHz, sigma 0.99 %). The replica stores its opamp's offset at reset, but at ff_hot the
+nominal part's trip lies near a code boundary, and a third of the samples end one code down. The
+project's goal of 4 % is met at tt and ss_cold and missed at ff_hot, where it read +3.99 % before the
+bias cell and the opamp were redrawn ("Matching and the trim's error budget", section "After
+power-down and the half bias"); it stands in ``signoff/pending``.
 
 A part trimmed at 27 C drifts by +2.2 % at -40 C and -3.2 % at 85 C at tt (``make drift`` on the
 circuits of e4e2eba, code 13, on the model). The tester procedure gives the table and the
@@ -414,17 +477,21 @@ Linearity
 
 .. image:: datasheet_im3.png
 
-With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -76.9 dBc at tt and
--58.1 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
+With two tones at 4 and 5 MHz of 150 mV peak differential each, IM3 is -76.7 dBc at tt and
+-58.0 dBc at ff_hot after trim (CI). At ff_hot the feedforward pair's source sits only 0.32 V
 above the output common mode, so the device on the rising side nears triode at the signal peaks,
 which makes that corner the worst. In the 5 MHz mode, with tones at 2 and 2.5 MHz of the same
-amplitude, IM3 is -80.6 dBc at tt and -61.1 dBc at ff_hot (CI).
+amplitude and the filter opamps at half bias, IM3 is -70.5 dBc at tt, -73.9 dBc at ss_cold and
+-53.7 dBc at ff_hot (CI). Each opamp then drives the same signal current as in the 10 MHz mode from
+half the tail current, which costs 7 to 10 dB against full bias (-80.6 dBc at tt and -61.1 dBc
+at ff_hot, CI on c5dd44d).
 
 ``make iip3-sweep`` moves two tones 1 MHz apart across each mode's passband on the fitted model, as
 the reference design was measured ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficient
 Feedforward-Compensated Opamps", Section VI), and takes the worst in-band IIP3. It is worst at the
-band edge in both modes. With the noise and the supply power of the same corner and mode from the
-transistor benches, the paper's figure of merit, its equation (1), is:
+band edge in both modes. Each mode runs on the model card fitted at its own bias. With the noise
+and the supply power of the same corner and mode from the transistor benches, the paper's figure of
+merit, its equation (1), is:
 
 .. list-table::
    :header-rows: 1
@@ -437,35 +504,35 @@ transistor benches, the paper's figure of merit, its equation (1), is:
      - FOM
    * - tt, 10 MHz
      - 25.3 dBm (8.5 and 9.5 MHz)
-     - 286 uV (0.1 to 20 MHz)
+     - 284 uV (0.1 to 20 MHz)
      - 5.61 mW
-     - 9.91 MHz
-     - 0.54 fJ
+     - 9.92 MHz
+     - 0.53 fJ
    * - tt, 5 MHz
-     - 28.6 dBm (3.5 and 4.5 MHz)
-     - 196 uV (0.1 to 10 MHz)
-     - 5.61 mW
-     - 4.99 MHz
-     - 0.39 fJ
+     - 22.0 dBm (3.5 and 4.5 MHz)
+     - 229 uV (0.1 to 10 MHz)
+     - 2.81 mW
+     - 4.97 MHz
+     - 0.66 fJ
    * - ff_hot, 10 MHz
-     - 18.1 dBm (8.5 and 9.5 MHz)
-     - 314 uV
-     - 6.13 mW
-     - 10.08 MHz
+     - 18.0 dBm (8.5 and 9.5 MHz)
+     - 310 uV
+     - 6.16 mW
+     - 10.09 MHz
      - 1.98 fJ
    * - ff_hot, 5 MHz
-     - 21.1 dBm (3.5 and 4.5 MHz)
-     - 211 uV
-     - 6.13 mW
-     - 5.04 MHz
-     - 1.47 fJ
+     - 17.1 dBm (3.5 and 4.5 MHz)
+     - 247 uV
+     - 3.10 mW
+     - 5.03 MHz
+     - 1.69 fJ
 
 IIP3 is in dBm of the rms tone across 50 Ohm, as in the paper's comparison table, which gives
 0.25 fJ at 17 MHz and 0.3 fJ at 8.5 MHz for the reference design. The IIP3 comes from the model, and
-the noise, power and bandwidth from the extracted-opamp benches. The sweep and the amplitude record
-on this page were made with the model's earlier fit, a tanh fitted to each whole sweep, on the
-circuits before the code map moved, and were not run again with the present one (opamp model
-document, section "Fit"); the drift record was made again on the circuits of e4e2eba. Our noise in the 5 MHz mode is
+the noise, power and bandwidth from the extracted-opamp benches, all from ``make iip3-sweep`` on
+the circuits of 68908a3 (those of the CI run). The amplitude record below was made with the
+model's earlier fit on older circuits and was not run again (opamp model document, section "Fit").
+Our noise in the 5 MHz mode is
 integrated to 10 MHz, where the paper integrates to 20 MHz in both modes, which favours our 5 MHz
 figure a little. The power is the filter's own with the trim circuits off. The opamp model document
 gives the sweep.
@@ -480,8 +547,9 @@ Noise
 .. image:: datasheet_noise.png
 
 The differential output noise integrated from 0.1 to 20 MHz is 284 uV rms at tt after trim (CI,
-``.noise``). In the 5 MHz mode it is 194 uV rms from 0.1 to 10 MHz, because the passband's density
-stays and the band halves. On the plot's run (``make datasheet`` on the circuits of e4e2eba, 284 uV)
+``.noise``). In the 5 MHz mode it is 229 uV rms from 0.1 to 10 MHz: the band halves, and the
+opamps at half bias add some of their own noise (194 uV with them at full bias, CI on c5dd44d). On
+the plot's run (``make datasheet`` on the circuits of 68908a3, 284 uV)
 the density is about 58 nV/sqrt(Hz) up to 3 MHz and peaks at about 94 nV/sqrt(Hz) near 9 MHz, at the
 complex pole pair, before the response rolls off.
 
@@ -574,8 +642,8 @@ Plots
 
 Every plot on this page except the layout is made by ``make datasheet`` (``tools/datasheet.py``)
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
-PNG's text. The plots were last made on the circuits of e4e2eba, with every leaf block but the
-resistors and the switch drivers drawn and extracted; the mismatch plot reads the 30 samples of
-``make mismatch`` on e864e67, whose circuits are the same. The tables on this page are from the CI
+PNG's text. The plots were last made on the circuits of 68908a3, with every leaf block but the
+resistors and the switch drivers drawn and extracted; the mismatch plot reads the 30 samples at tt
+of the same ``make datasheet`` run. The tables on this page are from the CI
 run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

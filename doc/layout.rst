@@ -91,8 +91,8 @@ Sign-off
 ``signoff/opamp.toml`` holds the drawn opamp to DRC (the kit's KLayout deck and Magic's rules), LVS
 against ``circuits/opamp.spice``, and the row ``cm_phase_margin`` on the extracted netlist
 (capacitance only) in the integrator bench ``benches/opamp_loops.sp``, with full_bias tied high.
-``signoff run signoff/opamp.toml`` on the redrawn cell (the switched reference, at f9d5e8b with
-its fault built from the opamp alone) passed with these margins:
+``signoff run signoff/opamp.toml`` on the redrawn cell with the switched reference (CI on
+61676e9) passed with these margins:
 
 .. list-table::
    :header-rows: 1
@@ -771,7 +771,7 @@ a few nA.
 
 The reference string reads 206.8 and 199.7 mV per half at tt (215.5 and 217.8 at ss_cold, 193.1
 and 178.8 at ff_hot). These are from ``signoff run signoff/bias.toml`` on fc523cb, which passed in
-7.5 s (15.7 s of user CPU) with no DRC errors and a matched LVS.
+7.5 s (15.7 s of user CPU) with no DRC errors and a matched LVS, and read the same in CI on 61676e9.
 
 The power-down rows were checked against the faults that they guard, each planted by hand in the
 schematic and simulated with ``--schematic``, none of them committed. Without the pull-up on

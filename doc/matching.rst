@@ -487,6 +487,60 @@ the other way. Comparing at half the swing, or a replica opamp whose gain holds 
 go at the ff_hot part; both change a block's design and are left for a later issue.
 
 
+After power-down and the half bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change for power-down and the 5 MHz mode's bias redrew the bias cell (its diode in 6 fingers,
+every output in whole fingers) and the opamp (the reference resistor of 16 segments and its
+switch, tied to full bias in the replica), and left the replica's resistor, arrays and storage as
+they were. The goal was measured again on those circuits (68908a3), with 30 samples at each CI
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Samples
+     - Run
+   * - tt
+     - 13 (30)
+     - 9.919 MHz (-0.81 %)
+     - 0.25 %
+     - -1.56 %
+     - -0.06 %
+     - 9.88 to 9.98 MHz
+     - ``make datasheet``
+   * - ss_cold
+     - 4 (29), 5 (1)
+     - 9.820 MHz (-1.81 %)
+     - 0.58 %
+     - -3.56 %
+     - -0.05 %
+     - 9.54 to 9.89 MHz
+     - ``make mismatch MISMATCH_CORNER=ss_cold``
+   * - ff_hot
+     - 25 (19), 24 (11)
+     - 10.156 MHz (+1.56 %)
+     - 0.99 %
+     - -1.43 %
+     - +4.54 %
+     - 10.04 to 10.34 MHz
+     - ``make mismatch MISMATCH_CORNER=ff_hot``
+
+At ff_hot eleven samples end one code below the nominal part, against six before, and mean plus
+three sigma reads +4.54 %, over the goal of 4 %: the goal, met by 0.01 % on e864e67, is missed again
+and stands in ``signoff/pending`` as ``trim_mismatch_corners`` with its best figure, +3.99 %. The
+nominal part's trip at ff_hot has moved closer to the boundary of codes 24 and 25 with the redrawn
+blocks. ``make trip`` was not run on these circuits, so how far it moved is not measured. The
+replica's resistor cannot move ff_hot's trip up without moving ss_cold's towards its own upper
+boundary, where one sample already crosses, so recentring alone trades one corner for the other
+(section "Offset storage and the centred code map").
+
 Trip over corners
 -----------------
 

@@ -101,55 +101,55 @@ Agreement
 
 The bench then searches the code on transistors and runs the im3 bench's two tones (4 and 5 MHz,
 150 mV peak differential each) at that code twice: once with the transistor opamps and once with
-the model in all four opamps. The row ``model_agreement`` holds the difference to 3 dB at every
-corner.
+the model in all four opamps. It does the same in the 5 MHz mode, with half_bw high, the tones at
+2 and 2.5 MHz and the half-bias card in the model. The row ``model_agreement`` holds the 10 MHz
+mode's difference to 3 dB at every corner, and the project's row ``half_model_agreement`` the
+5 MHz mode's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
-     - IM3, transistors (dBc)
-     - IM3, model (dBc)
+     - 10 MHz mode: transistors / model (dBc)
      - Difference (dB)
-     - Earlier fit, every leaf block drawn (dB)
-     - Earlier fit, opamp drawn only (dB)
+     - 5 MHz mode at half bias: transistors / model (dBc)
+     - Difference (dB)
    * - tt
-     - 10
-     - -77.2
-     - -77.4
-     - 0.23
-     - 0.55
-     - 0.52
+     - 13
+     - -76.7 / -76.9
+     - 0.19
+     - -70.5 / -69.1
+     - 1.43
    * - ss_cold
-     - 2
-     - -84.6
-     - -83.0
-     - 1.62
-     - 3.03
-     - 2.21
-   * - ff_hot
-     - 22
-     - -58.1
-     - -60.6
+     - 4
+     - -83.7 / -82.2
+     - 1.50
+     - -73.9 / -71.4
      - 2.49
-     - 2.33
-     - 2.33
+   * - ff_hot
+     - 25
+     - -58.0 / -60.4
+     - 2.42
+     - -53.7 / -56.5
+     - 2.83
 
-The first five columns are from CI's ``signoff run signoff/lowpass.toml`` on a clean clone of
-c1e5468, with every leaf block drawn. The sixth is CI on 8429b54, the same circuits with the
-earlier fit, where the row failed at ss_cold ("Design failures", section "Model IM3 off by 3 dB
-at ss_cold with the drawn arrays"). The last is CI on e1499b4, with the opamp drawn and the other
-blocks as schematics (codes 11, 2 and 23). With the earlier fit the model bench also ran at tt
-with the temperature at -40 and 85 C for the drift record below (``make drift`` on fafe36a): 2.69
-and 1.49 dB.
+The figures are from CI on a clean clone of 61676e9. The 5 MHz mode's difference is the larger one,
+and at ff_hot it comes within 0.17 dB of its limit: at half bias the signal current is twice the
+fraction of the tail current, where the tanh fit's third-order term matters most. The half-bias
+card at tt has a first-stage current scale (i1) of 63 uA against 125 uA at full bias, and a dc gain of
+47.0 dB against 48.5 dB. Earlier CI runs with the 10 MHz mode alone read 0.23, 1.62 and 2.49 dB
+(c1e5468, every leaf block drawn) and, with the earlier fit, 0.55, 3.03 and 2.33 dB (8429b54),
+where the row failed at ss_cold ("Design failures", section "Model IM3 off by 3 dB at ss_cold with
+the drawn arrays"). With the earlier fit the model bench also ran at tt with the temperature at -40
+and 85 C for the drift record below (``make drift`` on fafe36a): 2.69 and 1.49 dB.
 
 The model's small-signal response is close but not exact. With the earlier fit, at tt the filter
 with model opamps read 10.03 MHz at code 11, 1.2 % above the transistor filter's 9.91 MHz (``make
 drift`` and CI), so records that use the model give bandwidths as changes from the model's own
 figure at the trim temperature.
 
-The model is fitted with the opamp's nominal 10 uA at its bias pin. A filter whose bias block
+Each card is fitted with the opamp's nominal current at its bias pin (10 uA, or 5 uA at half bias). A filter whose bias block
 delivers another current leaves the model behind, and the planted fault ``sum_bias_on_int3``
 (SUM's bias pin wired to INT3's bias line, so that the two share one 10 uA output) makes the row fail
 by that route: 6.4 dB at ff_hot, with the transistor filter at -54.1 dBc and the model at -60.5 dBc

@@ -35,7 +35,7 @@ so every bench of the filter simulates the drawn cells (capacitance only) in the
 replica, through Magic's extraction with each array's fingers merged into one device
 (`layout/extract.py`). "Extracted leaf blocks" in the tables below means exactly that; the switch
 drivers, the parents and the routing between blocks are schematics with estimated wire loads. The
-figures are from CI, `signoff run` on each configuration on a clean clone of 6eaf4bd, 2026-12-25,
+figures are from CI, `signoff run` on each configuration on a clean clone of 61676e9, 2026-12-25,
 with the power-down, the 5 MHz mode's half bias, and the redrawn opamp and bias cell.
 
 | Row | Limit | Result | Where | Source | Run |
@@ -72,7 +72,7 @@ with the power-down, the 5 MHz mode's half bias, and the redrawn opamp and bias 
 | Bias cell with en low: current into any output pin, output lines below vdd, iref pin | at most 10 nA, 20 mV, 50 mV | 1.1e-4 nA, 5.3e-4 mV, 8.2 mV worst | CI corners | drawn bias cell (Magic's netlist) | CI (`signoff/bias.toml`) |
 | Comparator lag on the replica's ramp | reported | 0.21 to 0.72 % of the window | CI corners and crossings | extracted leaf blocks | `make trip` |
 | Spread of the search's trip (own goal) | at most 0.3 % | 4.03 % over the CI corners, 4.02 % over every corner (open) | CI corners and crossings | extracted leaf blocks | `make trip` |
-| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -1.47 / -0.05 %, ss_cold -2.40 / -0.97 %, ff_hot -1.23 / +3.99 % | tt, ss_cold, ff_hot | extracted leaf blocks | `make mismatch` on e864e67 |
+| Trimmed bandwidth, mean and 3 sigma of 30 mismatch samples (own goal) | within 4 % | tt -1.56 / -0.06 %, ss_cold -3.56 / -0.05 %, ff_hot -1.43 / +4.54 % (open; +3.99 % on e864e67) | tt, ss_cold, ff_hot | extracted leaf blocks | `make datasheet` (tt) and `make mismatch` on 68908a3 |
 | Reference's dip after each strobe, and time left once it is back within 0.1 % before the next window | reported | 68 to 97 mV; at least 139 ns | CI corners, with the samples | extracted leaf blocks | CI |
 
 The 5 MHz mode (half_bw high) is judged by the project's own rows in `signoff/lowpass.toml`, at the
@@ -107,56 +107,60 @@ tester's 10 uA still forced into iref; trim_sar runs in Icarus and its current i
 | Differential and common-mode output 2 us after en rises, 10 MHz mode | within 10 mV | 0.00001 mV worst; within 10 mV after 649 ns at worst | all corners | extracted leaf blocks | CI |
 | The same, 5 MHz mode | within 10 mV | 0.041 mV worst; within 10 mV after 1170 ns at worst | all corners | extracted leaf blocks | CI |
 
-CI is `.ci/run` on a clean clone of this repository. On c5dd44d (2026-12-25, `time .ci/run` with an
-empty HOME) it took 12 min 0 s on 8 cores (68.2 CPU minutes, user plus sys: 66 min 4 s and 2 min 7
-s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
-comparator and the bias cell. The run before, on e4e2eba, whose circuits and benches differ only in
-how the noise benches read ngspice's printed values, ended the same, with every row's least and
-greatest value equal, but took 16 min 3 s and 90.6 CPU minutes (88 min 4 s and 2 min 34 s). On 2
-cores CI would take about 34 to 45 minutes, an estimate from the CPU time that was not run. Each
-bench's time in the run on c5dd44d, from `make ci-cost` (the sum of its runs' times, each run one
-process on one thread, so about its CPU time):
+CI is `.ci/run` on a clean clone of this repository. On 61676e9 (2026-12-25, `time .ci/run` with an
+empty HOME) it took 23 min 26 s on 8 cores (112.8 CPU minutes, user plus sys: 110 min 0 s and 2 min
+46 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
+comparator and the bias cell. The run before, on 6eaf4bd, whose circuits and rows are the same,
+ended the same except for the planted fault `floating_bias_line`, whose copy was not yet told to
+rebuild the bias cell's layout, and took 20 min 58 s and 106.2 CPU minutes. The CI before power-down
+and the half bias (c5dd44d) took 68.2 CPU minutes. On 2 cores CI would take about an hour, an
+estimate from the CPU time that was not run. Each bench's time in the run on 61676e9, from `make
+ci-cost` (the sum of its runs' times, each run one process on one thread):
 
 | Bench | Runs | Minutes | Share |
 |---|---|---|---|
-| trim (3 searches of the whole macro, 24 samples on the short search) | 27 | 14.5 | 19.2 % |
-| mode_change (3 corners and 2 samples, codes 0 and 31) | 5 | 9.2 | 12.2 % |
-| offset (30 samples) | 30 | 7.4 | 9.8 % |
-| fault `no_sum_phase_lead` (reruns stability) | 20 | 6.9 | 9.1 % |
-| fault `bank_tie_on_mode_gate` (reruns trim, whole-macro search) | 20 | 6.8 | 8.9 % |
-| fault `sum_bias_on_int3` (reruns model) | 20 | 6.2 | 8.1 % |
-| model | 3 | 4.3 | 5.7 % |
-| stability | 3 | 4.1 | 5.4 % |
-| stability_half | 3 | 3.8 | 5.1 % |
-| im3 | 3 | 3.2 | 4.2 % |
-| comparator (`signoff/comparator.toml`) | 3 | 3.0 | 4.0 % |
-| im3_half | 2 | 2.7 | 3.6 % |
-| flow | 1 | 1.1 | 1.5 % |
-| noise, noise_half, supply | 3 | 0.8 | 1.1 % |
-| startup | 3 | 0.5 | 0.7 % |
-| the other configurations' benches, faults, DRC, LVS and extraction, and the filter's cell extractions, logic and `late_strobe` | 59 | 1.1 | 1.4 % |
-| all | 205 | 75.6 | 100 % |
+| fault `sum_bias_on_int3` (reruns model, now in both modes) | 20 | 25.6 | 17.1 % |
+| trim (3 searches of the whole macro, 24 samples on the short search) | 27 | 21.1 | 14.1 % |
+| fault `bank_tie_on_mode_gate` (reruns trim, whole-macro search) | 20 | 16.0 | 10.7 % |
+| fault `no_sum_phase_lead` (reruns stability) | 20 | 14.6 | 9.8 % |
+| mode_change (3 corners and 2 samples, codes 0 and 31) | 5 | 13.8 | 9.2 % |
+| model (both bias levels and both modes) | 3 | 11.0 | 7.4 % |
+| offset (30 samples) | 30 | 9.3 | 6.2 % |
+| stability | 3 | 5.7 | 3.8 % |
+| im3_half (now also at ss_cold) | 3 | 5.5 | 3.7 % |
+| stability_half | 3 | 4.5 | 3.0 % |
+| im3 | 3 | 4.0 | 2.7 % |
+| wake (new: both modes from power-down) | 3 | 3.7 | 2.5 % |
+| standby (new: entry into power-down) | 3 | 3.5 | 2.3 % |
+| comparator (`signoff/comparator.toml`) | 3 | 3.4 | 2.3 % |
+| fault `floating_bias_line` (new: reruns standby) | 19 | 2.6 | 1.7 % |
+| flow | 1 | 1.5 | 1.0 % |
+| startup, supply (both modes), noise, noise_half | 6 | 2.3 | 1.5 % |
+| the other configurations' benches, faults, DRC, LVS and extraction (the bias cell's new standby bench 0.1), the filter's cell extractions, logic and `late_strobe` | 62 | 1.3 | 0.9 % |
+| all | 234 | 149.4 | 100 % |
 
-The table sums each run's wall time, 75.6 minutes in all against the 68.2 CPU minutes that `time`
-gave, so a run's share of the CPU is near its share here.
+The table sums each run's wall time, 149.4 minutes against the 112.8 CPU minutes that `time` gave:
+signoff runs more simulations at once than there are cores, so each run's wall time holds some
+waiting, and the shares are nearer than the minutes. The new benches and the new fault take 9.8
+minutes, and the model bench in both modes with its fault 36.6 against 10.5 in the run on c5dd44d.
+The rest of the rise from 68.2 CPU minutes is the same work taking longer in this run
+(`no_sum_phase_lead` reran a stability bench of about the same size in 14.6 minutes against 6.9),
+which the earlier runs had shown as a spread of about a quarter.
 
 The trim bench searches the whole macro at its three nominal runs, for the rows `function_typical`
 and `bandwidth`, so that the filter and the logic run together at every CI corner; its mismatch
 samples, and the IM3, noise and model benches, search the trim branch alone (bias cell, replica,
 comparator and trim_sar) and take the filter in their own decks at the searched code. The planted
 fault `bank_tie_on_mode_gate` reruns the trim bench's nominal runs and so still searches the whole
-macro, since the bench cannot tell a fault's run from the nominal one. Earlier CI runs took 127.5
-CPU minutes (7b35f91), 134.2 (c1e5468) and 168.1 (29f2dfa) with every search on the whole macro; the
-last two have the same circuits and benches, so the machine's CPU time for the same work varies by
-about a quarter.
+macro, since the bench cannot tell a fault's run from the nominal one.
 
 No check of CI judges the items in `signoff/pending`: the project's own goal for the spread of the
 trim's trip over corners (4.03 % over the CI corners, against 0.3 %), the crossing that searches
 code 0 (ff_hot_high), the macro's layout above the leaf blocks, two parts of the arrays' planned
 matching that are not drawn (switches beside their units, bottom-plate tracks of equal length),
-power-down through the enable pin and the bias that follows the mode, which are not
-built yet. The goal for the mean and three sigma of 30 mismatch samples is met at tt, ss_cold and
-ff_hot, at ff_hot by 0.01 % (`doc/matching.rst`). The lag and trip figures come from `make trip`,
+and the goal for the mean and three sigma of 30 mismatch samples, which is met at tt and ss_cold but
+reads +4.54 % at ff_hot against 4 % since the bias cell and the opamp were redrawn (its best figure
+was +3.99 %, `doc/matching.rst`). The lag and trip figures come from `make trip`,
 which CI does not run. The noise bench also checks that the poly
 resistors make noise in `.noise`: R0 alone gives 1.000 times the noise of an ideal resistor of R0's
 own resistance at the corner, which a second R0's DC current gives.
