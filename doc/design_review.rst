@@ -250,7 +250,8 @@ from the specification and the changed plan alone, before the change was simulat
        rows in both modes at every corner, the logic bench's power-down cases (CI), and the bias
        cell's own power-down rows (``signoff/bias.toml``). Before the change the standby bench read
        4.05 uA at tt with iref at 1.0 V and the outputs at 1.15 V. The planted fault
-       ``floating_bias_line`` leaves INT2's line floating and is caught by ``standby_supply``.
+       ``floating_bias_line`` leaves INT2's line floating and is caught by ``standby_supply``, which
+       reads 1.035 uA with it at tt (``signoff sim`` on a copy with the patch; CI on 61676e9 caught it).
    * - 25
      - Drawing the parents would hide the opamps' loop pins from the stability bench and the filter
        netlist from the circuit faults, and a search on part of one extracted cell is impossible.
