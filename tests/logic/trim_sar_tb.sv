@@ -179,6 +179,14 @@ module trim_sar_tb;
                                            name, tau_unit, trim_code, expected));
   endtask
 
+  // Wait as long as a search takes and check that none started
+  task automatic expect_no_search(input string name);
+    repeat (SEARCH_WAIT) @(posedge clk);
+    #1;
+    check(enable_rise_time < $realtime - SEARCH_WAIT * PERIOD, {name, ": trim_en rose"});
+    check_reset_values(name);
+  endtask
+
   // Count output bits that are X or Z while in reset
   task automatic count_unknowns(input string name);
     logic [16:0] outputs;
@@ -283,10 +291,7 @@ module trim_sar_tb;
     @(negedge clk) trim_start = 1'b1;
     repeat (4) @(negedge clk);
     trim_start = 1'b0;
-    repeat (SEARCH_WAIT) @(posedge clk);
-    #1;
-    check(enable_rise_time < $realtime - SEARCH_WAIT * PERIOD, "power-down: trim_en rose");
-    check_reset_values("start in power-down");
+    expect_no_search("start in power-down");
     check(filter_code == 5'd19, "power-down: filter_code left the fuse");
     count_unknowns("power-down");
     fuse_valid = 1'b0;
@@ -295,10 +300,7 @@ module trim_sar_tb;
     @(negedge clk) trim_start = 1'b1;
     repeat (3) @(negedge clk);
     en = 1'b1;
-    repeat (SEARCH_WAIT) @(posedge clk);
-    #1;
-    check(enable_rise_time < $realtime - SEARCH_WAIT * PERIOD, "wake with trim_start high: trim_en rose");
-    check_reset_values("after power-down");
+    expect_no_search("wake with trim_start high");
     @(negedge clk) trim_start = 1'b0;
     start_search(14.5);
     finish_search("after power-down");
