@@ -275,7 +275,8 @@ and 1.59 uA against it, inside the 10 uA that holds at ff_hot. The comparator's 
 
 - At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
   missed. The array does not run out there: the replica's trip lay 0.73 of a code above code 0
-  (``trip_window_ns`` 97.45, ``make trip`` on the circuits of e4e2eba, whose replica is the same),
+  (``trip_window_ns`` 97.45, ``make trip`` on the circuits of e4e2eba, not run again since the
+  opamp was redrawn),
   and the filter reads 10.17 MHz, 5.06 MHz in the 5 MHz mode. The codes that the corners and
   crossings need ran from 0.73 (ff_hot_high) to 30.73 (ss_cold_low) in the trip's continuous code,
   so the array's 32 codes hold them with about a quarter of a code to spare at each end and no whole

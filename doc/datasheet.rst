@@ -99,15 +99,16 @@ and the figure of merit (the reference paper's equation (1)) from ``make iip3-sw
 described in `Linearity`_. The 5 MHz mode runs the four filter opamps at half their bias through a
 switched ratio in the bias cell, with each opamp's tail reference resistor doubled so that the
 reference keeps its 0.2 V, and a second lead capacitor on each integrator input. It saves half the
-power, and its lower IIP3 and higher noise take back the gain in the figure of merit, so the mode
-is chosen for power.
+power, but its lower IIP3 and higher noise outweigh the saving in the figure of merit at tt (0.66 fJ,
+against 0.39 fJ with the opamps at full bias), so the mode is chosen for power.
 
 With en low the bias cell steers the iref pin's current to vss (the pin sits at 7.9 to 8.2 mV with
 10 uA forced into it), holds every bias line at its rail, the filter's outputs are held at vss
 (below 12.1 mV from 1 us after en falls, with 300 mV of differential DC at the input), and trim_sar
 is held in reset, which clears the search register. The standby current excludes trim_sar, whose
 clock must be stopped while en is low (tester procedure). Note that the inputs still see the
-filter's resistors to the held outputs, about 85 kOhm a side, in power-down.
+filter's resistors to the held outputs in power-down, about 84 kOhm a side (8.9 R0 from the
+schematic, not simulated).
 
 Wake-up: after en rises the outputs are within 10 mV of their settled values, differential and
 common mode, after 649 ns at worst in the 10 MHz mode and 1170 ns in the 5 MHz mode (ss_cold), and
