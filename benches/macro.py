@@ -16,6 +16,12 @@ def input_common_mode():
     return float(os.environ.get("SIGNOFF_VINCM", INPUT_COMMON_MODE))
 
 
+def held_input(differential):
+    """Source lines that hold the inputs at a DC differential voltage about the input common mode."""
+    vincm = input_common_mode()
+    return [f"vinp inp_drive 0 dc {vincm + differential / 2:g}", f"vinn inn_drive 0 dc {vincm - differential / 2:g}"]
+
+
 def macro(env, trim_on, fuse_code=None, source=None, half_bw=0, enable="{vdd}"):
     """The macro with its supply, references, source and load.
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import input_common_mode, macro  # noqa: E402
+from benches.macro import held_input, macro  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.settling import peak_excursion, settling_error  # noqa: E402
@@ -24,12 +24,10 @@ DIFFERENTIAL = 0.3  # V across the inputs, the two IM3 tones' combined peak
 
 
 def deck(env, code):
-    vincm = input_common_mode()
-    held = [f"vinp inp_drive 0 dc {vincm + DIFFERENTIAL / 2:g}", f"vinn inn_drive 0 dc {vincm - DIFFERENTIAL / 2:g}"]
     mode = (f"pwl(0 0 {RAISE:g} 0 {RAISE + EDGE:g} {{vdd}} {LOWER:g} {{vdd}} {LOWER + EDGE:g} 0)")
     return "\n".join([
         f"mode change at code {code}",
-        macro(env, trim_on=False, fuse_code=code, source=held, half_bw=mode),
+        macro(env, trim_on=False, fuse_code=code, source=held_input(DIFFERENTIAL), half_bw=mode),
         ".control",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn)",

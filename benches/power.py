@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import input_common_mode, macro  # noqa: E402
+from benches.macro import held_input, macro  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.response import MeasurementError, rising_samples  # noqa: E402
-from measure.settling import settling_error, settling_time  # noqa: E402
+from measure.response import MeasurementError  # noqa: E402
+from measure.settling import settling_error, settling_time, window_mean  # noqa: E402
 
 CODE = 12
 EDGE = 2e-9
@@ -24,16 +24,11 @@ WAKE, WAKE_WAIT, WAKE_END = 1e-6, 2e-6, 6e-6
 WAKE_TOLERANCE = 0.01
 
 
-def held_input():
-    vincm = input_common_mode()
-    return [f"vinp inp_drive 0 dc {vincm + DIFFERENTIAL / 2:g}", f"vinn inn_drive 0 dc {vincm - DIFFERENTIAL / 2:g}"]
-
-
 def standby_deck(env):
     enable = f"pwl(0 {{vdd}} {ENTER:g} {{vdd}} {ENTER + EDGE:g} 0)"
     return "\n".join([
         "standby from the working filter",
-        macro(env, trim_on=False, fuse_code=CODE, source=held_input(), enable=enable),
+        macro(env, trim_on=False, fuse_code=CODE, source=held_input(DIFFERENTIAL), enable=enable),
         ".control",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn) v(iref) v(comp_out) i(vsupply)",
@@ -49,7 +44,7 @@ def wake_deck(env, half_bw):
     name = f"wake{half_bw}"
     return "\n".join([
         f"wake-up, half_bw {half_bw}",
-        macro(env, trim_on=False, fuse_code=CODE, source=held_input(), half_bw=half_bw, enable=enable),
+        macro(env, trim_on=False, fuse_code=CODE, source=held_input(DIFFERENTIAL), half_bw=half_bw, enable=enable),
         ".control",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn)",
@@ -59,14 +54,6 @@ def wake_deck(env, half_bw):
         f"wrdata {name}.dat diff cm",
         ".endc", ".end",
     ])
-
-
-def window_mean(time, value, start, stop):
-    """Mean of value over start to stop, from the samples interpolated on a fine grid."""
-    time, value = rising_samples(time, value, "waveform", "time", "value")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
-    return float(np.interp(np.linspace(start, stop, 501), time, value).mean())
 
 
 def standby(env):

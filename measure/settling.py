@@ -92,3 +92,11 @@ def settling_time(time, value, change, after, end, tolerance):
     if before != after_value and following != away[-1]:
         crossing += (before - tolerance) / (before - after_value) * (span[following] - span[away[-1]])
     return float(crossing - change)
+
+
+def window_mean(time, value, start, stop):
+    """Mean of value over start to stop, from the samples interpolated on a fine grid."""
+    time, value = rising_samples(time, value, "waveform", "time", "value")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    return float(np.interp(np.linspace(start, stop, 501), time, value).mean())

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure.response import MeasurementError
-from measure.settling import peak_excursion, reference_kick, settling_error, settling_time
+from measure.settling import peak_excursion, reference_kick, settling_error, settling_time, window_mean
 
 TIME = np.linspace(0, 6e-6, 6001)
 
@@ -141,3 +141,20 @@ def test_settling_time_rejects_garbled_input():
     # a ramp that never settles
     with pytest.raises(MeasurementError):
         settling_time(TIME, TIME * 1e5, 1e-6, 2e-6, 6e-6, 0.01)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    # a ramp of 1 V/us has a mean of 3.5 V over 3 to 4 us; doubling the slope doubles it
+    assert window_mean(TIME, TIME * 1e6, 3e-6, 4e-6) == pytest.approx(3.5, rel=1e-3)
+    assert window_mean(TIME, -2 * TIME * 1e6, 3e-6, 4e-6) == pytest.approx(-7.0, rel=1e-3)
+    # a step of 1 V at 3.5 us is 1 V for half of the window
+    assert window_mean(TIME, np.where(TIME >= 3.5e-6, 1.0, 0.0), 3e-6, 4e-6) == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_mean_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        window_mean(TIME, TIME, 5e-6, 7e-6)
+    with pytest.raises(MeasurementError):
+        window_mean(TIME, TIME, 4e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        window_mean(TIME[::-1], TIME, 3e-6, 4e-6)
