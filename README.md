@@ -112,7 +112,11 @@ empty HOME) it took 23 min 26 s on 8 cores (112.8 CPU minutes, user plus sys: 11
 46 s) and ended SIGNOFF PASS for all five configurations: the filter, the opamp, the arrays, the
 comparator and the bias cell. The last run, on 5c7cdd7, whose circuits and rows are the same and
 whose logic testbench folds two cases into one task, ended the same with every figure of the
-filter's table equal, in 22 min 5 s and 112.8 CPU minutes (109 min 56 s and 2 min 50 s). The run before, on 6eaf4bd, whose circuits and rows are the same,
+filter's table equal, in 22 min 5 s and 112.8 CPU minutes (109 min 56 s and 2 min 50 s). The
+final run, on fc6fd7d (`CI=true`, a clone beside the project so that the locked limits are
+compared), whose benches share one held-input helper and one windowed mean with no figure changed,
+ended SIGNOFF PASS for all five with every figure of the filter's table equal again, in 21 min 58 s
+and 109.6 CPU minutes (106 min 53 s and 2 min 42 s). The run before, on 6eaf4bd, whose circuits and rows are the same,
 ended the same except for the planted fault `floating_bias_line`, whose copy was not yet told to
 rebuild the bias cell's layout, and took 20 min 58 s and 106.2 CPU minutes. The CI before power-down
 and the half bias (c5dd44d) took 68.2 CPU minutes. On 2 cores CI would take about an hour, an
