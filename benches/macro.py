@@ -22,14 +22,16 @@ def held_input(differential):
     return [f"vinp inp_drive 0 dc {vincm + differential / 2:g}", f"vinn inn_drive 0 dc {vincm - differential / 2:g}"]
 
 
-def macro(env, trim_on, fuse_code=None, source=None, half_bw=0, enable="{vdd}"):
+def macro(env, trim_on, fuse_code=None, source=None, half_bw=0, enable="{vdd}", iref_cap=0.0):
     """The macro with its supply, references, source and load.
 
     With fuse_code the filter's code pins are driven from the bench; otherwise the logic drives them.
     source replaces the default AC source (1 V differential) behind the 50 Ohm resistors. half_bw is
     the mode pin's level (0 or 1, or a source value), held in the parameter halfbw. enable is the
-    en pin's source value.
+    en pin's source value. iref_cap, in farads, loads the iref pin beside the ideal 10 uA source.
     """
+    if iref_cap < 0:
+        raise ValueError(f"iref capacitance {iref_cap:g} F is negative")
     if half_bw in (0, 1):
         mode = [f".param halfbw={half_bw}", "vhalf_bw half_drive 0 {halfbw*vdd}"]
     else:
@@ -47,6 +49,7 @@ def macro(env, trim_on, fuse_code=None, source=None, half_bw=0, enable="{vdd}"):
         "rcm vcm_drive vcm 50",
         "vref_supply iref_supply 0 {vdd}",
         "iref iref_supply iref 10u",
+        *([f"ciref iref 0 {iref_cap:g}"] if iref_cap else []),
         f"ven en_drive 0 {enable}",
         "ren en_drive en 1k",
         *source,

@@ -39,12 +39,13 @@ def standby_deck(env):
     ])
 
 
-def wake_deck(env, half_bw):
+def wake_deck(env, half_bw, iref_cap):
     enable = f"pwl(0 0 {WAKE:g} 0 {WAKE + EDGE:g} {{vdd}})"
     name = f"wake{half_bw}"
     return "\n".join([
-        f"wake-up, half_bw {half_bw}",
-        macro(env, trim_on=False, fuse_code=CODE, source=held_input(DIFFERENTIAL), half_bw=half_bw, enable=enable),
+        f"wake-up, half_bw {half_bw}, {iref_cap * 1e12:g} pF on iref",
+        macro(env, trim_on=False, fuse_code=CODE, source=held_input(DIFFERENTIAL), half_bw=half_bw, enable=enable,
+              iref_cap=iref_cap),
         ".control",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(outp) v(outn)",
@@ -79,11 +80,11 @@ def standby(env):
     ngspice.figure("comp_out_rail_mv", rail * 1e3)
 
 
-def wake(env):
+def wake(env, iref_cap):
     for half_bw in (0, 1):
         name = f"wake{half_bw}"
-        ngspice.progress(f"wake: en rises at {WAKE * 1e6:g} us, half_bw {half_bw}")
-        ngspice.run(env.folder, name, wake_deck(env, half_bw), expect=[f"{name}.dat"])
+        ngspice.progress(f"wake: en rises at {WAKE * 1e6:g} us, half_bw {half_bw}, {iref_cap * 1e12:g} pF on iref")
+        ngspice.run(env.folder, name, wake_deck(env, half_bw, iref_cap), expect=[f"{name}.dat"])
         wave = ngspice.read_table(env.folder / f"{name}.dat")
         for signal in ("diff", "cm"):
             error = settling_error(wave["time"], wave[signal], WAKE, WAKE_WAIT, WAKE_END)
@@ -96,15 +97,30 @@ def wake(env):
             ngspice.figure(f"{prefix}wake_{signal}_ns", took * 1e9)
 
 
+def capacitance_pf(text):
+    """A capacitance in pF from the command line: a finite number, zero or more."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of pF") from None
+    if not np.isfinite(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a capacitance of zero pF or more")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("part", choices=("standby", "wake"))
+    parser.add_argument("--iref-pf", type=capacitance_pf, default=0.0,
+                        help="capacitance on the iref pin for the wake-up, in pF (default none)")
     args = parser.parse_args(argv)
+    if args.part == "standby" and args.iref_pf:
+        parser.error("--iref-pf applies to the wake-up only")
     env = ngspice.Environment()
     if args.part == "standby":
         standby(env)
     else:
-        wake(env)
+        wake(env, args.iref_pf * 1e-12)
 
 
 if __name__ == "__main__":

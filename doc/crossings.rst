@@ -213,7 +213,8 @@ DC at the input, codes 0 and 31):
      - 0.0095; 166
 
 Power-down from the working filter (``standby``, the current 10 us after en falls) and wake-up
-(``wake``, 300 mV of differential DC at the input, each mode from power-down):
+(``wake``, 300 mV of differential DC at the input, each mode from power-down, iref driven by an
+ideal 10 uA source; the wake-up with 5 pF on iref, ``wake_iref``, runs at the CI corners only):
 
 .. list-table::
    :header-rows: 1
@@ -273,14 +274,11 @@ needs its corner: the standby current's 1 uA limit is set at tt, and the two hot
 and 1.59 uA against it, inside the 10 uA that holds at ff_hot. The comparator's output rests within
 0.001 mV of a rail in power-down at every crossing. Two results miss the project's own goals:
 
-- At ff_hot_high the search ends at code 0, the end of the range, and the crossing table marks it
-  missed. The array does not run out there: the replica's trip lay 0.73 of a code above code 0
-  (``trip_window_ns`` 97.45, ``make trip`` on the circuits of e4e2eba, not run again since the
-  opamp was redrawn),
-  and the filter reads 10.17 MHz, 5.06 MHz in the 5 MHz mode. The codes that the corners and
-  crossings need ran from 0.73 (ff_hot_high) to 30.73 (ss_cold_low) in the trip's continuous code,
-  so the array's 32 codes hold them with about a quarter of a code to spare at each end and no whole
-  code; ss_cold_low searches code 30. It stands in ``signoff/pending`` as ``crossing_code_ends``.
+- The searched codes reach both ends of the array. At ff_hot_high the search ends at code 0, and
+  the crossing table marks it missed; the filter reads 10.17 MHz there, 5.06 MHz in the 5 MHz mode.
+  ss_cold_low searches code 30, where a part can also end at code 31. The replica's trip was not
+  measured on these circuits, so the margin to either end is not known. It stands in
+  ``signoff/pending`` as ``crossing_code_ends``.
 - The trip's spread, 4.02 % over every corner (``make trip``), is above the goal of 0.3 %; it stands
   in ``signoff/pending`` as ``trim_corner_spread``.
 

@@ -31,7 +31,8 @@ Pins
      - 0.75 V common-mode reference
    * - iref
      - in
-     - 10 uA reference current into the pin
+     - 10 uA reference current into the pin, from a source with at most 5 pF on the pin (see
+       `Modes`_ for the wake-up)
    * - en
      - in
      - high to run; low powers the macro down (see `Modes`_)
@@ -110,10 +111,22 @@ clock must be stopped while en is low (tester procedure). Note that the inputs s
 filter's resistors to the held outputs in power-down, about 84 kOhm a side (8.9 R0 from the
 schematic, not simulated).
 
-Wake-up: after en rises the outputs are within 10 mV of their settled values, differential and
-common mode, after 649 ns at worst in the 10 MHz mode and 1170 ns in the 5 MHz mode (ss_cold), and
-2 us after en rises they are within 0.041 mV (own rows ``wake_differential``, ``wake_common_mode``
-and their 5 MHz twins, every corner, CI). Allow 2 us before you use the outputs or start a search.
+Wake-up: when en rises, the 10 uA into iref first charges the pin from about 8 mV to the bias
+cell's operating voltage, and only then does any bias line carry current. With 5 pF from iref to
+vss, the most that the pin table allows, the outputs are within 10 mV of their settled values,
+differential and common mode, after 1132 ns at worst in the 10 MHz mode and 1669 ns in the 5 MHz
+mode (ss_cold), and 2 us after en rises they are within 0.83 mV (own rows
+``iref_cap_wake_differential``, ``iref_cap_wake_common_mode`` and their 5 MHz twins, every corner,
+CI). From an ideal source with no capacitance on the pin the same takes 649 and 1170 ns, and the
+outputs are within 0.041 mV after 2 us (own rows ``wake_differential``, ``wake_common_mode`` and
+their 5 MHz twins, every corner, CI).
+
+Allow 2 us after en rises before you use the outputs or start a search, and at power-up 2 us from
+the later of vdd reaching 1.7 V and en rising, with up to 5 pF on iref. More capacitance adds its
+charging time at 10 uA to that wait: about 0.1 us for each pF above 5 pF (97 to 100 ns per pF at
+ss_cold in the two modes, the difference between the two sets of rows). The power-up wait rests on
+the wake-up rows and was not simulated with the capacitance: the pin then starts from 0 V rather
+than about 8 mV, which at 5 pF takes 4 ns more.
 
 Performance
 -----------
@@ -269,7 +282,7 @@ run`` on each configuration in ``signoff/``, as ``.ci/run`` makes it, here on a 
      - ff_hot
      - extracted leaf blocks
      - CI
-   * - Group delay, largest minus smallest over the same band
+   * - Group delay, largest minus smallest, 0.1 MHz to 0.8·f3
      - reported
      - 32.1 to 37.7 ns
      - ss_cold, ff_hot
@@ -318,7 +331,7 @@ The 5 MHz mode is held by the project's own rows, at the code that the search fo
      - ff_hot
      - extracted leaf blocks
      - CI
-   * - Group delay, largest minus smallest over the same band
+   * - Group delay, largest minus smallest, 0.1 MHz to 0.8·f3
      - reported
      - 65.9 to 75.7 ns
      - ss_cold, ff_hot
@@ -399,8 +412,8 @@ band edge) and a little too small at ff_hot.
 
 .. image:: datasheet_group_delay.png
 
-The group delay varies by 32.0 to 37.7 ns over 0.1 MHz to 0.85·f3 in the 10 MHz mode and by 64.3 to
-68.1 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
+The group delay varies by 32.1 to 37.7 ns over 0.1 MHz to 0.8·f3 in the 10 MHz mode and by 65.9 to
+75.7 ns in the 5 MHz mode (largest minus smallest, CI). The reference design's measured largest
 deviation from its in-band average is 45 ns at 17 MHz and 62 ns at 8.5 MHz ("A High-IIP3
 Third-Order Elliptic Filter With Current-Efficient Feedforward-Compensated Opamps", Section VI).
 
@@ -461,11 +474,10 @@ circuits of e4e2eba, code 13, on the model). The tester procedure gives the tabl
 alternative of a search at power-up.
 
 The array covers 70 % to 146 % of the nominal RC product. Over the crossing corners the searched
-codes run from 0 to 30 (``make crossings`` on the circuits of e4e2eba), with the trip's continuous
-code from 0.73 (ff, 1.9 V, 85 C, resistors and capacitors high, at code 0 and 10.20 MHz) to 30.73
-(ss, 1.7 V, -40 C, resistors and capacitors low), so the needed range sits in the middle of the
-array with about a quarter of a code to spare at each end. The tester procedure checks a part that
-ends at code 0 or 31 with a tone before its fuses are blown.
+codes reach both ends of the array (``make crossings`` on the circuits of 6eaf4bd): code 0 at ff,
+1.9 V, 85 C with resistors and capacitors high, where the filter reads 10.17 MHz, and code 30 at ss,
+1.7 V, -40 C with resistors and capacitors low, where a part can also end at code 31. The tester
+procedure checks a part that ends at code 0 or 31 with a tone before its fuses are blown.
 
 Without the code's steps, the search trips where the filter reads 9.75 to 10.15 MHz over the three
 corners (4.03 %), and every crossing trips inside that range (``make trip`` on e864e67, ff_hot from
@@ -643,8 +655,9 @@ Plots
 
 Every plot on this page except the layout is made by ``make datasheet`` (``tools/datasheet.py``)
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
-PNG's text. The plots were last made on the circuits of 68908a3, with every leaf block but the
+PNG's text. The plots were last made on the circuits of 2693ffe, with every leaf block but the
 resistors and the switch drivers drawn and extracted; the mismatch plot reads the 30 samples at tt
-of the same ``make datasheet`` run. The tables on this page are from the CI
+of the same ``make datasheet`` run. That run drew the same pixels as the one before it, on 68908a3,
+but for the group delay plot's note, which now names the band that its spreads cover. The tables on this page are from the CI
 run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

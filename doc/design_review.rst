@@ -389,3 +389,8 @@ from the specification and the changed plan alone, before the change was simulat
      - The start synchroniser resets high, so only an edge that the tester makes after reset starts a
        search, and the tester waits for the wake-up time before it raises trim_start.
      - The logic bench's case of waking with trim_start held high (CI).
+   * - 39
+     - The 10 uA must charge iref's capacitance before any bias wakes, about 0.1 us per pF.
+     - serious
+     - The pin tables allow 5 pF; more adds its charging time to the wait.
+     - Rows ``*iref_cap_wake_*``, 5 pF, both modes (CI).

@@ -22,9 +22,11 @@ Apply these before you release reset, and keep them for the whole procedure.
    * - vcm
      - 0.75 V
    * - iref
-     - 10 uA into the pin
+     - 10 uA into the pin, from a source with at most 5 pF on the pin, the probe card and any filter
+       capacitor included
    * - en
-     - high, at least 2 us before trim_start rises (see `Power-down and standby current`_)
+     - high, at least 2 us before trim_start rises; at power-up, count the 2 us from the later of
+       vdd reaching 1.7 V and en rising (see `Power-down and standby current`_)
    * - inp, inn
      - 0.75 V common mode, no signal needed during the search
    * - clk
@@ -103,7 +105,14 @@ Keep forcing the 10 uA into iref. The pin then sits at about 8 mV.
    ``standby_supply``, tt) and 10 uA at 85 C (``standby_supply_hot``, ff_hot, 1.9 V). Both outputs
    read below 50 mV from 1 us after en fell.
 4. Restart clk, raise en and wait 2 us. The outputs are then within 10 mV of their settled values in
-   either mode (own rows ``wake_differential``, ``wake_common_mode`` and their 5 MHz twins).
+   either mode with up to 5 pF on iref (own rows ``iref_cap_wake_differential``,
+   ``iref_cap_wake_common_mode`` and their 5 MHz twins, 1669 ns at worst, ss_cold in the 5 MHz mode).
+
+The wait is the time that the 10 uA takes to charge the iref pin to the bias cell's operating
+voltage, plus the filter's own settling. More capacitance on iref adds its charging time to the
+wait before the outputs or a search can be used, about 0.1 us for each pF above 5 pF. A search
+started before then compares the replica with a reference that has not risen yet, so its code
+cannot be trusted, although trim_done rises after its 51 cycles as usual.
 
 The order of the control pins is therefore: half_bw set while en is low, en high, 2 us for the
 bias to wake, rst_n released, then trim_start raised. A change of half_bw while en is high is
@@ -119,11 +128,11 @@ code 0 or code 31 may still be inside its bandwidth limit, but the search cannot
 Run the tone check of step 4 on it before you blow its fuses, and reject it if the check fails.
 
 In simulation over the crossing corners (``make crossings`` on the circuits of 6eaf4bd, recorded in
-the crossings record of the documentation), one corner ended at code 0: fast transistors with the
-resistors and capacitors high, at 1.9 V and 85 C, read 10.17 MHz there, with the replica's trip
-about three quarters of a code above code 0, so the array did not run out. The highest code was
-30, at slow transistors with the resistors and capacitors low, 1.7 V and -40 C. A part beyond
-these corners, or one whose own error adds to them, can still end at an end of the range.
+the crossings record of the documentation), the searched codes reach both ends of the array: code
+0 at fast transistors with the resistors and capacitors high, 1.9 V and 85 C, where the filter read
+10.17 MHz, and code 30 at slow transistors with the resistors and capacitors low, 1.7 V and -40 C,
+where a part can also end at code 31. The array has no margin left at either end, so a part near
+these corners, or one whose own error adds to them, can end at code 0 or 31.
 
 Drift after a single trim
 -------------------------

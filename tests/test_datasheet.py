@@ -247,11 +247,18 @@ def test_both_modes_and_their_group_delay(tmp_path):
         # check the flat delay of 2 / (2 pi fc) at low frequency and the spread up to 0.85 f3
         assert sweep["delay"][0] == pytest.approx(2 / (2 * np.pi * corner_hz), rel=1e-3)
         assert sweep["delay_freq"][0] >= 0.1e6
-        assert sweep["delay_freq"][-1] <= 0.85 * sweep["bandwidth"]
+        assert 0.8 * sweep["bandwidth"] <= sweep["delay_freq"][-1] <= 0.85 * sweep["bandwidth"]
         band = np.linspace(0.1e6, 0.85 * sweep["bandwidth"], 10_000)
         expected = np.ptp(third_order_delay(corner_hz, band))
         assert sweep["spread"] == pytest.approx(expected, rel=0.01)
         assert sweep["delay"].max() - sweep["delay"].min() == sweep["spread"]
+
+
+def test_delay_band_short_of_the_named_band_fails(tmp_path, monkeypatch):
+    # ten points a decade leave the last midpoint below 0.85 f3 at 0.71 f3 in both modes
+    monkeypatch.setattr(sys.modules[__name__], "FREQ", np.logspace(5, 8, 31))
+    with pytest.raises(DatasheetError, match="last midpoint lies at 0.70[0-9] f3, short of the 0.8 f3"):
+        load_response([trim_run(tmp_path / "trim_tt", "tt")])
 
 
 def test_missing_half_bandwidth_response_fails(tmp_path):

@@ -45,6 +45,9 @@ REFERENCE_PAPER = ("A High-IIP3 Third-Order Elliptic Filter With Current-Efficie
                    "Section VI")
 # bandwidth in MHz and measured largest deviation of the in-band delay from its average in ns
 REFERENCE_DELAY = ((17, 45), (8.5, 62))
+# The spread is taken at the sweep's midpoints up to 0.85 f3, and the last of them lies above this
+# fraction of f3, the band that the datasheet names
+DELAY_BAND = 0.8
 
 
 class DatasheetError(Exception):
@@ -203,9 +206,13 @@ def load_mode(folder, code, mode, figures):
                  figures[f"{mode.prefix}atten_db"], 0.01, path)
     check_agrees(f"{mode.prefix}delay_spread_ns", spread * 1e9, figures[f"{mode.prefix}delay_spread_ns"], 0.01, path)
 
-    # keep the delay over the band of the spread
+    # keep the delay over the band of the spread, which must reach the band that the datasheet names
     midpoints, delay = group_delay(freq, phase)
     inside = (midpoints >= band[0]) & (midpoints <= band[1])
+    reach = midpoints[inside].max() / bandwidth
+    if reach < DELAY_BAND:
+        raise DatasheetError(f"{path}: the group delay's last midpoint lies at {reach:.3f} f3, "
+                             f"short of the {DELAY_BAND:g} f3 that the datasheet names")
     return {"mode": mode, "freq": freq, "gain": relative_db(freq, gain), "bandwidth": bandwidth,
             "stopband": stopband, "attenuation": figures[f"{mode.prefix}atten_db"], "delay_freq": midpoints[inside],
             "delay": delay[inside], "spread": spread}
@@ -366,7 +373,7 @@ def plot_group_delay(loaded, config):
     # compare with the reference filter, whose figure is a deviation from the average
     reference = " and ".join(f"{delay:g} ns at {bandwidth:g} MHz" for bandwidth, delay in REFERENCE_DELAY)
     note = (f"Each spread is the largest minus the smallest delay from {RIPPLE_FROM / 1e6:g} MHz to "
-            f"{RIPPLE_TO:g} f3 of its mode. The reference filter's measured largest deviation of the in-band delay "
+            f"{DELAY_BAND:g} f3 of its mode. The reference filter's measured largest deviation of the in-band delay "
             f"from its average is {reference} ({REFERENCE_PAPER}).")
     figure.text(0.01, 0.06, textwrap.fill(note, 125), fontsize=6.5, ha="left", va="bottom")
     runs = [(entry["corner"], entry["run"]) for entry in loaded]

@@ -47,7 +47,7 @@ with the power-down, the 5 MHz mode's half bias, and the redrawn opamp and bias 
 | Attenuation at 20 MHz | at least 28 dB | 38.7 dB worst | ss_cold | extracted leaf blocks | CI |
 | Bandwidth error before trim (code 12) | reported | -20.4 to +34.2 % (+1.6 at tt) | ss_cold, ff_hot | extracted leaf blocks | CI |
 | Passband ripple, 0.1 MHz to 0.85 f3 (own row) | at most 0.7 dB | 0.64 dB worst (0.44 at tt) | ff_hot | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 32.1 to 37.7 ns | all corners | extracted leaf blocks | CI |
+| Group delay spread, 0.1 MHz to 0.8 f3 | reported | 32.1 to 37.7 ns | all corners | extracted leaf blocks | CI |
 | Differential loop phase margin | at least 45 deg | 49.8 deg worst, the replica held at reset (a follower through its storage capacitors); the filter's own loops 59.5 | ss_cold (filter: ff_hot) | extracted leaf blocks | CI |
 | First-stage common-mode loop margin | at least 45 deg | 69.3 deg worst | tt | extracted leaf blocks | CI |
 | Second-stage common-mode loop margin | at least 45 deg | 58.8 deg worst | ff_hot | extracted leaf blocks | CI |
@@ -85,7 +85,7 @@ code that the one search found for the 10 MHz mode, in the same CI run:
 | Ratio of the two modes' bandwidths | 0.49 to 0.51 | 0.499 to 0.502 | all corners | extracted leaf blocks | CI |
 | Attenuation at 10 MHz | at least 28 dB | 40.1 dB worst | ss_cold | extracted leaf blocks | CI |
 | Passband ripple, 0.1 MHz to 0.85 f3 | at most 0.7 dB | 0.61 dB worst (0.45 at tt) | ff_hot | extracted leaf blocks | CI |
-| Group delay spread over the same band | reported | 65.9 to 75.7 ns | all corners | extracted leaf blocks | CI |
+| Group delay spread, 0.1 MHz to 0.8 f3 | reported | 65.9 to 75.7 ns | all corners | extracted leaf blocks | CI |
 | Differential loop phase margin, codes 0 and 31 | at least 45 deg | 62.9 deg worst | tt | extracted leaf blocks | CI |
 | First-stage common-mode loop margin | at least 45 deg | 72.2 deg worst | tt | extracted leaf blocks | CI |
 | Second-stage common-mode loop margin | at least 45 deg | 64.2 deg worst | ff_hot | extracted leaf blocks | CI |
@@ -97,15 +97,19 @@ code that the one search found for the 10 MHz mode, in the same CI run:
 
 Power-down (en low) is judged by the project's own rows, in the same CI run. The standby benches
 enter power-down from the working filter with 300 mV of differential DC at the input and the
-tester's 10 uA still forced into iref; trim_sar runs in Icarus and its current is in no figure.
+tester's 10 uA still forced into iref; trim_sar runs in Icarus and its current is in no figure. The
+wake-up runs twice, with an ideal 10 uA source on iref and with 5 pF beside it, the most that the
+pin table allows: the 10 uA must charge the pin before any bias line carries current.
 
 | Row (power-down) | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Supply current 10 us after en falls | at most 1 uA at tt, 10 uA at ff_hot | 0.015 uA at tt, 1.59 uA at ff_hot (0.009 at ss_cold), iref pin at 7.9 to 8.2 mV | tt, ff_hot | extracted leaf blocks | CI |
 | Outputs from 1 us after en falls | below 50 mV | 12.1 mV worst | ff_hot | extracted leaf blocks | CI |
 | comp_out's distance from the nearer rail with en low | at most 50 mV | 0.0006 mV worst | tt | extracted leaf blocks | CI |
-| Differential and common-mode output 2 us after en rises, 10 MHz mode | within 10 mV | 0.00001 mV worst; within 10 mV after 649 ns at worst | all corners | extracted leaf blocks | CI |
+| Differential and common-mode output 2 us after en rises, 10 MHz mode, ideal 10 uA source on iref | within 10 mV | 0.00001 mV worst; within 10 mV after 649 ns at worst | all corners | extracted leaf blocks | CI |
 | The same, 5 MHz mode | within 10 mV | 0.041 mV worst; within 10 mV after 1170 ns at worst | all corners | extracted leaf blocks | CI |
+| The same with 5 pF from iref to vss, 10 MHz mode | within 10 mV | 0.0022 mV worst; within 10 mV after 1132 ns at worst | all corners | extracted leaf blocks | CI |
+| The same with 5 pF, 5 MHz mode | within 10 mV | 0.83 mV worst; within 10 mV after 1669 ns at worst | all corners | extracted leaf blocks | CI |
 
 CI is `.ci/run` on a clean clone of this repository. On 61676e9 (2026-12-25, `time .ci/run` with an
 empty HOME) it took 23 min 26 s on 8 cores (112.8 CPU minutes, user plus sys: 110 min 0 s and 2 min
@@ -161,8 +165,9 @@ fault `bank_tie_on_mode_gate` reruns the trim bench's nominal runs and so still 
 macro, since the bench cannot tell a fault's run from the nominal one.
 
 No check of CI judges the items in `signoff/pending`: the project's own goal for the spread of the
-trim's trip over corners (4.03 % over the CI corners, against 0.3 %), the crossing that searches
-code 0 (ff_hot_high), the macro's layout above the leaf blocks, two parts of the arrays' planned
+trim's trip over corners (4.03 % over the CI corners, against 0.3 %), the crossings whose searches
+reach the array's ends (code 0 at ff_hot_high, code 30 at ss_cold_low, where a part can also end at
+31), the macro's layout above the leaf blocks, two parts of the arrays' planned
 matching that are not drawn (switches beside their units, bottom-plate tracks of equal length),
 and the goal for the mean and three sigma of 30 mismatch samples, which is met at tt and ss_cold but
 reads +4.54 % at ff_hot against 4 % since the bias cell and the opamp were redrawn (its best figure
@@ -233,7 +238,7 @@ every configuration in `signoff/`, then the pending list):
 | inp, inn | in | signal, common mode 0.75 V, from 50 Ohm per side |
 | outp, outn | out | signal, common mode 0.75 V, into 1 pF per side |
 | vcm | in | 0.75 V common-mode reference |
-| iref | in | 10 uA reference current into the pin |
+| iref | in | 10 uA reference current into the pin, from a source with at most 5 pF on the pin; each pF more adds about 0.1 us to the 2 us wake-up (datasheet, section Modes) |
 | en | in | high to run; low powers the macro down: bias off, outputs held at vss, trim_sar in reset |
 | trim_en, rep_reset, comp_az, comp_strobe | in | trim controls from trim_sar |
 | comp_out | out | comparator decision to trim_sar |
