@@ -117,14 +117,14 @@ vss, the most that the pin table allows, the outputs are within 10 mV of their s
 differential and common mode, after 1132 ns at worst in the 10 MHz mode and 1669 ns in the 5 MHz
 mode (ss_cold), and 2 us after en rises they are within 0.83 mV (own rows
 ``iref_cap_wake_differential``, ``iref_cap_wake_common_mode`` and their 5 MHz twins, every corner,
-CI). From an ideal source with no capacitance on the pin the same takes 649 and 1170 ns, and the
+CI on 10829e0). From an ideal source with no capacitance on the pin the same takes 649 and 1170 ns, and the
 outputs are within 0.041 mV after 2 us (own rows ``wake_differential``, ``wake_common_mode`` and
-their 5 MHz twins, every corner, CI).
+their 5 MHz twins, every corner, CI on 61676e9 and again on 10829e0).
 
 Allow 2 us after en rises before you use the outputs or start a search, and at power-up 2 us from
 the later of vdd reaching 1.7 V and en rising, with up to 5 pF on iref. More capacitance adds its
 charging time at 10 uA to that wait: about 0.1 us for each pF above 5 pF (97 to 100 ns per pF at
-ss_cold in the two modes, the difference between the two sets of rows). The power-up wait rests on
+ss_cold in the two modes, from the two wake-up benches' settling times). The power-up wait rests on
 the wake-up rows and was not simulated with the capacitance: the pin then starts from 0 V rather
 than about 8 mV, which at 5 pF takes 4 ns more.
 
@@ -657,7 +657,6 @@ Every plot on this page except the layout is made by ``make datasheet`` (``tools
 from runs of ``signoff sim``, whose commands are printed under each plot and written into each
 PNG's text. The plots were last made on the circuits of 2693ffe, with every leaf block but the
 resistors and the switch drivers drawn and extracted; the mismatch plot reads the 30 samples at tt
-of the same ``make datasheet`` run. That run drew the same pixels as the one before it, on 68908a3,
-but for the group delay plot's note, which now names the band that its spreads cover. The tables on this page are from the CI
+of the same ``make datasheet`` run. Its curves and figures are those of the run on 68908a3. The tables on this page are from the CI
 run that they name. The layout pictures are made by ``make layout-png``. The PNGs are committed with their
 generators.

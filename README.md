@@ -120,7 +120,13 @@ filter's table equal, in 22 min 5 s and 112.8 CPU minutes (109 min 56 s and 2 mi
 final run, on fc6fd7d (`CI=true`, a clone beside the project so that the locked limits are
 compared), whose benches share one held-input helper and one windowed mean with no figure changed,
 ended SIGNOFF PASS for all five with every figure of the filter's table equal again, in 21 min 58 s
-and 109.6 CPU minutes (106 min 53 s and 2 min 42 s). The run before, on 6eaf4bd, whose circuits and rows are the same,
+and 109.6 CPU minutes (106 min 53 s and 2 min 42 s). The run on 10829e0 (`CI=true`, a clone beside the
+project), which adds the bench `wake_iref` and its four rows, ended SIGNOFF PASS for all five in 36
+min 15 s and 196.1 CPU minutes (192 min 26 s and 3 min 38 s), over the 160 CPU minutes that CI is
+held to (`signoff/pending`, `ci_cpu_minutes`). Every bench took 1.3 to 2.1 times its minutes in the
+table below (`make ci-cost`: 249.9 minutes in all against 149.4), benches that the change did not
+touch among them, and `wake_iref` took 4.9 minutes (3 runs, 2.0 %). On this machine a CPU-bound
+Python loop took 3.16 s of CPU alone and 3.24 to 5.06 s each with eight at once. The run before, on 6eaf4bd, whose circuits and rows are the same,
 ended the same except for the planted fault `floating_bias_line`, whose copy was not yet told to
 rebuild the bias cell's layout, and took 20 min 58 s and 106.2 CPU minutes. The CI before power-down
 and the half bias (c5dd44d) took 68.2 CPU minutes. On 2 cores CI would take about an hour, an
@@ -169,7 +175,7 @@ trim's trip over corners (4.03 % over the CI corners, against 0.3 %), the crossi
 reach the array's ends (code 0 at ff_hot_high, code 30 at ss_cold_low, where a part can also end at
 31), the macro's layout above the leaf blocks, two parts of the arrays' planned
 matching that are not drawn (switches beside their units, bottom-plate tracks of equal length),
-and the goal for the mean and three sigma of 30 mismatch samples, which is met at tt and ss_cold but
+CI's own CPU time (196.1 CPU minutes on 10829e0 against the 160 held, above), and the goal for the mean and three sigma of 30 mismatch samples, which is met at tt and ss_cold but
 reads +4.54 % at ff_hot against 4 % since the bias cell and the opamp were redrawn (its best figure
 was +3.99 %, `doc/matching.rst`). The lag and trip figures come from `make trip`,
 which CI does not run. The noise bench also checks that the poly
