@@ -677,3 +677,18 @@ Fix: three trials of the trim bench at tt, ss_cold, ff_hot and ff_hot_high (``si
 ripple and ratio): an equal lead gave 0.42 / 0.63 / 0.55 / 0.74 dB and ratios 0.494 to 0.499, half
 of it 0.53 / 0.44 / 0.67 / 0.52 dB and 0.500 to 0.506, three quarters 0.45 / 0.52 / 0.61 / 0.63 dB
 and 0.498 to 0.502. The second lead is three quarters of the first.
+
+The 5 MHz wake-up missed 2 us with 10 pF on iref
+------------------------------------------------
+
+With 10 pF from iref to vss, ``signoff sim signoff/lowpass.toml wake_iref --corner ss_cold`` (the
+bench's command run with ``--iref-pf 10``, on the circuits of 2693ffe, extracted leaf blocks) read
+23.6 mV of differential error 2 us after en rose in the 5 MHz mode, settled within 10 mV after
+2134 ns; the 10 MHz mode held (0.088 mV, 1557 ns).
+
+Cause: the 10 uA must charge the pin's capacitance to the bias cell's operating voltage before any
+bias line carries current, about 0.1 us per pF at ss_cold, on top of the 1170 ns that the 5 MHz
+mode takes from an ideal source.
+
+Fix: the pin tables allow at most 5 pF, which the bench ``wake_iref`` runs at every corner (1669 ns
+at worst, CI on 10829e0).

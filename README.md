@@ -108,8 +108,8 @@ pin table allows: the 10 uA must charge the pin before any bias line carries cur
 | comp_out's distance from the nearer rail with en low | at most 50 mV | 0.0006 mV worst | tt | extracted leaf blocks | CI |
 | Differential and common-mode output 2 us after en rises, 10 MHz mode, ideal 10 uA source on iref | within 10 mV | 0.00001 mV worst; within 10 mV after 649 ns at worst | all corners | extracted leaf blocks | CI |
 | The same, 5 MHz mode | within 10 mV | 0.041 mV worst; within 10 mV after 1170 ns at worst | all corners | extracted leaf blocks | CI |
-| The same with 5 pF from iref to vss, 10 MHz mode | within 10 mV | 0.0022 mV worst; within 10 mV after 1132 ns at worst | all corners | extracted leaf blocks | CI |
-| The same with 5 pF, 5 MHz mode | within 10 mV | 0.83 mV worst; within 10 mV after 1669 ns at worst | all corners | extracted leaf blocks | CI |
+| The same with 5 pF from iref to vss, 10 MHz mode | within 10 mV | 0.0022 mV worst; within 10 mV after 1132 ns at worst | all corners | extracted leaf blocks | CI on 10829e0 |
+| The same with 5 pF, 5 MHz mode | within 10 mV | 0.83 mV worst; within 10 mV after 1669 ns at worst | all corners | extracted leaf blocks | CI on 10829e0 |
 
 CI is `.ci/run` on a clean clone of this repository. On 61676e9 (2026-12-25, `time .ci/run` with an
 empty HOME) it took 23 min 26 s on 8 cores (112.8 CPU minutes, user plus sys: 110 min 0 s and 2 min
